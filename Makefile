@@ -1,0 +1,47 @@
+# the kit's ngspice set-up reads PDK, and the machine's environment names another kit
+export PDK := ihp-sg13g2
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+TOOLS := signoff ngspice tclsh
+
+.PHONY: all check tools test signoff pending corners
+
+all: tools
+	signoff sim signoff/moibias.toml top --corner tt
+
+check: tools test signoff pending
+
+tools:
+	@for tool in $(TOOLS); do \
+	  command -v $$tool >/dev/null 2>&1 || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -d "$(PDK_ROOT)/$(PDK)" || { echo "missing PDK: $(PDK_ROOT)/$(PDK)"; exit 1; }
+	@echo 'puts [package require tcltest]' | tclsh >/dev/null 2>&1 || { echo "missing tool: tcltest"; exit 1; }
+
+test:
+	tclsh tests/all.tcl
+
+# only SIGNOFF PASS is signed off; OPEN means every failure stands in signoff/pending
+signoff:
+	@mkdir -p build
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config > build/signoff-$$name.log 2>&1; code=$$?; \
+	  cat build/signoff-$$name.log; \
+	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
+	  echo "signoff $$name: $$verdict (exit $$code)"; \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
+	  [ $$code -eq 0 ] || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+# every bench at the three corners, one at a time, for design work
+corners: tools
+	@for bench in top ladder startup supply compliance loop; do \
+	  for corner in tt slow fast; do signoff sim signoff/moibias.toml $$bench --corner $$corner; done; \
+	done

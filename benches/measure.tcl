@@ -1,0 +1,290 @@
+package provide measure 1.0
+
+namespace eval measure {}
+
+# table files
+#
+# A table is whitespace-separated numbers under one header line of column
+# names, as ngspice's wrdata writes with wr_singlescale and wr_vecnames.
+# Anything else is an error, so a bench that lost its data never passes.
+
+proc measure::read_table {path} {
+    if {![file readable $path]} {
+        error "no data file $path"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] "\n"]
+    close $channel
+
+    set header {}
+    set rows {}
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim $line]
+        if {$line eq ""} continue
+        if {$header eq {}} {
+            set header $line
+            foreach name $header {
+                if {[string is double -strict $name]} {
+                    error "$path: line $number has no column names"
+                }
+            }
+            continue
+        }
+        if {[llength $line] != [llength $header]} {
+            error "$path: line $number has [llength $line] fields, expected [llength $header]"
+        }
+        foreach field $line {
+            if {![string is double -strict $field] || [string match -nocase *nan* $field]
+                    || [string match -nocase *inf* $field]} {
+                error "$path: line $number has a field that is not a number: $field"
+            }
+        }
+        lappend rows $line
+    }
+    if {$header eq {}} {
+        error "$path: empty"
+    }
+    if {[llength $rows] == 0} {
+        error "$path: header but no data"
+    }
+
+    set table [dict create]
+    set index 0
+    foreach name $header {
+        set column {}
+        foreach row $rows {
+            lappend column [lindex $row $index]
+        }
+        dict set table $name $column
+        incr index
+    }
+    return $table
+}
+
+proc measure::column {table name} {
+    if {![dict exists $table $name]} {
+        error "no column $name (have [dict keys $table])"
+    }
+    return [dict get $table $name]
+}
+
+# window average
+#
+# Time-weighted mean of a sampled waveform between t0 and t1, trapezoidal,
+# with the ends interpolated. The window must lie inside the record.
+
+proc measure::interpolate {xs ys x} {
+    set count [llength $xs]
+    if {$x < [lindex $xs 0] || $x > [lindex $xs end]} {
+        error "$x lies outside the record [lindex $xs 0] .. [lindex $xs end]"
+    }
+    for {set i 1} {$i < $count} {incr i} {
+        set x1 [lindex $xs $i]
+        if {$x1 >= $x} {
+            set x0 [lindex $xs [expr {$i - 1}]]
+            set y0 [lindex $ys [expr {$i - 1}]]
+            set y1 [lindex $ys $i]
+            if {$x1 == $x0} {
+                return $y1
+            }
+            return [expr {$y0 + ($y1 - $y0) * ($x - $x0) / ($x1 - $x0)}]
+        }
+    }
+    return [lindex $ys 0]
+}
+
+proc measure::window_mean {times values t0 t1} {
+    if {$t1 <= $t0} {
+        error "empty window $t0 .. $t1"
+    }
+    set points [list [list $t0 [interpolate $times $values $t0]]]
+    foreach t $times v $values {
+        if {$t > $t0 && $t < $t1} {
+            lappend points [list $t $v]
+        }
+    }
+    lappend points [list $t1 [interpolate $times $values $t1]]
+
+    set area 0.0
+    for {set i 1} {$i < [llength $points]} {incr i} {
+        lassign [lindex $points [expr {$i - 1}]] ta va
+        lassign [lindex $points $i] tb vb
+        set area [expr {$area + 0.5 * ($va + $vb) * ($tb - $ta)}]
+    }
+    return [expr {$area / ($t1 - $t0)}]
+}
+
+# ladder ratio
+#
+# currents are the output currents of the one-hot codes 1, 2, 4, ... in bit
+# order. The figure is the largest |I(k+1)/I(k) - 2| of neighbours.
+
+proc measure::ratio_error {currents} {
+    if {[llength $currents] < 2} {
+        error "need at least two branch currents, got [llength $currents]"
+    }
+    foreach current $currents {
+        if {$current <= 0} {
+            error "branch current $current is not positive"
+        }
+    }
+    set worst 0.0
+    for {set k 1} {$k < [llength $currents]} {incr k} {
+        set ratio [expr {[lindex $currents $k] / [lindex $currents [expr {$k - 1}]]}]
+        set worst [expr {max($worst, abs($ratio - 2.0))}]
+    }
+    return $worst
+}
+
+# binary weights
+#
+# Each one-hot code k against its share 2^k/(2^n - 1) of the full-code
+# current, in percent, worst of all bits.
+
+proc measure::weight_error_pct {full onehot} {
+    if {$full <= 0} {
+        error "full-code current $full is not positive"
+    }
+    set bits [llength $onehot]
+    if {$bits == 0} {
+        error "no one-hot currents"
+    }
+    set codes [expr {(1 << $bits) - 1}]
+    set worst 0.0
+    set bit 0
+    foreach current $onehot {
+        set share [expr {$full * (1 << $bit) / double($codes)}]
+        set worst [expr {max($worst, abs($current / $share - 1.0) * 100.0)}]
+        incr bit
+    }
+    return $worst
+}
+
+# settling
+#
+# The time after which the waveform stays within band (a fraction) of
+# final. The crossing into the band is interpolated. A record that ends
+# outside the band never settled, which is an error.
+
+proc measure::settle_time {times values final band} {
+    if {$final <= 0} {
+        error "final value $final is not positive"
+    }
+    set limit [expr {$band * $final}]
+    set count [llength $times]
+    if {$count < 2 || $count != [llength $values]} {
+        error "bad record: [llength $times] times, [llength $values] values"
+    }
+    if {abs([lindex $values end] - $final) > $limit} {
+        error "record ends at [lindex $values end], outside $band of $final"
+    }
+    for {set i [expr {$count - 1}]} {$i >= 0} {incr i -1} {
+        if {abs([lindex $values $i] - $final) > $limit} break
+    }
+    if {$i < 0} {
+        return [lindex $times 0]
+    }
+
+    # interpolate the edge of the band between samples i and i+1
+    set t0 [lindex $times $i]
+    set t1 [lindex $times [expr {$i + 1}]]
+    set v0 [lindex $values $i]
+    set v1 [lindex $values [expr {$i + 1}]]
+    set edge [expr {$v0 > $final ? $final + $limit : $final - $limit}]
+    if {$v1 == $v0} {
+        return $t1
+    }
+    return [expr {$t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}]
+}
+
+# supply shift
+
+proc measure::shift_pct {low high} {
+    if {$low <= 0 || $high <= 0} {
+        error "currents $low and $high must be positive"
+    }
+    return [expr {abs($high - $low) / $low * 100.0}]
+}
+
+# compliance
+#
+# Largest deviation of the current over [vmin, vmax] from its value at
+# vref, in percent. The sweep must cover the whole range.
+
+proc measure::compliance_error_pct {volts currents vmin vmax vref} {
+    set first [lindex $volts 0]
+    set last [lindex $volts end]
+    set slack 1e-6
+    if {$first > $vmin + $slack || $last < $vmax - $slack} {
+        error "sweep $first .. $last does not cover $vmin .. $vmax"
+    }
+    set reference [interpolate $volts $currents $vref]
+    if {$reference == 0} {
+        error "zero current at $vref"
+    }
+    set worst 0.0
+    foreach v $volts i $currents {
+        if {$v < $vmin - $slack || $v > $vmax + $slack} continue
+        set worst [expr {max($worst, abs($i - $reference) / abs($reference) * 100.0)}]
+    }
+    return $worst
+}
+
+# phase margin
+#
+# gain_db and phase_deg are the return ratio of a negative-feedback loop,
+# signed so that its phase starts near 0 at low frequency. The phase is
+# unwrapped, and the margin is 180 degrees plus the phase at the first
+# downward crossing of 0 dB, interpolated on log frequency.
+
+proc measure::unwrap {phases} {
+    set result {}
+    set offset 0.0
+    set previous {}
+    foreach p $phases {
+        if {$previous ne {}} {
+            set step [expr {$p + $offset - $previous}]
+            while {$step > 180.0} {
+                set offset [expr {$offset - 360.0}]
+                set step [expr {$step - 360.0}]
+            }
+            while {$step < -180.0} {
+                set offset [expr {$offset + 360.0}]
+                set step [expr {$step + 360.0}]
+            }
+        }
+        set previous [expr {$p + $offset}]
+        lappend result $previous
+    }
+    return $result
+}
+
+proc measure::phase_margin {freqs gain_db phase_deg} {
+    if {[llength $freqs] < 2} {
+        error "need a frequency sweep"
+    }
+    if {[lindex $gain_db 0] <= 0} {
+        error "loop gain [lindex $gain_db 0] dB at the lowest frequency: no crossing above it"
+    }
+    set phases [unwrap $phase_deg]
+    if {abs([lindex $phases 0]) > 90.0} {
+        error "phase [lindex $phases 0] at the lowest frequency: loop sign is not negative feedback"
+    }
+    set count [llength $freqs]
+    for {set i 1} {$i < $count} {incr i} {
+        set g0 [lindex $gain_db [expr {$i - 1}]]
+        set g1 [lindex $gain_db $i]
+        if {$g0 > 0 && $g1 <= 0} {
+            set f0 [expr {log10([lindex $freqs [expr {$i - 1}]])}]
+            set f1 [expr {log10([lindex $freqs $i])}]
+            set p0 [lindex $phases [expr {$i - 1}]]
+            set p1 [lindex $phases $i]
+            set fraction [expr {$g0 / ($g0 - $g1)}]
+            set phase [expr {$p0 + ($p1 - $p0) * $fraction}]
+            return [list [expr {180.0 + $phase}] [expr {pow(10, $f0 + ($f1 - $f0) * $fraction)}]]
+        }
+    }
+    error "loop gain never falls to 0 dB in the sweep"
+}

@@ -1,0 +1,82 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading it against the
+specification, with hand calculations from the process specification and
+the kit's model parameters. Nothing was simulated in the review. Each row
+gives the failing case found, its severity, the fix taken into the design,
+and the bench or row of ``signoff/moibias.toml`` that covers it in CI.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A diode-connected output mirror input keeps only 0.025 to 0.09 V of
+       V_DS at code 1, so the copy errs by +5 to +91 % (tt to ff, 85 C).
+       No plain diode spans 256:1 over the corners.
+     - high
+     - Both lines are held at ``vl`` (about 6 U_T, PTAT) by identical
+       amplifier-driven NMOS sinks of short or medium length. The output
+       device copies the out-line sink's gate.
+     - ``top`` at codes 0, 1, 2, 128 and 255 at every corner (rows
+       function and function_typical); ``loop`` (row stability)
+   * - 2
+     - At ff, 85 C, 1.08 V with diode-loaded lines, the seven off switches
+       of a lightly loaded line leak 3 to 19 nA together, so the ratio
+       error reaches 0.4 to 0.8 and code 1 errs by up to 341 %.
+     - high
+     - Lines held at ``vl``, so every off switch sits at V_GS = -vl;
+       minimum-length switches (the higher threshold of the kit's short
+       NMOS); minimum-area switches at the least significant bits.
+     - row ratio at the fast corner and 85 C; ``top`` at codes 0, 1 and 2
+       at the fast corner
+   * - 3
+     - The master current is 23 % low at tt, because with M2's body on
+       vss the weak-inversion source drop is U_T ln 8, not n U_T ln 8.
+       The full-code current is then 6.1 uA, below 7.6 uA.
+     - high
+     - R_S set by simulation for I_M = 2 uA; R_c sized for at least
+       4 U_T on M2 after the body effect; M2's cascode eight times M1's.
+     - rows full_code_typical and full_code; ``startup`` and ``supply``
+       at the slow corner
+   * - 4
+     - With the lines only 6 U_T beyond the ladder's pinch-off, code 1
+       errs by +3.4 to +6.6 % on the least significant branch, and the
+       least significant node's own distance from pinch-off was left out
+       of the ``lgate`` window (margin -0.04 V at ff, 85 C, 1.08 V).
+     - medium
+     - Lines at least 8 U_T beyond pinch-off; ``lgate`` raised to about
+       0.2 V at 27 C; window recomputed at five corners.
+     - row ratio at all four mismatch conditions
+   * - 5
+     - A ladder bench without the reference needs ideal sources on the
+       bias lines.
+     - medium
+     - ``ladder`` holds the whole circuit with the ladder as its listed
+       cell, and reads the branches at ``iout``.
+     - ``ladder`` (row ratio)
+   * - 6
+     - Faults aimed at long rows rerun them at every corner and seed,
+       which brings CI close to its 30 minute aim.
+     - medium
+     - The start-up fault aims at row startup, the circuit fault that
+       moves the model at row model, the layout fault at LVS.
+     - CI time, printed by ``.ci/run``
+   * - 7
+     - ``lgate`` was defined both as (I_M/2) R_g and I_M R_g.
+     - low
+     - One definition, (I_M/2) R_g, with ``vl`` a tap of the same string.
+     - ``top`` prints ``lgate_v`` and ``vl_v`` at every corner
+
+Not faults, recorded for the design: the start-up circuit was not drawn
+in the plan, so its false states were not judged in the review, and the
+0.04 stretch has no margin with the 40 x 8 um unit.

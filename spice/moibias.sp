@@ -1,0 +1,17 @@
+.subckt moibias vdd vss code0 code1 code2 code3 code4 code5 code6 code7 iout
+xref vdd vss pgate pcas ngate ncas reference
+xsu vdd vss pgate ngate startup
+xfeed vdd vss pgate pcas top lgate vl feed
+xlad vdd vss top lgate code0 code1 code2 code3 code4 code5 code6 code7 out_line dump_line ladder
+xout vdd vss pgate vl out_line dump_line iout output_mirror
+
+* wire load estimates, routes between blocks
+cw_pgate pgate vss 20f
+cw_pcas pcas vss 15f
+cw_ngate ngate vss 10f
+cw_top top vss 10f
+cw_lgate lgate vss 30f
+cw_vl vl vss 20f
+cw_out_line out_line vss 15f
+cw_dump_line dump_line vss 15f
+.ends

@@ -1,0 +1,218 @@
+package require tcltest
+namespace import ::tcltest::*
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here .. benches measure.tcl]
+set cases [file join $here cases]
+
+proc near {a b {tolerance 1e-9}} {
+    expr {abs($a - $b) <= $tolerance * max(1.0, abs($b))}
+}
+
+# tables
+
+test table-good {columns by name} -body {
+    set table [measure::read_table [file join $cases table_good.dat]]
+    list [measure::column $table a] [measure::column $table b]
+} -result {{1.0e+00 3.0e+00} {-2.0e+00 -4.0e+00}}
+
+foreach {name file pattern} {
+    missing table_absent.dat "no data file*"
+    garbled table_garbled.dat "*not a number: abc"
+    ragged table_ragged.dat "*3 fields, expected 2"
+    header-only table_header_only.dat "*header but no data"
+    empty table_empty.dat "*empty"
+    nan table_nan.dat "*not a number: nan"
+    no-header table_no_header.dat "*no column names"
+} {
+    test table-$name "a bad table is an error" -body {
+        measure::read_table [file join $cases $file]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test table-unknown-column {asking for a column that is not there} -body {
+    measure::column [measure::read_table [file join $cases table_good.dat]] c
+} -returnCodes error -match glob -result "no column c*"
+
+# window average
+
+test window-ramp {mean of a ramp is its midpoint} -body {
+    near [measure::window_mean {0 1 2 3 4 5 6 7 8 9 10} {0 1 2 3 4 5 6 7 8 9 10} 2.5 4.5] 3.5
+} -result 1
+
+test window-step {time weighting across a step} -body {
+    near [measure::window_mean {0 1 1 3} {0 0 2 2} 0 3] [expr {4.0 / 3.0}]
+} -result 1
+
+test window-outside {window past the record} -body {
+    measure::window_mean {0 1 2} {1 1 1} 1 3
+} -returnCodes error -match glob -result "*outside the record*"
+
+# ladder ratio
+
+test ratio-exact {binary currents} -body {
+    near [measure::ratio_error {1 2 4 8 16 32 64 128}] 0.0
+} -result 1
+
+test ratio-first {high ratio at the first pair} -body {
+    near [measure::ratio_error {1 2.3 4.6 9.2}] 0.3
+} -result 1
+
+test ratio-last {high ratio at the last pair} -body {
+    near [measure::ratio_error {1 2 4 9.2}] 0.3
+} -result 1
+
+test ratio-worst-first {worst before a smaller error} -body {
+    near [measure::ratio_error {1 2.3 4.6 9.66}] 0.3
+} -result 1
+
+test ratio-worst-last {worst after a smaller error} -body {
+    near [measure::ratio_error {1 2.1 4.2 9.66}] 0.3
+} -result 1
+
+test ratio-low {a ratio below two counts by its size} -body {
+    near [measure::ratio_error {1 1.8 3.6}] 0.2
+} -result 1
+
+test ratio-zero {a dead branch is an error} -body {
+    measure::ratio_error {1 0 4}
+} -returnCodes error -match glob -result "*not positive"
+
+test ratio-single {one current gives no ratio} -body {
+    measure::ratio_error {1}
+} -returnCodes error -match glob -result "need at least two*"
+
+# binary weights
+
+test weight-exact {exact binary shares of the full code} -body {
+    near [measure::weight_error_pct 255.0 {1 2 4 8 16 32 64 128}] 0.0
+} -result 1
+
+test weight-low-bit {five percent on bit 0, then a smaller error} -body {
+    near [measure::weight_error_pct 255.0 {1.05 2 4 8 16 32 64 126.72}] 5.0
+} -result 1
+
+test weight-high-bit {a smaller error, then five percent low on bit 7} -body {
+    near [measure::weight_error_pct 255.0 {1.01 2 4 8 16 32 64 121.6}] 5.0
+} -result 1
+
+test weight-scale {shares scale with the full-code current} -body {
+    near [measure::weight_error_pct 7.97e-6 [lmap k {0 1 2 3 4 5 6 7} {expr {7.97e-6 * (1 << $k) / 255.0}}]] 0.0
+} -result 1
+
+test weight-dead {no full-code current} -body {
+    measure::weight_error_pct 0 {1 2}
+} -returnCodes error -match glob -result "*not positive"
+
+# settling
+
+test settle-rise {rise through the band, interpolated} -body {
+    near [measure::settle_time {0 1 2 3 4 5} {0 0 0 0.5 1 1} 1.0 0.05] 3.9
+} -result 1
+
+test settle-fall {overshoot settling from above} -body {
+    near [measure::settle_time {0 1 2 3 4} {2 2 1.5 1 1} 1.0 0.05] 2.9
+} -result 1
+
+test settle-ring {the last excursion counts, not the first entry} -body {
+    near [measure::settle_time {0 1 2 3 4 5 6} {0 1 1 0.5 1 1 1} 1.0 0.05] 3.9
+} -result 1
+
+test settle-never {a record that ends outside the band never settled} -body {
+    measure::settle_time {0 1 2 3} {0 0.001 0.001 0.001} 1.0 0.05
+} -returnCodes error -match glob -result "record ends*"
+
+test settle-stuck-high {a record that ends above the band never settled} -body {
+    measure::settle_time {0 1 2 3} {0 1.2 1.2 1.2} 1.0 0.05
+} -returnCodes error -match glob -result "record ends*"
+
+test settle-dead {a final value of zero is an error} -body {
+    measure::settle_time {0 1} {0 0} 0 0.05
+} -returnCodes error -match glob -result "*not positive"
+
+# supply shift
+
+test shift-up {two percent up} -body {
+    near [measure::shift_pct 1.0 1.02] 2.0
+} -result 1
+
+test shift-down {two percent down, against the low supply's current} -body {
+    near [measure::shift_pct 1.02 1.0] [expr {0.02 / 1.02 * 100}]
+} -result 1
+
+test shift-dead {a dead reference is an error} -body {
+    measure::shift_pct 0 1
+} -returnCodes error -match glob -result "*must be positive"
+
+# compliance
+
+test compliance-low-end {droop at the low end} -body {
+    near [measure::compliance_error_pct {0.2 0.3 0.6 0.9 1.08} {0.5 0.98 1 1 1.01} 0.3 1.08 0.6] 2.0
+} -result 1
+
+test compliance-high-end {rise at the high end} -body {
+    near [measure::compliance_error_pct {0.2 0.3 0.6 0.9 1.08} {0.5 0.99 1 1 1.02} 0.3 1.08 0.6] 2.0
+} -result 1
+
+test compliance-reference {reference interpolated at vdd/2} -body {
+    near [measure::compliance_error_pct {0.3 0.5 0.7 1.0} {1.0 1.0 1.2 1.2} 0.3 1.0 0.6] [expr {0.1 / 1.1 * 100}]
+} -result 1
+
+test compliance-short {a sweep short of the range is an error} -body {
+    measure::compliance_error_pct {0.4 0.6 1.08} {1 1 1} 0.3 1.08 0.6
+} -returnCodes error -match glob -result "*does not cover*"
+
+# phase margin
+
+proc loop_table {poles dc} {
+    set freqs {}
+    set gains {}
+    set phases {}
+    for {set i 0} {$i <= 300} {incr i} {
+        set f [expr {pow(10, -2 + $i * 0.03)}]
+        set magnitude $dc
+        set phase 0.0
+        foreach pole $poles {
+            set magnitude [expr {$magnitude / sqrt(1 + ($f / $pole) ** 2)}]
+            set phase [expr {$phase - atan($f / $pole) * 180 / acos(-1)}]
+        }
+        # report wrapped into (-180, 180], as a simulator does
+        set wrapped [expr {fmod($phase + 540.0, 360.0) - 180.0}]
+        lappend freqs $f
+        lappend gains [expr {20 * log10($magnitude)}]
+        lappend phases $wrapped
+    }
+    return [list $freqs $gains $phases]
+}
+
+test pm-one-pole {one pole gives about 90 degrees} -body {
+    lassign [measure::phase_margin {*}[loop_table {1.0} 100.0]] margin crossing
+    list [near $margin 90.573 2e-3] [near $crossing 99.995 2e-3]
+} -result {1 1}
+
+test pm-two-poles {two poles} -body {
+    lassign [measure::phase_margin {*}[loop_table {1.0 1000.0} 1000.0]] margin crossing
+    near $margin 51.900 2e-3
+} -result 1
+
+test pm-three-poles {three poles, phase wrapped past -180 before the crossing} -body {
+    lassign [measure::phase_margin {*}[loop_table {1.0 10.0 20.0} 1000.0]] margin crossing
+    list [near $margin -59.745 2e-3] [near $crossing 57.071 2e-3]
+} -result {1 1}
+
+test pm-no-crossing {gain above 0 dB over the whole sweep} -body {
+    lassign [loop_table {1.0} 1e9] freqs gains phases
+    measure::phase_margin $freqs $gains $phases
+} -returnCodes error -match glob -result "*never falls to 0 dB*"
+
+test pm-no-gain {gain below 0 dB from the start} -body {
+    lassign [loop_table {1.0} 0.5] freqs gains phases
+    measure::phase_margin $freqs $gains $phases
+} -returnCodes error -match glob -result "*no crossing above it"
+
+test pm-sign {a return ratio of the wrong sign} -body {
+    lassign [loop_table {1.0} 100.0] freqs gains phases
+    measure::phase_margin $freqs $gains [lmap p $phases {expr {$p + 180.0}}]
+} -returnCodes error -match glob -result "*not negative feedback"
+
+cleanupTests

@@ -1,0 +1,46 @@
+# moibias
+
+moibias is a programmable bias current generator for analog blocks on IHP SG13G2. A self-biased beta-multiplier sets a master current of 2 uA, a cascoded PMOS mirror feeds four times that into a MOS R-2R current splitter, and eight static code pins steer its binary branches to the output line or to a dump line. A regulated NMOS mirror sinks the summed current at `iout`: about 31.25 nA a step, 7.97 uA at code 255. It runs from 1.08 to 1.32 V on sg13_lv devices over -40 to 85 C, untrimmed.
+
+```
+startup --kick--> reference --pgate, pcas--> feed --top (8 uA)--> ladder --out_line---> output_mirror --> iout (sink)
+                                               |  lgate, vl          ^      --dump_line-->      ^
+                                               +---------------------+--------------------------+ vl
+                                                       code0..code7 -+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Use
+
+    make          # the whole circuit at typical: output current at codes 0, 1, 2, 4, ..., 128 and 255
+    make check    # what CI runs: tool checks, unit tests, signoff run on every configuration, open items
+
+`make corners` runs every bench at the three corners one at a time, for design work.
+
+## Pins
+
+| pin | direction | function |
+| --- | --- | --- |
+| vdd | supply | 1.08 to 1.32 V |
+| vss | supply | ground |
+| code0 .. code7 | input | static CMOS code, code7 the most significant bit (4 uA) |
+| iout | output | sinks code x I_LSB, from 0.3 V to vdd |
+
+## Tools
+
+moibias needs `signoff` (the sign-off command, installed on the machine), ngspice with the kit's OSDI models, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The Makefile sets `PDK=ihp-sg13g2` itself. `.ci/run` installs make and Tcl from Debian's packages where they are missing, and stops with the name of any other tool that is missing.
+
+`signoff run signoff/moibias.toml` judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which `make check` prints.
+
+## Files
+
+| folder | contents |
+| --- | --- |
+| spice/ | one block a file: reference, startup, feed, ladder, output_mirror, and the top level moibias |
+| benches/ | ngspice testbenches, and `measure.tcl` and `post.tcl`, which turn their records into figures |
+| signoff/ | the sign-off configuration, its copy of the locked limits, and the list of open items |
+| tests/ | unit tests of the measurement code, with their inputs in tests/cases/ |
+| doc/ | design review, design notes and datasheet |
