@@ -199,6 +199,26 @@ proc measure::settle_time {times values final band} {
     return [expr {$t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}]
 }
 
+# running state
+#
+# current is the master current as the circuit ran, running its value in an
+# operating point held in the running state with the start-up's injector cut.
+# A dead reference, a reference still pushed by its injector, or one that
+# ran to another state, is an error.
+
+proc measure::check_running {current running injector {floor 0.3e-6} {match 0.03} {leak 0.01}} {
+    if {$running < $floor} {
+        error "no running state: [format %.3g $running] A with the injector cut"
+    }
+    if {abs($current / $running - 1.0) > $match} {
+        error "master current [format %.4g $current] A is [format %.2f [expr {100.0 * ($current / $running - 1.0)}]] % off its running value [format %.4g $running] A"
+    }
+    if {$injector > $leak * $running} {
+        error "the injector still carries [format %.2f [expr {100.0 * $injector / $running}]] % of the master current"
+    }
+    return 1
+}
+
 # supply shift
 
 proc measure::shift_pct {low high} {

@@ -90,6 +90,33 @@ proc post::compliance {folder} {
     figure error_pct [measure::compliance_error_pct $volts $currents 0.3 $vdd [expr {$vdd / 2.0}]]
 }
 
+proc post::startup {folder} {
+    set running [lindex [measure::column [load $folder startup_final.dat] running_current] 0]
+    set wave [load $folder startup.dat]
+    set times [measure::column $wave time]
+    set master [measure::column $wave master_current]
+    set injector [measure::column $wave injector_current]
+    measure::check_running [lindex $master end] $running [lindex $injector end]
+    figure im_ua [expr {$running * 1e6}]
+    figure settle_us [expr {[measure::settle_time $times $master $running 0.05] * 1e6}]
+}
+
+proc post::supply {folder} {
+    set table [load $folder supply.dat]
+    set supplies [measure::column $table supply]
+    if {[llength $supplies] != 3 || abs([lindex $supplies 1] - 1.08) > 1e-6
+            || abs([lindex $supplies 2] - 1.32) > 1e-6} {
+        error "supply.dat holds supplies $supplies, expected the corner's, 1.08 and 1.32 V"
+    }
+    foreach current [measure::column $table master_current] running [measure::column $table running_current] \
+            injector [measure::column $table injector_current] {
+        measure::check_running $current $running $injector 0.3e-6 0.01
+    }
+    set currents [measure::column $table master_current]
+    figure im_ua [expr {[lindex $currents 0] * 1e6}]
+    figure shift_pct [measure::shift_pct [lindex $currents 1] [lindex $currents 2]]
+}
+
 proc post::main {arguments} {
     lassign $arguments bench folder
     if {$folder eq ""} {
@@ -98,7 +125,7 @@ proc post::main {arguments} {
         }
         set folder $::env(SIGNOFF_DIR)
     }
-    if {$bench ni {ladder top compliance}} {
+    if {$bench ni {ladder top compliance startup supply}} {
         error "unknown bench '$bench'"
     }
     $bench $folder

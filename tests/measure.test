@@ -130,6 +130,28 @@ test settle-dead {a final value of zero is an error} -body {
     measure::settle_time {0 1} {0 0} 0 0.05
 } -returnCodes error -match glob -result "*not positive"
 
+# running state
+
+test running-good {a running reference} -body {
+    measure::check_running 2.0e-6 2.01e-6 1e-12
+} -result 1
+
+test running-dead {no running state at all} -body {
+    measure::check_running 1e-12 1e-12 0
+} -returnCodes error -match glob -result "no running state*"
+
+test running-low {a partial start, low} -body {
+    measure::check_running 1.9e-6 2.0e-6 0
+} -returnCodes error -match glob -result "*-5.00 % off*"
+
+test running-high {pushed high} -body {
+    measure::check_running 2.1e-6 2.0e-6 0
+} -returnCodes error -match glob -result "*5.00 % off*"
+
+test running-injector {the injector still conducts} -body {
+    measure::check_running 2.0e-6 2.0e-6 4e-8
+} -returnCodes error -match glob -result "*injector still carries 2.00 %*"
+
 # supply shift
 
 test shift-up {two percent up} -body {

@@ -53,6 +53,40 @@ test compliance-missing {no record} -body {
     post compliance [file join $cases absent]
 } -returnCodes error -match glob -result "*no data file*"
 
+# start-up
+
+test startup-good {settling from the running state of the same sample} -body {
+    set result [figures [post startup [file join $cases startup_good]]]
+    list [near [dict get $result settle_us] 8.75] [near [dict get $result im_ua] 2.0]
+} -result {1 1}
+
+test startup-dead {a reference that never started} -body {
+    post startup [file join $cases startup_dead]
+} -returnCodes error -match glob -result "*off its running value*"
+
+test startup-stuck {an injector that never lets go} -body {
+    post startup [file join $cases startup_stuck]
+} -returnCodes error -match glob -result "*off its running value*"
+
+test startup-missing {no operating point} -body {
+    post startup [file join $cases ladder_good]
+} -returnCodes error -match glob -result "*no data file*"
+
+# supply
+
+test supply-good {shift from 1.08 to 1.32 V} -body {
+    set result [figures [post supply [file join $cases supply_good]]]
+    list [near [dict get $result shift_pct] [expr {0.03 / 1.99 * 100}]] [near [dict get $result im_ua] 2.0]
+} -result {1 1}
+
+test supply-stuck {an injector still on at 1.08 V} -body {
+    post supply [file join $cases supply_stuck]
+} -returnCodes error -match glob -result "*off its running value*"
+
+test supply-short {a record without 1.32 V} -body {
+    post supply [file join $cases supply_short]
+} -returnCodes error -match glob -result "*expected the corner's*"
+
 # top, on a record written here: 31.25 nA steps, bit 3 three percent high
 
 proc write_top {folder {bit3 1.03} {codes {0 1 2 4 8 16 32 64 128 255}}} {

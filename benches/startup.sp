@@ -1,0 +1,44 @@
+moibias startup: master current after a 10 us supply ramp
+
+vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
+xref vdd 0 pgate pcas ngate ncas reference
+xsu vdd 0 pgate ngate startup
+xfeed vdd 0 pgate pcas top lgate vl feed
+
+* one ladder unit loads the feed
+xload 0 lgate top top sg13_lv_pmos w=40u l=8u ng=4
+
+* wire load estimates, routes between blocks
+cw_pgate pgate 0 20f
+cw_pcas pcas 0 15f
+cw_ngate ngate 0 10f
+cw_top top 0 10f
+cw_lgate lgate 0 30f
+cw_vl vl 0 20f
+
+* guesses for the running state
+.nodeset v(ngate)=0.3 v(ncas)=0.48 v(pgate)={vdd-0.45} v(pcas)={vdd-0.55}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+
+* The final value comes from an operating point of this same sample, held in
+* the running state with the injector cut to a millionth. A transient alone
+* would settle just as well to a dead or a stuck reference.
+alter @n.xsu.xinj.nsg13_lv_nmos[mult]=1e-6
+op
+let running_current = v(xref.s2) / @n.xref.xrs.nr1[r_dc]
+let resistance = @n.xref.xrs.nr1[r_dc]
+set resistance = $&resistance
+wrdata startup_final.dat running_current
+alter @n.xsu.xinj.nsg13_lv_nmos[mult]=1
+
+save v(xref.s2) @n.xsu.xinj.nsg13_lv_nmos[ids]
+tran 0.1u 60u 0 0.2u
+let master_current = v(xref.s2) / $resistance
+let injector_current = abs(@n.xsu.xinj.nsg13_lv_nmos[ids])
+wrdata startup.dat master_current injector_current
+.endc
+.end

@@ -1,0 +1,36 @@
+.subckt feed vdd vss pgate pcas top lgate vl
+
+* ladder feed, 8 units for 4 i_m
+xt1 t1 pgate vdd vdd sg13_lv_pmos w=4u l=2u       ; mirror unit, i_m/2 each
+xt2 t2 pgate vdd vdd sg13_lv_pmos w=4u l=2u
+xt3 t3 pgate vdd vdd sg13_lv_pmos w=4u l=2u
+xt4 t4 pgate vdd vdd sg13_lv_pmos w=4u l=2u
+xt5 t5 pgate vdd vdd sg13_lv_pmos w=4u l=2u
+xt6 t6 pgate vdd vdd sg13_lv_pmos w=4u l=2u
+xt7 t7 pgate vdd vdd sg13_lv_pmos w=4u l=2u
+xt8 t8 pgate vdd vdd sg13_lv_pmos w=4u l=2u
+xtc1 top pcas t1 vdd sg13_lv_pmos w=8u l=0.5u     ; cascode unit
+xtc2 top pcas t2 vdd sg13_lv_pmos w=8u l=0.5u
+xtc3 top pcas t3 vdd sg13_lv_pmos w=8u l=0.5u
+xtc4 top pcas t4 vdd sg13_lv_pmos w=8u l=0.5u
+xtc5 top pcas t5 vdd sg13_lv_pmos w=8u l=0.5u
+xtc6 top pcas t6 vdd sg13_lv_pmos w=8u l=0.5u
+xtc7 top pcas t7 vdd sg13_lv_pmos w=8u l=0.5u
+xtc8 top pcas t8 vdd sg13_lv_pmos w=8u l=0.5u
+
+* lgate string, one unit
+xg g1 pgate vdd vdd sg13_lv_pmos w=4u l=2u        ; mirror unit, i_m/2
+xgc lgate pcas g1 vdd sg13_lv_pmos w=8u l=0.5u    ; cascode unit
+
+* nine equal segments of 22.2k make r_g, so lgate is 200k times i_m/2. vl taps
+* seven segments above vss (7/9 of lgate), and moving the tap changes the ratio.
+xr1 lgate s1 vss rppd w=1u l=85.7u b=0           ; same width as r_s, to track it
+xr2 s1 vl vss rppd w=1u l=85.7u b=0
+xr3 vl s3 vss rppd w=1u l=85.7u b=0
+xr4 s3 s4 vss rppd w=1u l=85.7u b=0
+xr5 s4 s5 vss rppd w=1u l=85.7u b=0
+xr6 s5 s6 vss rppd w=1u l=85.7u b=0
+xr7 s6 s7 vss rppd w=1u l=85.7u b=0
+xr8 s7 s8 vss rppd w=1u l=85.7u b=0
+xr9 s8 vss vss rppd w=1u l=85.7u b=0
+.ends
