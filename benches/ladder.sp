@@ -1,18 +1,21 @@
-moibias ladder: branch ratios at the output, one-hot codes
+moibias ladder: branch ratios at the output, one-hot codes from a supply ramp
 .include spice/moibias.sp
 
-vdd vdd 0 {vdd}
+.param ramp=10u first=80u step=30u edge=100n
+
+* supply ramp
+vdd vdd 0 pwl(0 0 {ramp} {vdd})
 xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 iout moibias
 
-* code pins, each through its driver's resistance
-vcode0 d0 0 0
-vcode1 d1 0 0
-vcode2 d2 0 0
-vcode3 d3 0 0
-vcode4 d4 0 0
-vcode5 d5 0 0
-vcode6 d6 0 0
-vcode7 d7 0 0
+* one-hot codes 1, 2, 4, ..., 128 through the drivers' resistance
+vcode0 d0 0 pwl(0 0 {ramp} {vdd} {first} {vdd} {first+edge} 0)
+vcode1 d1 0 pwl(0 0 {first} 0 {first+edge} {vdd} {first+step} {vdd} {first+step+edge} 0)
+vcode2 d2 0 pwl(0 0 {first+step} 0 {first+step+edge} {vdd} {first+2*step} {vdd} {first+2*step+edge} 0)
+vcode3 d3 0 pwl(0 0 {first+2*step} 0 {first+2*step+edge} {vdd} {first+3*step} {vdd} {first+3*step+edge} 0)
+vcode4 d4 0 pwl(0 0 {first+3*step} 0 {first+3*step+edge} {vdd} {first+4*step} {vdd} {first+4*step+edge} 0)
+vcode5 d5 0 pwl(0 0 {first+4*step} 0 {first+4*step+edge} {vdd} {first+5*step} {vdd} {first+5*step+edge} 0)
+vcode6 d6 0 pwl(0 0 {first+5*step} 0 {first+5*step+edge} {vdd} {first+6*step} {vdd} {first+6*step+edge} 0)
+vcode7 d7 0 pwl(0 0 {first+6*step} 0 {first+6*step+edge} {vdd})
 rcode0 d0 c0 1k
 rcode1 d1 c1 1k
 rcode2 d2 c2 1k
@@ -28,32 +31,24 @@ xload iout iout load load sg13_lv_pmos w=10u l=1u ng=2
 
 .control
 set num_threads=1
-op
-let supply = v(vdd)
-set vsup = $&supply
-echo "code iout" > ladder.dat
+set wr_singlescale
+set wr_vecnames
+save vload#branch
 
-foreach code 1 2 4 8 16 32 64 128
-  let c = $code
-  let b0 = $vsup * (c - 2*floor(c/2))
-  let b1 = $vsup * (floor(c/2) - 2*floor(c/4))
-  let b2 = $vsup * (floor(c/4) - 2*floor(c/8))
-  let b3 = $vsup * (floor(c/8) - 2*floor(c/16))
-  let b4 = $vsup * (floor(c/16) - 2*floor(c/32))
-  let b5 = $vsup * (floor(c/32) - 2*floor(c/64))
-  let b6 = $vsup * (floor(c/64) - 2*floor(c/128))
-  let b7 = $vsup * (floor(c/128) - 2*floor(c/256))
-  alter vcode0 dc = $&b0
-  alter vcode1 dc = $&b1
-  alter vcode2 dc = $&b2
-  alter vcode3 dc = $&b3
-  alter vcode4 dc = $&b4
-  alter vcode5 dc = $&b5
-  alter vcode6 dc = $&b6
-  alter vcode7 dc = $&b7
-  op
-  let current = -i(vload)
-  echo "$code $&current" >> ladder.dat
-end
+* averaging windows, 10 us ending 1 us before each edge of the code sequence above
+echo "code start stop" > ladder_steps.dat
+echo "1 70e-6 79e-6" >> ladder_steps.dat
+echo "2 100e-6 109e-6" >> ladder_steps.dat
+echo "4 130e-6 139e-6" >> ladder_steps.dat
+echo "8 160e-6 169e-6" >> ladder_steps.dat
+echo "16 190e-6 199e-6" >> ladder_steps.dat
+echo "32 220e-6 229e-6" >> ladder_steps.dat
+echo "64 250e-6 259e-6" >> ladder_steps.dat
+echo "128 280e-6 289e-6" >> ladder_steps.dat
+
+* a 200 ns step stopped at code edges with 'timestep too small'
+tran 100n 290u 0 50n
+let output_current = -vload#branch
+wrdata ladder.dat output_current
 .endc
 .end

@@ -256,8 +256,9 @@ proc measure::compliance_error_pct {volts currents vmin vmax vref} {
 #
 # gain_db and phase_deg are the return ratio of a negative-feedback loop,
 # signed so that its phase starts near 0 at low frequency. The phase is
-# unwrapped, and the margin is 180 degrees plus the phase at the first
-# downward crossing of 0 dB, interpolated on log frequency.
+# unwrapped. The margin is 180 degrees plus the phase at a downward crossing
+# of 0 dB, interpolated on log frequency, and the worst of all such
+# crossings counts, because a loop can cross more than once.
 
 proc measure::unwrap {phases} {
     set result {}
@@ -282,8 +283,9 @@ proc measure::unwrap {phases} {
 }
 
 proc measure::phase_margin {freqs gain_db phase_deg} {
-    if {[llength $freqs] < 2} {
-        error "need a frequency sweep"
+    if {[llength $freqs] < 2 || [llength $freqs] != [llength $gain_db]
+            || [llength $freqs] != [llength $phase_deg]} {
+        error "need a frequency sweep with a gain and a phase at each point"
     }
     if {[lindex $gain_db 0] <= 0} {
         error "loop gain [lindex $gain_db 0] dB at the lowest frequency: no crossing above it"
@@ -292,6 +294,7 @@ proc measure::phase_margin {freqs gain_db phase_deg} {
     if {abs([lindex $phases 0]) > 90.0} {
         error "phase [lindex $phases 0] at the lowest frequency: loop sign is not negative feedback"
     }
+    set worst {}
     set count [llength $freqs]
     for {set i 1} {$i < $count} {incr i} {
         set g0 [lindex $gain_db [expr {$i - 1}]]
@@ -302,9 +305,18 @@ proc measure::phase_margin {freqs gain_db phase_deg} {
             set p0 [lindex $phases [expr {$i - 1}]]
             set p1 [lindex $phases $i]
             set fraction [expr {$g0 / ($g0 - $g1)}]
-            set phase [expr {$p0 + ($p1 - $p0) * $fraction}]
-            return [list [expr {180.0 + $phase}] [expr {pow(10, $f0 + ($f1 - $f0) * $fraction)}]]
+            set margin [expr {180.0 + $p0 + ($p1 - $p0) * $fraction}]
+            set crossing [expr {pow(10, $f0 + ($f1 - $f0) * $fraction)}]
+            if {$worst eq {} || $margin < [lindex $worst 0]} {
+                set worst [list $margin $crossing]
+            }
         }
     }
-    error "loop gain never falls to 0 dB in the sweep"
+    if {$worst eq {}} {
+        error "loop gain never falls to 0 dB in the sweep"
+    }
+    if {[lindex $gain_db end] > 0} {
+        error "loop gain ends above 0 dB at the top of the sweep"
+    }
+    return $worst
 }

@@ -18,46 +18,54 @@ proc post::load {folder name} {
 # least current that shows the circuit runs; the lowest branch is about 20 nA
 set post::running_floor 2e-9
 
-proc post::ladder {folder} {
-    set table [load $folder ladder.dat]
-    set codes [measure::column $table code]
-    set currents [measure::column $table iout]
-    set expected {1 2 4 8 16 32 64 128}
-    if {[lmap c $codes {expr {int($c)}}] ne $expected} {
-        error "ladder.dat holds codes $codes, expected $expected"
+proc post::steps {folder name codes} {
+    set steps [load $folder ${name}_steps.dat]
+    set wave [load $folder $name.dat]
+    set times [measure::column $wave time]
+    set output [measure::column $wave output_current]
+    set results [dict create]
+    foreach code [measure::column $steps code] start [measure::column $steps start] \
+            stop [measure::column $steps stop] {
+        dict set results [expr {int($code)}] [measure::window_mean $times $output $start $stop]
     }
-    foreach code $codes current $currents {
-        if {$current < $::post::running_floor} {
-            error "code [expr {int($code)}] gives [format %.3g $current] A: the circuit is not running"
+    foreach code $codes {
+        if {![dict exists $results $code]} {
+            error "${name}_steps.dat has no step for code $code"
         }
-        figure iout_code[expr {int($code)}]_na [expr {$current * 1e9}]
+    }
+    return $results
+}
+
+proc post::ladder {folder} {
+    set codes {1 2 4 8 16 32 64 128}
+    set results [steps $folder ladder $codes]
+    set currents {}
+    foreach code $codes {
+        set current [dict get $results $code]
+        if {$current < $::post::running_floor} {
+            error "code $code gives [format %.3g $current] A: the circuit is not running"
+        }
+        figure iout_code${code}_na [expr {$current * 1e9}]
+        lappend currents $current
     }
     figure ratio_error [measure::ratio_error $currents]
 }
 
 proc post::top {folder} {
+    set results [steps $folder top {0 1 2 4 8 16 32 64 128 255}]
     set steps [load $folder top_steps.dat]
     set wave [load $folder top.dat]
     set times [measure::column $wave time]
     set supply [measure::column $wave supply_current]
-    set output [measure::column $wave output_current]
     set lgate [measure::column $wave lgate]
     set vl [measure::column $wave vl]
 
-    set results [dict create]
     set quiescent 0.0
     foreach code [measure::column $steps code] start [measure::column $steps start] \
             stop [measure::column $steps stop] {
-        set code [expr {int($code)}]
-        dict set results $code [measure::window_mean $times $output $start $stop]
         set quiescent [expr {max($quiescent, [measure::window_mean $times $supply $start $stop])}]
-        if {$code == 255} {
+        if {int($code) == 255} {
             set window [list $start $stop]
-        }
-    }
-    foreach code {0 1 2 4 8 16 32 64 128 255} {
-        if {![dict exists $results $code]} {
-            error "top_steps.dat has no step for code $code"
         }
     }
 
@@ -66,7 +74,7 @@ proc post::top {folder} {
         error "full-code current [format %.3g $full] A: the circuit is not running"
     }
     set onehot [lmap code {1 2 4 8 16 32 64 128} {dict get $results $code}]
-    foreach code {0 1 2} {
+    foreach code {0 1 2 4 8 16 32 64 128 255} {
         figure iout_code${code}_na [expr {[dict get $results $code] * 1e9}]
     }
     figure lgate_v [measure::window_mean $times $lgate {*}$window] %.4f
@@ -117,6 +125,36 @@ proc post::supply {folder} {
     figure shift_pct [measure::shift_pct [lindex $currents 1] [lindex $currents 2]]
 }
 
+proc post::loop {folder} {
+    set checks [load $folder loop_checks.dat]
+    set codes [lmap c [measure::column $checks code] {expr {int($c)}}]
+    if {$codes ne {1 2 16 128 254 255}} {
+        error "loop_checks.dat holds codes $codes, expected 1 2 16 128 254 255"
+    }
+    foreach code $codes line [measure::column $checks line_error] drain [measure::column $checks drain_error] {
+        if {$line > 0.04} {
+            error "code $code: the lines are [format %.3f $line] V off vl, so the holders are not holding"
+        }
+        if {$drain > 0.01} {
+            error "code $code: the output drain is [format %.3f $drain] V off out_line"
+        }
+    }
+
+    set worst [dict create]
+    foreach loop {out dump casc} {
+        foreach code $codes {
+            set table [load $folder loop_${code}_$loop.dat]
+            lassign [measure::phase_margin [measure::column $table frequency] \
+                [measure::column $table gain_db] [measure::column $table phase_deg]] margin
+            if {![dict exists $worst $loop] || $margin < [dict get $worst $loop]} {
+                dict set worst $loop $margin
+            }
+        }
+        figure pm_${loop}_deg [dict get $worst $loop] %.2f
+    }
+    figure phase_margin_deg [tcl::mathfunc::min {*}[dict values $worst]] %.2f
+}
+
 proc post::main {arguments} {
     lassign $arguments bench folder
     if {$folder eq ""} {
@@ -125,7 +163,7 @@ proc post::main {arguments} {
         }
         set folder $::env(SIGNOFF_DIR)
     }
-    if {$bench ni {ladder top compliance startup supply}} {
+    if {$bench ni {ladder top compliance startup supply loop}} {
         error "unknown bench '$bench'"
     }
     $bench $folder

@@ -48,7 +48,8 @@ echo "64 350e-6 359e-6" >> top_steps.dat
 echo "128 390e-6 399e-6" >> top_steps.dat
 echo "255 430e-6 439e-6" >> top_steps.dat
 
-tran 100n 440u 0 200n
+* a 200 ns step stopped at code edges with 'timestep too small'
+tran 100n 440u 0 50n
 let supply_current = -vdd#branch
 let output_current = -vload#branch
 let lgate = v(xdut.lgate)

@@ -22,15 +22,23 @@ xtc8 top pcas t8 vdd sg13_lv_pmos w=8u l=0.5u
 xg g1 pgate vdd vdd sg13_lv_pmos w=4u l=2u        ; mirror unit, i_m/2
 xgc lgate pcas g1 vdd sg13_lv_pmos w=8u l=0.5u    ; cascode unit
 
-* nine equal segments of 22.2k make r_g, so lgate is 200k times i_m/2. vl taps
-* seven segments above vss (7/9 of lgate), and moving the tap changes the ratio.
-xr1 lgate s1 vss rppd w=1u l=85.7u b=0           ; same width as r_s, to track it
-xr2 s1 vl vss rppd w=1u l=85.7u b=0
-xr3 vl s3 vss rppd w=1u l=85.7u b=0
-xr4 s3 s4 vss rppd w=1u l=85.7u b=0
-xr5 s4 s5 vss rppd w=1u l=85.7u b=0
-xr6 s5 s6 vss rppd w=1u l=85.7u b=0
-xr7 s6 s7 vss rppd w=1u l=85.7u b=0
-xr8 s7 s8 vss rppd w=1u l=85.7u b=0
-xr9 s8 vss vss rppd w=1u l=85.7u b=0
+* sixteen equal segments of 10k make r_g, so lgate is 160k times i_m/2. vl taps
+* fifteen of them (15/16 of lgate), which keeps every ladder node beyond pinch-off
+* while the ladder's input stays low enough for the feed when hot.
+xr1 lgate vl vss rppd w=1u l=38.46u b=0           ; same width as r_s, to track it
+xr2 vl s2 vss rppd w=1u l=38.46u b=0
+xr3 s2 s3 vss rppd w=1u l=38.46u b=0
+xr4 s3 s4 vss rppd w=1u l=38.46u b=0
+xr5 s4 s5 vss rppd w=1u l=38.46u b=0
+xr6 s5 s6 vss rppd w=1u l=38.46u b=0
+xr7 s6 s7 vss rppd w=1u l=38.46u b=0
+xr8 s7 s8 vss rppd w=1u l=38.46u b=0
+xr9 s8 s9 vss rppd w=1u l=38.46u b=0
+xr10 s9 s10 vss rppd w=1u l=38.46u b=0
+xr11 s10 s11 vss rppd w=1u l=38.46u b=0
+xr12 s11 s12 vss rppd w=1u l=38.46u b=0
+xr13 s12 s13 vss rppd w=1u l=38.46u b=0
+xr14 s13 s14 vss rppd w=1u l=38.46u b=0
+xr15 s14 s15 vss rppd w=1u l=38.46u b=0
+xr16 s15 vss vss rppd w=1u l=38.46u b=0
 .ends

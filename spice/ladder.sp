@@ -32,14 +32,14 @@ xterminal_lower dump_line lgate terminal top sg13_lv_pmos w=40u l=8u ng=4
 
 * code switches
 * short switches have the higher threshold here (halo implant), and an off switch sits at vgs = -vl
-xout0 branch0 code0 out_line vss sg13_lv_nmos w=0.15u l=0.13u $ minimum area, low gate tunnelling
-xdump0 branch0 inverse0 dump_line vss sg13_lv_nmos w=0.15u l=0.13u
-xout1 branch1 code1 out_line vss sg13_lv_nmos w=0.15u l=0.13u
-xdump1 branch1 inverse1 dump_line vss sg13_lv_nmos w=0.15u l=0.13u
-xout2 branch2 code2 out_line vss sg13_lv_nmos w=0.15u l=0.13u
-xdump2 branch2 inverse2 dump_line vss sg13_lv_nmos w=0.15u l=0.13u
-xout3 branch3 code3 out_line vss sg13_lv_nmos w=0.15u l=0.13u
-xdump3 branch3 inverse3 dump_line vss sg13_lv_nmos w=0.15u l=0.13u
+xout0 branch0 code0 out_line vss sg13_lv_nmos w=0.3u l=0.13u $ twice minimum: ngspice stalled at code edges with 0.15 um devices
+xdump0 branch0 inverse0 dump_line vss sg13_lv_nmos w=0.3u l=0.13u
+xout1 branch1 code1 out_line vss sg13_lv_nmos w=0.3u l=0.13u
+xdump1 branch1 inverse1 dump_line vss sg13_lv_nmos w=0.3u l=0.13u
+xout2 branch2 code2 out_line vss sg13_lv_nmos w=0.3u l=0.13u
+xdump2 branch2 inverse2 dump_line vss sg13_lv_nmos w=0.3u l=0.13u
+xout3 branch3 code3 out_line vss sg13_lv_nmos w=0.3u l=0.13u
+xdump3 branch3 inverse3 dump_line vss sg13_lv_nmos w=0.3u l=0.13u
 xout4 branch4 code4 out_line vss sg13_lv_nmos w=0.3u l=0.13u $ width follows branch current, drop under 4 mV
 xdump4 branch4 inverse4 dump_line vss sg13_lv_nmos w=0.3u l=0.13u
 xout5 branch5 code5 out_line vss sg13_lv_nmos w=0.6u l=0.13u
@@ -52,21 +52,21 @@ xdump7 branch7 inverse7 dump_line vss sg13_lv_nmos w=2.4u l=0.13u
 * complements
 * the pins drive the out-line switches directly, because the codes are static levels from the same supply
 xinverter0_p inverse0 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u $ small, load is one switch gate
-xinverter0_n inverse0 code0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinverter0_n inverse0 code0 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xinverter1_p inverse1 code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xinverter1_n inverse1 code1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinverter1_n inverse1 code1 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xinverter2_p inverse2 code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xinverter2_n inverse2 code2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinverter2_n inverse2 code2 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xinverter3_p inverse3 code3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xinverter3_n inverse3 code3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinverter3_n inverse3 code3 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xinverter4_p inverse4 code4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xinverter4_n inverse4 code4 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinverter4_n inverse4 code4 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xinverter5_p inverse5 code5 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xinverter5_n inverse5 code5 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinverter5_n inverse5 code5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xinverter6_p inverse6 code6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xinverter6_n inverse6 code6 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinverter6_n inverse6 code6 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xinverter7_p inverse7 code7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xinverter7_n inverse7 code7 vss vss sg13_lv_nmos w=0.15u l=0.13u
+xinverter7_n inverse7 code7 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
 * wire estimates
 cw_out_line out_line vss 10f $ line along the array

@@ -222,6 +222,27 @@ test pm-three-poles {three poles, phase wrapped past -180 before the crossing} -
     list [near $margin -59.745 2e-3] [near $crossing 57.071 2e-3]
 } -result {1 1}
 
+test pm-two-crossings {a gain bump crosses 0 dB twice; the worse crossing counts} -body {
+    # falls through 0 dB at 10 Hz with phase -60, comes back up, falls again at 1 kHz with phase -150
+    set freqs {1 5 10 20 100 500 1000 2000 10000}
+    set gains {20 6 0 -3 3 6 0 -6 -20}
+    set phases {0 -40 -60 -70 -100 -130 -150 -160 -170}
+    lassign [measure::phase_margin $freqs $gains $phases] margin crossing
+    list [near $margin 30.0] [near $crossing 1000.0]
+} -result {1 1}
+
+test pm-two-crossings-reversed {the same with the worse crossing first} -body {
+    set freqs {1 5 10 20 100 500 1000 2000 10000}
+    set gains {20 6 0 -3 3 6 0 -6 -20}
+    set phases {0 -100 -150 -120 -90 -70 -60 -80 -100}
+    lassign [measure::phase_margin $freqs $gains $phases] margin crossing
+    list [near $margin 30.0] [near $crossing 10.0]
+} -result {1 1}
+
+test pm-ends-high {a sweep that ends with the gain back above 0 dB} -body {
+    measure::phase_margin {1 10 100 1000} {20 -3 -1 2} {0 -90 -100 -110}
+} -returnCodes error -match glob -result "*ends above 0 dB*"
+
 test pm-no-crossing {gain above 0 dB over the whole sweep} -body {
     lassign [loop_table {1.0} 1e9] freqs gains phases
     measure::phase_margin $freqs $gains $phases

@@ -23,20 +23,57 @@ proc near {a b {tolerance 1e-4}} {
     expr {abs($a - $b) <= $tolerance * max(1e-12, abs($b))}
 }
 
-# ladder
+# ladder, on records written here: one step a code, 30 us each
 
-test ladder-good {ratio of the worst neighbours} -body {
-    set result [figures [post ladder [file join $cases ladder_good]]]
-    list [near [dict get $result ratio_error] 0.125] [near [dict get $result iout_code1_na] 31.0]
-} -result {1 1}
+proc write_ladder {folder currents {codes {1 2 4 8 16 32 64 128}}} {
+    file mkdir $folder
+    set channel [open [file join $folder ladder_steps.dat] w]
+    puts $channel "code start stop"
+    set index 0
+    foreach code $codes {
+        set edge [expr {80e-6 + 30e-6 * $index}]
+        puts $channel "$code [expr {$edge - 10e-6}] [expr {$edge - 1e-6}]"
+        incr index
+    }
+    close $channel
 
-test ladder-stopped {a circuit that never started is no pass} -body {
-    post ladder [file join $cases ladder_stopped]
+    set channel [open [file join $folder ladder.dat] w]
+    puts $channel " time output_current"
+    for {set step 0} {$step <= 290} {incr step} {
+        set index [expr {$step < 80 ? 0 : min(7, ($step - 80) / 30 + 1)}]
+        puts $channel "[expr {$step * 1e-6}] [lindex $currents $index]"
+    }
+    close $channel
+}
+
+test ladder-good {ratio of the worst neighbours} -setup {
+    set folder [makeDirectory ladder_good]
+    write_ladder $folder {3.1e-08 6.2e-08 1.24e-07 2.48e-07 4.96e-07 9.92e-07 1.984e-06 4.216e-06}
+} -body {
+    set result [figures [post ladder $folder]]
+    list [near [dict get $result ratio_error] 0.125] [near [dict get $result iout_code1_na] 31.0] \
+        [near [dict get $result iout_code128_na] 4216.0]
+} -cleanup {
+    removeDirectory ladder_good
+} -result {1 1 1}
+
+test ladder-stopped {a circuit that never started is no pass} -setup {
+    set folder [makeDirectory ladder_stopped]
+    write_ladder $folder {3.0e-12 6.1e-12 1.2e-11 2.4e-11 4.9e-11 9.8e-11 1.9e-10 3.9e-10}
+} -body {
+    post ladder $folder
+} -cleanup {
+    removeDirectory ladder_stopped
 } -returnCodes error -match glob -result "*not running*"
 
-test ladder-short {a record with a code missing} -body {
-    post ladder [file join $cases ladder_short]
-} -returnCodes error -match glob -result "*expected 1 2 4*"
+test ladder-short {a schedule with a code missing} -setup {
+    set folder [makeDirectory ladder_short]
+    write_ladder $folder {3.1e-08 6.2e-08 1.24e-07 2.48e-07 4.96e-07 9.92e-07 1.984e-06 4.216e-06} {1 2 4 8 16 32 64}
+} -body {
+    post ladder $folder
+} -cleanup {
+    removeDirectory ladder_short
+} -returnCodes error -match glob -result "*no step for code 128*"
 
 test ladder-missing {no record at all} -body {
     post ladder [file join $cases absent]
@@ -69,7 +106,7 @@ test startup-stuck {an injector that never lets go} -body {
 } -returnCodes error -match glob -result "*off its running value*"
 
 test startup-missing {no operating point} -body {
-    post startup [file join $cases ladder_good]
+    post startup [file join $cases supply_good]
 } -returnCodes error -match glob -result "*no data file*"
 
 # supply
@@ -148,8 +185,67 @@ test top-missing {no record} -body {
     post top [file join $cases absent]
 } -returnCodes error -match glob -result "*no data file*"
 
+# loop, on records written here: a two-pole loop for each code and loop
+
+proc write_loop {folder {second 1000.0} {line_error 0.001}} {
+    file mkdir $folder
+    set channel [open [file join $folder loop_checks.dat] w]
+    puts $channel "code line_error drain_error"
+    foreach code {1 2 16 128 254 255} {
+        puts $channel "$code $line_error 0.0005"
+    }
+    close $channel
+    set pi [expr {acos(-1)}]
+    foreach code {1 2 16 128 254 255} {
+        foreach loop {out dump casc} {
+            # the dump loop at code 2 has its second pole lower
+            set pole [expr {$loop eq "dump" && $code == 2 ? $second : 1000.0}]
+            set channel [open [file join $folder loop_${code}_$loop.dat] w]
+            puts $channel " frequency gain_db phase_deg"
+            for {set i 0} {$i <= 200} {incr i} {
+                set f [expr {pow(10, -1 + $i * 0.04)}]
+                set magnitude [expr {1000.0 / sqrt((1 + $f ** 2) * (1 + ($f / $pole) ** 2))}]
+                set phase [expr {-(atan($f) + atan($f / $pole)) * 180 / $pi}]
+                puts $channel "$f [expr {20 * log10($magnitude)}] $phase"
+            }
+            close $channel
+        }
+    }
+}
+
+test loop-good {worst of all codes and loops} -setup {
+    set folder [makeDirectory loop_good]
+    write_loop $folder 300.0
+} -body {
+    set result [figures [post loop $folder]]
+    # 1000/((1+jf)(1+jf/300)) crosses at 508.3 Hz with 30.66 degrees, the others at 786 Hz with 51.9
+    list [near [dict get $result pm_out_deg] 51.90 1e-3] [near [dict get $result pm_dump_deg] 30.66 2e-3] \
+        [near [dict get $result phase_margin_deg] 30.66 2e-3]
+} -cleanup {
+    removeDirectory loop_good
+} -result {1 1 1}
+
+test loop-not-holding {lines off vl} -setup {
+    set folder [makeDirectory loop_off]
+    write_loop $folder 1000.0 0.2
+} -body {
+    post loop $folder
+} -cleanup {
+    removeDirectory loop_off
+} -returnCodes error -match glob -result "*not holding*"
+
+test loop-missing {a loop record missing} -setup {
+    set folder [makeDirectory loop_short]
+    write_loop $folder
+    file delete [file join $folder loop_254_casc.dat]
+} -body {
+    post loop $folder
+} -cleanup {
+    removeDirectory loop_short
+} -returnCodes error -match glob -result "*no data file*loop_254_casc.dat*"
+
 test unknown-bench {a bench that post does not know} -body {
-    post nosuch [file join $cases ladder_good]
+    post nosuch [file join $cases supply_good]
 } -returnCodes error -match glob -result "*unknown bench*"
 
 cleanupTests

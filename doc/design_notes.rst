@@ -1,0 +1,82 @@
+Design notes
+============
+
+Each note records a failure met while designing, its cause and the fix.
+Figures are from ngspice on the schematic, in the run named.
+
+Reference ran at 5.7 uA
+-----------------------
+
+The first sizing, M1 of 1 um by 2 um with R_S near 26 kOhm as the hand
+estimate gave, ran at 5.7 uA in strong inversion, where the square law
+and not U_T ln 8 sets the source drop. M1 was made 3 um by 3 um, which
+keeps it in moderate inversion, and R_S was set by simulation to
+47.1 kOhm for 2.00 uA at tt (block harness, tt, slow and fast).
+
+Reference mirror left saturation
+--------------------------------
+
+With R_cp at 60 kOhm the PMOS mirror units kept too little V_SD at the
+slow corner and left saturation. R_cp was raised to 80 kOhm and the
+cascodes were widened to 8 um by 0.5 um, so that they need little V_DS.
+Every device on a supply-rejecting path now keeps 42 to 189 mV above its
+saturation voltage at ss, 1.08 V, -40 C.
+
+Master current spread
+---------------------
+
+M1 of 2 um by 1 um gave a 3.6 % sigma of I_M in 20 mismatch seeds at tt.
+At 3 um by 3 um the sigma is 2.1 %.
+
+Start-up is needed in the cold
+------------------------------
+
+With the injector disabled, the reference did not start at the slow
+corner and 1.08 V, and took 45.8 us at 1.32 V. The start-up's sense
+device copies I_M from ``ngate``, which also carries the injector's own
+current, so the injector lets go at 8 % (tt) to 18 % (slow) of I_M and
+the loop completes the start. Two faulty variants were run through the
+``startup`` bench: a sense of 100 um by 1 um, which lets go too early,
+gave no figure at slow, 1.08 V (I_M ended 99.9 % below its running value)
+and 57.3 us at 1.32 V; a pull-up of 1 um by 1 um with a weak sense, which
+never lets go, gave no figure in any of the six runs.
+
+Ladder input too high when hot
+------------------------------
+
+With ``lgate`` at 0.2 V at 27 C, the ladder's input ``top`` reached
+0.815 V at ss, 85 C, 1.08 V, above the 0.78 V that keeps the feed's
+cascode saturated. The ladder's gate window at 85 C is 0.043 to 0.203 V
+(ratio within 0.02 with 5 mV line offsets, and ``top`` below
+vdd - 0.3 V), so ``lgate`` was lowered to 0.16 V at 27 C. The string in
+the feed is now sixteen equal 10 kOhm segments with ``vl`` fifteen
+segments up, which gives 0.159 V and 0.149 V at tt (ladder harness with
+ideal line holders; feed with the reference, tt, slow, fast and ss at
+85 C).
+
+Code switch drop
+----------------
+
+With minimum switches on every bit, the bit 7 on switch dropped 35 mV at
+ss, 85 C, a third of what a line may move. Bits 4 to 7 were widened to
+0.3, 0.6, 1.2 and 2.4 um, which keeps every on switch under 3.3 mV.
+Bits 0 to 3 stay at minimum area, because the gate tunnelling of an on
+switch flows into its branch.
+
+Ladder error when hot
+---------------------
+
+At 85 C the ratio of bits 0 and 1 errs by 0.013 to 0.015 without
+mismatch. The cause is n-well to drain junction leakage of 0.13 to
+0.2 nA per unit, flowing from ``top`` into the lower nodes. Gate
+tunnelling and switch leakage are not the cause. A unit of 60 um by 6 um
+widened the gate window but raised the hot error to 0.018, so the
+40 um by 8 um unit was kept.
+
+Unit gate tunnelling
+--------------------
+
+The units of the top section tunnel 2.2 nA each at ff, 85 C, against a
+budget of 0.4 nA written for one unit. This is 0.04 % of the 5.2 uA that
+these units carry, and it is already in the simulated ratios. The units
+of the least significant sections tunnel at most 0.072 nA.
