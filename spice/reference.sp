@@ -28,11 +28,6 @@ xm2g n2 ngate s2 vss sg13_lv_nmos w=3u l=3u
 xm2h n2 ngate s2 vss sg13_lv_nmos w=3u l=3u
 xrs s2 vss vss rppd w=1u l=182u b=0               ; r_s 47.1k, sets i_m = 2.0 uA at tt
 
-* Decoupling of the mirror gate to its own rail. The holder amplifiers' tails
-* hang on pgate, and their slewing at a code change kicked it hard enough that
-* ngspice stalled on the reference with 'timestep too small'.
-xcdec vdd pgate cap_cmim w=20u l=20u               ; 600 ff
-
 * wire load estimates
 cw_n2 n2 vss 3f
 cw_s2 s2 vss 3f
