@@ -1,13 +1,15 @@
 moibias ladder: branch ratios at the output, one-hot codes from a supply ramp
 .include spice/moibias.sp
 
-.param ramp=10u first=80u step=30u edge=100n
+.param ramp=10u first=150u step=30u edge=100n
 
 * supply ramp
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 iout moibias
 
-* one-hot codes 1, 2, 4, ..., 128 through the drivers' resistance
+* One-hot codes 1, 2, 4, ..., 128 through the drivers' resistance. Code 1 is
+* held 150 us from power-up, because the out line comes down from its
+* start-up overshoot slowly at the slow corner: one sample read 5 % high at 80 us.
 vcode0 d0 0 pwl(0 0 {ramp} {vdd} {first} {vdd} {first+edge} 0)
 vcode1 d1 0 pwl(0 0 {first} 0 {first+edge} {vdd} {first+step} {vdd} {first+step+edge} 0)
 vcode2 d2 0 pwl(0 0 {first+step} 0 {first+step+edge} {vdd} {first+2*step} {vdd} {first+2*step+edge} 0)
@@ -37,17 +39,17 @@ save vload#branch
 
 * averaging windows, 10 us ending 1 us before each edge of the code sequence above
 echo "code start stop" > ladder_steps.dat
-echo "1 70e-6 79e-6" >> ladder_steps.dat
-echo "2 100e-6 109e-6" >> ladder_steps.dat
-echo "4 130e-6 139e-6" >> ladder_steps.dat
-echo "8 160e-6 169e-6" >> ladder_steps.dat
-echo "16 190e-6 199e-6" >> ladder_steps.dat
-echo "32 220e-6 229e-6" >> ladder_steps.dat
-echo "64 250e-6 259e-6" >> ladder_steps.dat
-echo "128 280e-6 289e-6" >> ladder_steps.dat
+echo "1 140e-6 149e-6" >> ladder_steps.dat
+echo "2 170e-6 179e-6" >> ladder_steps.dat
+echo "4 200e-6 209e-6" >> ladder_steps.dat
+echo "8 230e-6 239e-6" >> ladder_steps.dat
+echo "16 260e-6 269e-6" >> ladder_steps.dat
+echo "32 290e-6 299e-6" >> ladder_steps.dat
+echo "64 320e-6 329e-6" >> ladder_steps.dat
+echo "128 350e-6 359e-6" >> ladder_steps.dat
 
 * a 200 ns step stopped at code edges with 'timestep too small'
-tran 100n 290u 0 50n
+tran 100n 360u 0 50n
 let output_current = -vload#branch
 wrdata ladder.dat output_current
 .endc

@@ -80,3 +80,69 @@ The units of the top section tunnel 2.2 nA each at ff, 85 C, against a
 budget of 0.4 nA written for one unit. This is 0.04 % of the 5.2 uA that
 these units carry, and it is already in the simulated ratios. The units
 of the least significant sections tunnel at most 0.072 nA.
+
+Holder offset from the NMOS output resistance
+---------------------------------------------
+
+The kit's NMOS has an Early voltage of only about 2.6 V at these
+lengths, so the first holder amplifier, with plain NMOS output legs, had
+an 8 mV systematic offset and the output copied the out line with a gain
+error of +0.7 % (tt) to +1.3 % (fast). The NMOS legs were cascoded from
+their own 25 nA bias, and the output cascode's amplifier compares the
+output device's drain with ``out_line`` rather than with ``vl``, so the
+holder's own offset does not reach the output. The gain error is now
+under 0.1 % from 20 nA to 10.5 uA at every corner (block harness with
+ideal line currents).
+
+Cascode bias latch
+------------------
+
+Taking the amplifier legs' cascode gate from the amplifier's own output
+gave a second stable state with the output at 0 V. The cascode gate now
+comes from a separate bias branch on ``pgate``.
+
+Slow recovery from code 0
+-------------------------
+
+At code 0 the out-line holder drives its sink's gate to 0 V. On a change
+to code 1 the gate slewed back at about 6 nA into the 430 fF Miller
+capacitor and needed 48 us to settle to 0.5 % at the slow corner. A
+follower on a scaled replica of the sink now holds the gate near the
+level for a few nA, which cuts this to 30 us and takes under 0.4 nA at
+code 1.
+
+Sink leakage and matching
+-------------------------
+
+Long NMOS sinks leak 30 to 80 nA at ff, 85 C with the gate at 0 V, more
+than the least significant branch. The sinks and the output device are
+stacks of short devices, which keep the higher threshold of the kit's
+halo implant: twelve in series of 12 um by 0.13 um leak 0.8 nA there.
+A stack of eight 8 um segments left the output mirror 0.047 of the
+neighbouring ratio error in 40 mismatch seeds; twelve 12 um segments cut
+that to 0.031.
+
+Operating points that fell back to a transient
+----------------------------------------------
+
+With mismatch at -40 C, Newton's method failed on the stacked sinks,
+whose inner nodes have no DC path while they are off, and ngspice fell
+back to a transient operating point that stopped short of the solution.
+In an early ladder bench that stepped the codes by operating points, one
+sample read 0.27 uA at code 64 instead of 1.4 uA. Every simulation now
+runs with a 1 TOhm shunt on each node (``rshunt=1e12``, at most 1.3 pA),
+and the ladder bench steps its codes in one transient from a supply
+ramp, as the circuit does.
+
+Transients stopped at code edges
+--------------------------------
+
+The whole-circuit transients stopped with 'timestep too small' about
+30 % into a code edge, in the tt ladder run and in 9 of 20 slow mismatch
+runs. ngspice named a node of the reference each time, but the stall
+went away when the output mirror was replaced by plain diodes, so it
+came from the holder amplifiers. A charge tolerance of 1e-16 C
+(``chgtol``, against the default 1e-14 C, which is 10 us of a 1 nA
+current) and a time step of at most 50 ns cleared every case that had
+failed. Minimum-width (0.15 um) switches and inverters were also widened
+to 0.3 um while this was investigated.

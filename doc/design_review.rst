@@ -77,6 +77,47 @@ First review
      - One definition, (I_M/2) R_g, with ``vl`` a tap of the same string.
      - ``top`` prints ``lgate_v`` and ``vl_v`` at every corner
 
+Second review
+-------------
+
+A second reading of the plan found two more cases. Both held for the plan
+and both were fixed before the first circuit landed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 8
+     - The ``startup`` bench took the final master current from its own
+       transient. A seed whose reference never starts settles to 95 % of
+       its leakage and passes, and so does a seed whose injector never
+       lets go, with a wrong current. Start-up yield at 1.08 V was not
+       shown.
+     - high
+     - The final value comes from an operating point of the same sample,
+       held in the running state with the injector cut. A run whose
+       transient ends more than 3 % off that value, or whose injector
+       still carries 1 % of the master current, gives no figure and fails.
+       ``supply`` checks its operating points the same way.
+     - rows startup and startup_mismatch (every seed); unit tests of the
+       measurement with a dead and a stuck reference
+   * - 9
+     - With the output cascode's gate on a fixed bias, its source rises by
+       at least U_T ln 255 from code 255 to code 1, so the output device's
+       V_DS moves by 5.5 U_T while the sink sits at ``vl``. With short
+       devices of gm/gds near 30, code 1 errs by about 14 %.
+     - high
+     - A third small amplifier drives the cascode's gate and holds the
+       output device's drain at ``out_line`` (a regulated cascode), so
+       the sink and the output device see the same V_DS at every code.
+     - rows function, function_typical and compliance; ``loop`` prints
+       this loop's margin as ``pm_casc_deg`` within row stability
+
 Not faults, recorded for the design: the start-up circuit was not drawn
 in the plan, so its false states were not judged in the review, and the
 0.04 stretch has no margin with the 40 x 8 um unit.
