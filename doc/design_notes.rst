@@ -144,5 +144,23 @@ went away when the output mirror was replaced by plain diodes, so it
 came from the holder amplifiers. A charge tolerance of 1e-16 C
 (``chgtol``, against the default 1e-14 C, which is 10 us of a 1 nA
 current) and a time step of at most 50 ns cleared every case that had
-failed. Minimum-width (0.15 um) switches and inverters were also widened
-to 0.3 um while this was investigated.
+failed at first. The full sign-off run that followed still lost 14 of
+its 40 mismatch runs at ff, -40 C the same way. Backward Euler steps
+(``maxord=1``) on top of the charge tolerance cleared the four of those
+that were rerun, and every simulation now runs with both. Minimum-width
+(0.15 um) switches and inverters were also widened to 0.3 um while this
+was investigated.
+
+Code 1 read high after power-up
+-------------------------------
+
+In the first full sign-off run the ladder bench read code 1 from 70 to
+79 us after the supply ramp began. At ss, -40 C the out line comes down
+slowly from its start-up overshoot (0.58 V), and in the worst of 40 seeds
+code 1 read 20.03 nA where the settled value is 19.04 nA, which gave a
+ratio error of 0.089 against the 0.1 limit. The same seed held for
+150 us gives 0.026. The bench now holds code 1 for 150 us. During the
+same start-up ``vl`` dipped to -0.13 V for some 15 us, pulled through the
+holder amplifiers' input devices; it has no effect once the circuit runs,
+but the power-up settling of the output is slower than the master
+current's.

@@ -11,7 +11,23 @@ startup --kick--> reference --pgate, pcas--> feed --top (8 uA)--> ladder --out_l
 
 ## Results
 
-RESULTS_TABLE
+All figures come from `signoff run signoff/moibias.toml` on 2026-12-20, on the schematic (no layout is extracted yet), and are the worst over the row's corners and seeds. The verdict of that run was SIGNOFF OPEN: every row is met except the model's, which is not built yet (see `signoff/pending`).
+
+| row | limit | result | worst at | source |
+| --- | --- | --- | --- | --- |
+| neighbouring branch ratio, 40 seeds, 1.08 V, slow and fast, -40 and 85 C | 2 +/- 0.1 | 2 +/- 0.0336 | slow, -40 C, seed 2 | schematic |
+| the same, stretch | 2 +/- 0.04 | 2 +/- 0.0336 | slow, -40 C, seed 2 | schematic |
+| start-up after a 10 us ramp to 1.08 and 1.32 V | at most 50 us | 8.61 us | slow, 1.08 V | schematic |
+| start-up, 40 seeds at 1.08 and 1.32 V, slow and fast, -40 and 85 C | at most 50 us | 8.81 us | slow, -40 C, 1.08 V, seed 22 | schematic |
+| master current shift, 1.08 to 1.32 V | at most 3 % | 0.33 % | fast | schematic |
+| output compliance, full code, 0.3 V to vdd | at most 2 % | 0.0024 % | slow | schematic |
+| full-code current, every corner | 3.5 to 20 uA | 5.37 to 11.48 uA | slow, fast | schematic |
+| full-code current, typical | 7.6 to 8.4 uA | 7.977 uA | tt | schematic |
+| supply current, output excluded, typical | at most 40 uA | 13.36 uA | tt | schematic |
+| one-hot codes against their binary share, typical | at most 5 % | 0.62 % | tt | schematic |
+| the same, every corner | at most 5 % | 1.90 % | fast | schematic |
+| holder and cascode loop phase margin, codes 1 to 255 | at least 45 deg | 66.7 deg | fast | schematic |
+| Verilog-A model against the transistors | within 3 % or 1 nA | not built | | |
 
 ## Use
 
