@@ -32,7 +32,7 @@ xterminal_lower dump_line lgate terminal top sg13_lv_pmos w=40u l=8u ng=4
 
 * code switches
 * short switches have the higher threshold here (halo implant), and an off switch sits at vgs = -vl
-xout0 branch0 code0 out_line vss sg13_lv_nmos w=0.3u l=0.13u $ twice minimum: ngspice stalled at code edges with 0.15 um devices
+xout0 branch0 code0 out_line vss sg13_lv_nmos w=0.3u l=0.13u $ small, keeps gate tunnelling out of the 31 nA branch
 xdump0 branch0 inverse0 dump_line vss sg13_lv_nmos w=0.3u l=0.13u
 xout1 branch1 code1 out_line vss sg13_lv_nmos w=0.3u l=0.13u
 xdump1 branch1 inverse1 dump_line vss sg13_lv_nmos w=0.3u l=0.13u
