@@ -60,8 +60,8 @@ Code switch drop
 With minimum switches on every bit, the bit 7 on switch dropped 35 mV at
 ss, 85 C, a third of what a line may move. Bits 4 to 7 were widened to
 0.3, 0.6, 1.2 and 2.4 um, which keeps every on switch under 3.3 mV.
-Bits 0 to 3 stay at minimum area, because the gate tunnelling of an on
-switch flows into its branch.
+Bits 0 to 3 stay small (0.3 um by 0.13 um), because the gate tunnelling
+of an on switch flows into its branch.
 
 Ladder error when hot
 ---------------------
@@ -147,9 +147,9 @@ current) and a time step of at most 50 ns cleared every case that had
 failed at first. The full sign-off run that followed still lost 14 of
 its 40 mismatch runs at ff, -40 C the same way. Backward Euler steps
 (``maxord=1``) on top of the charge tolerance cleared the four of those
-that were rerun, and every simulation now runs with both. Minimum-width
-(0.15 um) switches and inverters were also widened to 0.3 um while this
-was investigated.
+that were rerun, and every simulation now runs with both. The minimum-width
+(0.15 um) switches and inverter NMOS were also widened to 0.3 um while
+this was investigated, which alone did not cure the stalls.
 
 Code 1 read high after power-up
 -------------------------------

@@ -36,7 +36,7 @@ First review
      - high
      - Lines held at ``vl``, so every off switch sits at V_GS = -vl;
        minimum-length switches (the higher threshold of the kit's short
-       NMOS); minimum-area switches at the least significant bits.
+       NMOS); small switches (0.3 um by 0.13 um) at the least significant bits.
      - row ratio at the fast corner and 85 C; ``top`` at codes 0, 1 and 2
        at the fast corner
    * - 3
