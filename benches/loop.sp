@@ -20,12 +20,12 @@ xfeed vdd 0 pgate pcas top lgate vl feed
 xlad vdd 0 top lgate c0 c1 c2 c3 c4 c5 c6 c7 out_line dump_line ladder
 
 * output mirror pieces, wired as in output_mirror
-xamp_out vdd 0 pgate out_line vl drive_out holder_amp
+xamp_out vdd 0 pgate out_line vl drive_out line_amp
 vprobe_out gate_out drive_out dc 0 ac 0
 iprobe_out 0 gate_out dc 0 ac 0
 xsink_out out_line gate_out 0 line_sink
 
-xamp_dump vdd 0 pgate dump_line vl drive_dump holder_amp
+xamp_dump vdd 0 pgate dump_line vl drive_dump line_amp
 vprobe_dump gate_dump drive_dump dc 0 ac 0
 iprobe_dump 0 gate_dump dc 0 ac 0
 xsink_dump dump_line gate_dump 0 line_sink
@@ -35,6 +35,11 @@ xamp_casc vdd 0 pgate out_line drain drive_casc line_amp
 vprobe_casc gate_casc drive_casc dc 0 ac 0
 iprobe_casc 0 gate_casc dc 0 ac 0
 xcas iout gate_casc drain 0 cascode
+
+xzero vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 zero nonzero zero_detect
+xoff gate_casc zero 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xkeep_switch keep_source nonzero vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xkeep out_line pgate keep_source vdd sg13_lv_pmos w=0.3u l=8u
 
 * wire load estimates, as in the top level and in output_mirror
 cw_pgate pgate 0 20f
@@ -49,6 +54,8 @@ cw_gate_out gate_out 0 10f
 cw_gate_dump gate_dump 0 5f
 cw_drain drain 0 5f
 cw_gate_casc gate_casc 0 3f
+cw_zero zero 0 3f
+cw_nonzero nonzero 0 3f
 
 * code pins, each through its driver's resistance
 vcode0 d0 0 0

@@ -3,7 +3,7 @@ xref vdd vss pgate pcas ngate ncas reference
 xsu vdd vss pgate ngate startup
 xfeed vdd vss pgate pcas top lgate vl feed
 xlad vdd vss top lgate code0 code1 code2 code3 code4 code5 code6 code7 out_line dump_line ladder
-xout vdd vss pgate vl out_line dump_line iout output_mirror
+xout vdd vss pgate vl out_line dump_line code0 code1 code2 code3 code4 code5 code6 code7 iout output_mirror
 
 * wire load estimates, routes between blocks
 cw_pgate pgate vss 20f

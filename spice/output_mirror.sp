@@ -21,25 +21,9 @@ xkr cas cas sr vss sg13_lv_nmos w=2u l=1u               ; copy of xca
 xmr sr sr vss vss sg13_lv_nmos w=0.5u l=8u              ; copy of xma
 .ends line_amp
 
-.subckt holder_amp vdd vss pgate inp inn out
-xamp vdd vss pgate inp inn out line_amp
-
-* Floor on the gate at code 0. A follower keeps out near the gate voltage that
-* a scaled replica of the sink needs for a few nA. At the slow corner code 1
-* then settles to 0.5 % in 30 us after code 0, against 48 us without it. At
-* code 1 the follower takes under 0.4 nA.
-xf1 f2 pgate vdd vdd sg13_lv_pmos w=0.15u l=10u         ; three in series for 1.5 to 6 nA
-xf2 f1 pgate f2 vdd sg13_lv_pmos w=0.15u l=10u
-xf3 fg pgate f1 vdd sg13_lv_pmos w=0.15u l=10u
-xfr fg fg fr vss sg13_lv_nmos w=2u l=0.13u              ; 13 x the follower
-xr1 fr fr fm vss sg13_lv_nmos w=4u l=0.13u              ; scaled replica of the sink
-xr2 fm fr vss vss sg13_lv_nmos w=4u l=0.13u
-xf vdd fg out vss sg13_lv_nmos w=0.15u l=0.13u          ; follower, short for low leakage
-.ends holder_amp
-
 .subckt sink_stack d g s
 x1 d g n1 s sg13_lv_nmos w=12u l=0.13u ng=2             ; short segments keep the halo threshold
-x2 n1 g n2 s sg13_lv_nmos w=12u l=0.13u ng=2            ; twelve in series, 0.8 nA off at ff 85 c
+x2 n1 g n2 s sg13_lv_nmos w=12u l=0.13u ng=2
 x3 n2 g n3 s sg13_lv_nmos w=12u l=0.13u ng=2
 x4 n3 g n4 s sg13_lv_nmos w=12u l=0.13u ng=2
 x5 n4 g n5 s sg13_lv_nmos w=12u l=0.13u ng=2
@@ -49,7 +33,7 @@ x8 n7 g n8 s sg13_lv_nmos w=12u l=0.13u ng=2
 x9 n8 g n9 s sg13_lv_nmos w=12u l=0.13u ng=2
 x10 n9 g n10 s sg13_lv_nmos w=12u l=0.13u ng=2
 x11 n10 g n11 s sg13_lv_nmos w=12u l=0.13u ng=2
-x12 n11 g s s sg13_lv_nmos w=12u l=0.13u ng=2           ; 19 um2 of gate for matching
+x12 n11 g s s sg13_lv_nmos w=12u l=0.13u ng=2
 .ends sink_stack
 
 .subckt line_sink line gate vss
@@ -58,16 +42,52 @@ xcomp gate line cap_cmim w=17u l=17u                    ; miller, 430 fF
 .ends line_sink
 
 .subckt cascode iout gate source vss
-xcas iout gate source vss sg13_lv_nmos w=4u l=0.5u      ; gate stays below 0.6 V at 10 uA
+x1 iout gate n1 vss sg13_lv_nmos w=2u l=0.13u           ; eight short segments, 0.17 nA off at ff 85 c
+x2 n1 gate n2 vss sg13_lv_nmos w=2u l=0.13u
+x3 n2 gate n3 vss sg13_lv_nmos w=2u l=0.13u
+x4 n3 gate n4 vss sg13_lv_nmos w=2u l=0.13u
+x5 n4 gate n5 vss sg13_lv_nmos w=2u l=0.13u
+x6 n5 gate n6 vss sg13_lv_nmos w=2u l=0.13u
+x7 n6 gate n7 vss sg13_lv_nmos w=2u l=0.13u
+x8 n7 gate source vss sg13_lv_nmos w=2u l=0.13u
 xcomp gate vss cap_cmim w=8u l=8u                       ; 100 fF, dominant pole
 .ends cascode
 
-.subckt output_mirror vdd vss pgate vl out_line dump_line iout
+.subckt zero_detect vdd vss code0 code1 code2 code3 code4 code5 code6 code7 zero nonzero
+
+* low and high nibbles
+xpl1 pl1 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpl2 pl2 code1 pl1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xpl3 pl3 code2 pl2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xpl4 low_zero code3 pl3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xnl0 low_zero code0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnl1 low_zero code1 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnl2 low_zero code2 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnl3 low_zero code3 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xph1 ph1 code4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xph2 ph2 code5 ph1 vdd sg13_lv_pmos w=0.3u l=0.13u
+xph3 ph3 code6 ph2 vdd sg13_lv_pmos w=0.3u l=0.13u
+xph4 high_zero code7 ph3 vdd sg13_lv_pmos w=0.3u l=0.13u
+xnh4 high_zero code4 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnh5 high_zero code5 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnh6 high_zero code6 vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnh7 high_zero code7 vss vss sg13_lv_nmos w=0.3u l=0.13u
+
+* combine
+xpa nonzero low_zero vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpb nonzero high_zero vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xna nonzero low_zero na vss sg13_lv_nmos w=0.3u l=0.13u
+xnb na high_zero vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpi zero nonzero vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xni zero nonzero vss vss sg13_lv_nmos w=0.3u l=0.13u
+.ends zero_detect
+
+.subckt output_mirror vdd vss pgate vl out_line dump_line code0 code1 code2 code3 code4 code5 code6 code7 iout
 
 * line holders
-xamp_out vdd vss pgate out_line vl gate_out holder_amp
+xamp_out vdd vss pgate out_line vl gate_out line_amp
 xsink_out out_line gate_out vss line_sink
-xamp_dump vdd vss pgate dump_line vl gate_dump holder_amp
+xamp_dump vdd vss pgate dump_line vl gate_dump line_amp
 xsink_dump dump_line gate_dump vss line_sink
 
 * Output device and regulated cascode. The cascode amplifier compares the
@@ -77,9 +97,20 @@ xdevice drain gate_out vss sink_stack
 xamp_casc vdd vss pgate out_line drain gate_casc line_amp
 xcas iout gate_casc drain vss cascode
 
+* code 0
+* Only leakage reaches the out line at code 0, so the output cascode is turned
+* off, and a small current from pgate keeps the out holder regulating near
+* the code-1 gate voltage, ready for the next code.
+xzero vdd vss code0 code1 code2 code3 code4 code5 code6 code7 zero nonzero zero_detect
+xoff gate_casc zero vss vss sg13_lv_nmos w=0.3u l=0.13u
+xkeep_switch keep_source nonzero vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xkeep out_line pgate keep_source vdd sg13_lv_pmos w=0.3u l=8u ; about 25 nA at tt, near one step
+
 * wire load estimates
 cw_gate_out gate_out vss 10f
 cw_gate_dump gate_dump vss 5f
 cw_drain drain vss 5f
 cw_gate_casc gate_casc vss 3f
+cw_zero zero vss 3f
+cw_nonzero nonzero vss 3f
 .ends output_mirror
