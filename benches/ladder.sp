@@ -1,23 +1,21 @@
-moibias ladder: branch ratios at the output, one-hot codes from a supply ramp
+moibias ladder: branch ratios at the output, one-hot codes as operating points
 .include spice/moibias.sp
 
-.param ramp=10u first=150u step=30u edge=100n
-
-* supply ramp
-vdd vdd 0 pwl(0 0 {ramp} {vdd})
+vdd vdd 0 {vdd}
 xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 iout moibias
 
-* One-hot codes 1, 2, 4, ..., 128 through the drivers' resistance. Code 1 is
-* held 150 us from power-up, because the out line comes down from its
-* start-up overshoot slowly at the slow corner: one sample read 5 % high at 80 us.
-vcode0 d0 0 pwl(0 0 {ramp} {vdd} {first} {vdd} {first+edge} 0)
-vcode1 d1 0 pwl(0 0 {first} 0 {first+edge} {vdd} {first+step} {vdd} {first+step+edge} 0)
-vcode2 d2 0 pwl(0 0 {first+step} 0 {first+step+edge} {vdd} {first+2*step} {vdd} {first+2*step+edge} 0)
-vcode3 d3 0 pwl(0 0 {first+2*step} 0 {first+2*step+edge} {vdd} {first+3*step} {vdd} {first+3*step+edge} 0)
-vcode4 d4 0 pwl(0 0 {first+3*step} 0 {first+3*step+edge} {vdd} {first+4*step} {vdd} {first+4*step+edge} 0)
-vcode5 d5 0 pwl(0 0 {first+4*step} 0 {first+4*step+edge} {vdd} {first+5*step} {vdd} {first+5*step+edge} 0)
-vcode6 d6 0 pwl(0 0 {first+5*step} 0 {first+5*step+edge} {vdd} {first+6*step} {vdd} {first+6*step+edge} 0)
-vcode7 d7 0 pwl(0 0 {first+6*step} 0 {first+6*step+edge} {vdd})
+* One-hot codes 1, 2, 4, ..., 128, then 1 again, as the steps 0 to 8 of a dc
+* sweep. Each step starts from the solution of the one before, and ngspice
+* falls back to gmin stepping where Newton fails from there.
+vstep step 0 0
+bcode0 d0 0 v = {vdd} * (u(0.5 - abs(v(step))) + u(0.5 - abs(v(step) - 8)))
+bcode1 d1 0 v = {vdd} * u(0.5 - abs(v(step) - 1))
+bcode2 d2 0 v = {vdd} * u(0.5 - abs(v(step) - 2))
+bcode3 d3 0 v = {vdd} * u(0.5 - abs(v(step) - 3))
+bcode4 d4 0 v = {vdd} * u(0.5 - abs(v(step) - 4))
+bcode5 d5 0 v = {vdd} * u(0.5 - abs(v(step) - 5))
+bcode6 d6 0 v = {vdd} * u(0.5 - abs(v(step) - 6))
+bcode7 d7 0 v = {vdd} * u(0.5 - abs(v(step) - 7))
 rcode0 d0 c0 1k
 rcode1 d1 c1 1k
 rcode2 d2 c2 1k
@@ -31,26 +29,33 @@ rcode7 d7 c7 1k
 vload load 0 {vdd}
 xload iout iout load load sg13_lv_pmos w=10u l=1u ng=2
 
+* guesses for the running state of the reference
+.nodeset v(xdut.ngate)=0.3 v(xdut.ncas)=0.48 v(xdut.pgate)={vdd-0.45} v(xdut.pcas)={vdd-0.55}
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vload#branch
+save vload#branch xdut.xref.s2 xdut.out_line xdut.dump_line step
 
-* averaging windows, 10 us ending 1 us before each edge of the code sequence above
-echo "code start stop" > ladder_steps.dat
-echo "1 140e-6 149e-6" >> ladder_steps.dat
-echo "2 170e-6 179e-6" >> ladder_steps.dat
-echo "4 200e-6 209e-6" >> ladder_steps.dat
-echo "8 230e-6 239e-6" >> ladder_steps.dat
-echo "16 260e-6 269e-6" >> ladder_steps.dat
-echo "32 290e-6 299e-6" >> ladder_steps.dat
-echo "64 320e-6 329e-6" >> ladder_steps.dat
-echo "128 350e-6 359e-6" >> ladder_steps.dat
-
-* a 200 ns step stopped at code edges with 'timestep too small'
-tran 100n 360u 0 50n
+dc vstep 0 8 1
+let resistance = @n.xdut.xref.xrs.nr1[r_dc]
+set resistance = $&resistance
 let output_current = -vload#branch
-wrdata ladder.dat output_current
+let master_current = v(xdut.xref.s2) / $resistance
+let out_line = v(xdut.out_line)
+let dump_line = v(xdut.dump_line)
+wrdata ladder.dat output_current master_current out_line dump_line
+
+* Code 1 once more with the start-up's injector cut to a millionth. A state
+* that stopped short of the running one shows as a disagreement with the
+* last step, which post.tcl refuses.
+alter @n.xdut.xsu.xinj.nsg13_lv_nmos[mult] = 1e-6
+dc vstep 8 8 1
+let output_current = -vload#branch
+let master_current = v(xdut.xref.s2) / $resistance
+let out_line = v(xdut.out_line)
+let dump_line = v(xdut.dump_line)
+wrdata ladder_cut.dat output_current master_current out_line dump_line
 .endc
 .end

@@ -219,6 +219,39 @@ proc measure::check_running {current running injector {floor 0.3e-6} {match 0.03
     return 1
 }
 
+# simulator log
+#
+# ngspice falls back to a transient operating point when gmin and source
+# stepping fail, and that can stop short of the solution without an error.
+
+proc measure::check_log {path} {
+    if {![file readable $path]} {
+        error "no simulator log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text "\n"] {
+        if {[string match -nocase "*transient op started*" $line]} {
+            error "$path: an operating point fell back to a transient ($line)"
+        }
+    }
+    return 1
+}
+
+# agreement of two readings of one quantity, relative to the first
+
+proc measure::check_agreement {what first second tolerance} {
+    if {$first == 0} {
+        error "$what: zero reference"
+    }
+    set difference [expr {abs($second / $first - 1.0)}]
+    if {$difference > $tolerance} {
+        error "$what: [format %.4g $second] against [format %.4g $first], [format %.3f [expr {100.0 * $difference}]] % apart"
+    }
+    return 1
+}
+
 # supply shift
 
 proc measure::shift_pct {low high} {

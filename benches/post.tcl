@@ -36,19 +36,44 @@ proc post::steps {folder name codes} {
     return $results
 }
 
-proc post::ladder {folder} {
-    set codes {1 2 4 8 16 32 64 128}
-    set results [steps $folder ladder $codes]
-    set currents {}
-    foreach code $codes {
-        set current [dict get $results $code]
+proc post::branch_figures {codes currents} {
+    foreach code $codes current $currents {
         if {$current < $::post::running_floor} {
             error "code $code gives [format %.3g $current] A: the circuit is not running"
         }
         figure iout_code${code}_na [expr {$current * 1e9}]
-        lappend currents $current
     }
     figure ratio_error [measure::ratio_error $currents]
+}
+
+# agreement demanded of the repeated and the injector-cut operating points
+set post::agreement 1e-3
+
+proc post::ladder {folder} {
+    measure::check_log [file join $folder run.log]
+    set sweep [load $folder ladder.dat]
+    set cut [load $folder ladder_cut.dat]
+    set steps [lmap step [measure::column $sweep v-sweep] {expr {round($step)}}]
+    if {$steps ne {0 1 2 3 4 5 6 7 8} || [llength [measure::column $cut v-sweep]] != 1} {
+        error "ladder.dat holds steps $steps, expected 0 to 8, and ladder_cut.dat one step"
+    }
+    set output [measure::column $sweep output_current]
+    if {[lindex [measure::column $sweep master_current] 0] < 0.3e-6} {
+        error "master current [format %.3g [lindex [measure::column $sweep master_current] 0]] A: the reference is not running"
+    }
+
+    measure::check_agreement "code 1 read again" [lindex $output 0] [lindex $output 8] $::post::agreement
+    foreach name {output_current master_current out_line dump_line} {
+        measure::check_agreement "$name with the injector cut" [lindex [measure::column $sweep $name] 8] \
+            [lindex [measure::column $cut $name] 0] $::post::agreement
+    }
+    branch_figures {1 2 4 8 16 32 64 128} [lrange $output 0 7]
+}
+
+proc post::ladder_transient {folder} {
+    set codes {1 2 4 8 16 32 64 128}
+    set results [steps $folder ladder_transient $codes]
+    branch_figures $codes [lmap code $codes {dict get $results $code}]
 }
 
 proc post::top {folder} {
@@ -163,7 +188,7 @@ proc post::main {arguments} {
         }
         set folder $::env(SIGNOFF_DIR)
     }
-    if {$bench ni {ladder top compliance startup supply loop}} {
+    if {$bench ni {ladder ladder_transient top compliance startup supply loop}} {
         error "unknown bench '$bench'"
     }
     $bench $folder
