@@ -4,11 +4,12 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS := signoff ngspice tclsh
+TOOLS := signoff ngspice tclsh magic
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all check tools test signoff pending corners
+.PHONY: all check tools test signoff pending corners layout
 
-all: tools
+all: tools layout
 	signoff sim signoff/moibias.toml top --corner tt
 
 check: tools test signoff pending
@@ -23,8 +24,15 @@ tools:
 test:
 	tclsh tests/all.tcl
 
+# magic writes its cells into the current folder, and a stale generated cell comes back empty
+layout:
+	@mkdir -p build/layout
+	cd build/layout && rm -f *.mag *.gds && \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ladder.tcl > magic.log 2>&1 && \
+	  test -s ladder.gds || { cat magic.log; exit 1; }
+
 # only SIGNOFF PASS is signed off; OPEN means every failure stands in signoff/pending
-signoff:
+signoff: layout
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \

@@ -67,10 +67,4 @@ xinverter6_p inverse6 code6 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xinverter6_n inverse6 code6 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xinverter7_p inverse7 code7 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xinverter7_n inverse7 code7 vss vss sg13_lv_nmos w=0.3u l=0.13u
-
-* wire estimates
-cw_out_line out_line vss 10f $ line along the array
-cw_dump_line dump_line vss 10f $ line along the array
-cw_top top vss 5f
-cw_lgate lgate vss 5f
 .ends ladder

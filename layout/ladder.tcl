@@ -1,0 +1,279 @@
+load ladder
+cellname delete (UNNAMED)
+units microns
+drc off
+
+# array pitch, rows and columns
+set pitch 34.6
+set row_pitch 11.2
+set strips {-16.76 -8.38 0 8.38 16.76}
+
+# column of switches and inverters right of the array
+set column [expr {10 * $pitch + 17.22 + 1.8}]
+set spacing 1.6
+set inverter_x [expr {$column + 2 * $spacing}]
+set pmos_x [expr {$column + 5.0}]
+set tap_x [expr {$pmos_x + 1.2}]
+
+proc rect {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc via {level x y} {
+    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc hwire {layer x1 x2 y {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.15}] [expr {$y + $half}]
+}
+
+proc vwire {layer x y1 y2 {width 0.3}} {
+    set half [expr {$width / 2.0}]
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
+}
+
+proc device {name type x y args} {
+    box values 0 0 0 0
+    magic::gencell sg13g2::$type $name {*}$args viasrc 0 viadrn 0 viagate 0 guard 0
+    select cell $name
+    lassign [box values] x1 y1 x2 y2
+    move to [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
+    select clear
+}
+
+# a pin is a piece of metal2 that a metal3 drop reaches from its net's track
+proc pin {net x y} {
+    lappend ::pins($net) [list $x $y]
+}
+
+# via1 and via2 over a small diffusion contact; reach widens metal1 for its minimum area
+proc contact_stack {x y reach} {
+    rect metal1 [expr {min($x - 0.145, $x + $reach)}] [expr {$y - 0.105}] \
+        [expr {max($x + 0.145, $x + $reach)}] [expr {$y + 0.105}]
+    via 1 $x $y
+    rect metal2 [expr {$x - 0.25}] [expr {$y - 0.15}] [expr {$x + 0.25}] [expr {$y + 0.15}]
+    via 2 $x $y
+}
+
+proc ladder_unit {name row col source drain} {
+    set x [expr {$col * $::pitch}]
+    set y [expr {$row * $::row_pitch}]
+    device $name sg13_lv_pmos $x $y w 10 l 8 nf 4 conn_gates 1
+    lassign [lindex $::slots $row] source_slot drain_slot
+    if {$drain eq ""} {
+        # dummy: gate, source and drain all on one strap
+        rect metal1 [expr {$x - 16.89}] [expr {$y + 4.9}] [expr {$x - 16.63}] [expr {$y + 5.3}]
+        hwire metal2 [expr {$x - 16.76}] [expr {$x + 16.76}] [expr {$y - 2.0}]
+        foreach strip $::strips { via 1 [expr {$x + $strip}] [expr {$y - 2.0}] }
+        pin $source [expr {$x + $source_slot}] [expr {$y - 2.0}]
+        return
+    }
+    hwire metal2 [expr {$x - 8.38}] [expr {$x + 8.38}] [expr {$y - 2.0}]
+    foreach strip {-8.38 8.38} { via 1 [expr {$x + $strip}] [expr {$y - 2.0}] }
+    pin $source [expr {$x + $source_slot}] [expr {$y - 2.0}]
+    hwire metal2 [expr {$x - 16.76}] [expr {$x + 16.76}] [expr {$y + 2.0}]
+    foreach strip {-16.76 0 16.76} { via 1 [expr {$x + $strip}] [expr {$y + 2.0}] }
+    pin $drain [expr {$x + $drain_slot}] [expr {$y + 2.0}]
+}
+
+# drop offsets of the source and drain pins in rows 0, 1 and 2, unique in each column
+set slots {{6.0 2.5} {-2.5 12.0} {-6.0 -12.0}}
+
+# placement: name, row, column, source, drain; row 2 and row 0 hold each shunt pair
+# and the termination point-symmetric about the centre unit, row 1 the series units
+set placement {
+    xterminal_upper 2 9 rail0 terminal
+    xterminal_lower 0 1 terminal dump_line
+    xshunt0_upper 2 1 rail0 shunt0
+    xshunt0_lower 0 9 shunt0 branch0
+    xshunt1_upper 2 8 rail1 shunt1
+    xshunt1_lower 0 2 shunt1 branch1
+    xshunt2_upper 2 2 rail2 shunt2
+    xshunt2_lower 0 8 shunt2 branch2
+    xshunt3_upper 2 7 rail3 shunt3
+    xshunt3_lower 0 3 shunt3 branch3
+    xshunt4_upper 2 3 rail4 shunt4
+    xshunt4_lower 0 7 shunt4 branch4
+    xshunt5_upper 2 6 rail5 shunt5
+    xshunt5_lower 0 4 shunt5 branch5
+    xshunt6_upper 2 4 rail6 shunt6
+    xshunt6_lower 0 6 shunt6 branch6
+    xshunt7_upper 2 5 top shunt7
+    xshunt7_lower 0 5 shunt7 branch7
+    xseries1 1 8 rail1 rail0
+    xseries2 1 2 rail2 rail1
+    xseries3 1 7 rail3 rail2
+    xseries4 1 3 rail4 rail3
+    xseries5 1 6 rail5 rail4
+    xseries6 1 4 rail6 rail5
+    xseries7 1 5 top rail6
+    xdummy0 0 0 top {}
+    xdummy1 0 10 top {}
+    xdummy2 1 0 top {}
+    xdummy3 1 1 top {}
+    xdummy4 1 9 top {}
+    xdummy5 1 10 top {}
+    xdummy6 2 0 top {}
+    xdummy7 2 10 top {}
+}
+
+foreach {name row col source drain} $placement {
+    ladder_unit $name $row $col $source $drain
+    set used($row,$col) [expr {$drain ne ""}]
+}
+
+# gate line: bars along each row, and between rows where both units are on lgate
+foreach row {0 1 2} {
+    set y [expr {$row * $row_pitch}]
+    for {set col 0} {$col < 10} {incr col} {
+        if {$used($row,$col) && $used($row,[expr {$col + 1}])} {
+            set x [expr {$col * $pitch}]
+            rect metal1 [expr {$x + 16.7}] [expr {$y + 5.14}] [expr {$x + $pitch - 16.7}] [expr {$y + 5.3}]
+            rect metal1 [expr {$x + 16.7}] [expr {$y - 5.3}] [expr {$x + $pitch - 16.7}] [expr {$y - 5.14}]
+        }
+    }
+}
+foreach row {0 1} {
+    set y [expr {$row * $row_pitch}]
+    for {set col 0} {$col <= 10} {incr col} {
+        if {$used($row,$col) && $used([expr {$row + 1}],$col)} {
+            set x [expr {$col * $pitch}]
+            rect metal1 [expr {$x - 16.76}] [expr {$y + 5.14}] [expr {$x + 16.76}] [expr {$y + $row_pitch - 5.14}]
+        }
+    }
+}
+
+# n-well over the array, tied to top along both long sides
+set right [expr {10 * $pitch}]
+set bottom_tie -6.12
+set top_tie [expr {2 * $row_pitch + 6.12}]
+rect nwell -17.22 [expr {$bottom_tie - 0.65}] [expr {$right + 17.22}] [expr {$top_tie + 0.65}]
+foreach y [list $bottom_tie $top_tie] {
+    rect nsd -16.5 [expr {$y - 0.18}] [expr {$right + 16.5}] [expr {$y + 0.18}]
+    rect nsc -16.4 [expr {$y - 0.08}] [expr {$right + 16.4}] [expr {$y + 0.08}]
+    rect metal1 -16.5 [expr {$y - 0.13}] [expr {$right + 16.5}] [expr {$y + 0.13}]
+}
+foreach y [list $bottom_tie $top_tie] x {14.0 15.0} {
+    rect metal1 [expr {$x - 0.3}] [expr {$y - 0.13}] [expr {$x + 0.3}] [expr {$y + 0.13}]
+    via 1 $x $y
+    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+    pin top $x $y
+}
+
+# switch slices, one per bit, bottom up; widths as in the schematic
+set widths {0.3 0.3 0.3 0.3 0.3 0.6 1.2 2.4}
+set slice_bottom -4.0
+foreach bit {0 1 2 3 4 5 6 7} width $widths {
+    set gate_y [expr {$slice_bottom + $width + 0.59}]
+    set switch_y [expr {$gate_y - 0.22 - $width / 2.0}]
+    set inverter_y [expr {$gate_y - 0.37}]
+    set inverse_y [expr {$switch_y - $width / 2.0 - 0.22}]
+    set dump_x [expr {$column + $spacing}]
+
+    device xout$bit sg13_lv_nmos $column [expr {$switch_y + 0.095}] w $width l 0.13 nf 1 topc 1 botc 0
+    device xdump$bit sg13_lv_nmos $dump_x [expr {$switch_y - 0.095}] w $width l 0.13 nf 1 topc 0 botc 1
+    device xinverter${bit}_n sg13_lv_nmos $inverter_x [expr {$inverter_y + 0.095}] w 0.3 l 0.13 nf 1 topc 1 botc 0
+    # the inverter pmos's own n-well is off centre, so its box centre lies 0.065 below its origin
+    device xinverter${bit}_p sg13_lv_pmos $pmos_x [expr {$inverter_y + 0.03}] w 0.3 l 0.13 nf 1 topc 1 botc 0
+
+    # code gates
+    hwire metal1 [expr {$column + 0.02}] [expr {$pmos_x - 0.02}] $gate_y 0.16
+    set code_y($bit) $gate_y
+
+    # branch: shared drains, stacked up to the branch track
+    # kept under 0.3 um so that the wide-metal spacing to the code line does not apply
+    set contact_height [expr {min($width - 0.14, 0.26)}]
+    rect metal1 [expr {$column + 0.125}] [expr {$switch_y - $contact_height / 2.0}] \
+        [expr {$dump_x - 0.125}] [expr {$switch_y + $contact_height / 2.0}]
+    contact_stack [expr {$column + $spacing / 2.0}] $switch_y 0
+    pin branch$bit [expr {$column + $spacing / 2.0}] $switch_y
+    set branch_y($bit) $switch_y
+
+    # line and supply contacts
+    contact_stack [expr {$column - 0.255}] $switch_y -0.35
+    contact_stack [expr {$dump_x + 0.255}] $switch_y 0.35
+    contact_stack [expr {$inverter_x - 0.255}] $inverter_y -0.35
+    lappend out_ys $switch_y
+    lappend ground_ys $inverter_y
+
+    # inverse: dump gate, inverter drains
+    hwire metal1 [expr {$dump_x + 0.02}] [expr {$inverter_x + 0.235}] $inverse_y 0.16
+    rect metal1 [expr {$inverter_x + 0.125}] [expr {$inverse_y - 0.08}] [expr {$inverter_x + 0.385}] $inverter_y
+    hwire metal1 [expr {$inverter_x + 0.275}] [expr {$pmos_x - 0.275}] $inverter_y 0.16
+    hwire metal1 [expr {$pmos_x + 0.275}] [expr {$tap_x - 0.15}] $inverter_y 0.16
+
+    set slice_top [expr {$gate_y + 0.15}]
+    if {$bit == 0} { set column_bottom $slice_bottom }
+    set slice_bottom [expr {$slice_top + 0.6}]
+}
+set column_top $slice_top
+
+# out line and vss spines; dump_line reaches its spine as a pin
+vwire metal3 [expr {$column - 0.255}] [lindex $out_ys 0] [lindex $out_ys end]
+pin dump_line [expr {$column + $spacing + 0.255}] [lindex $out_ys 0]
+set tie_y [expr {$column_bottom - 1.0}]
+vwire metal3 [expr {$inverter_x - 0.255}] $tie_y [lindex $ground_ys end]
+
+# substrate tie under the switches, n-well tie beside the inverters
+rect psd [expr {$column - 0.8}] [expr {$tie_y - 0.18}] [expr {$inverter_x + 0.4}] [expr {$tie_y + 0.18}]
+rect psc [expr {$column - 0.7}] [expr {$tie_y - 0.08}] [expr {$inverter_x + 0.3}] [expr {$tie_y + 0.08}]
+rect metal1 [expr {$column - 0.8}] [expr {$tie_y - 0.13}] [expr {$inverter_x + 0.4}] [expr {$tie_y + 0.13}]
+via 1 [expr {$inverter_x - 0.255}] $tie_y
+rect metal2 [expr {$inverter_x - 0.505}] [expr {$tie_y - 0.15}] [expr {$inverter_x - 0.005}] [expr {$tie_y + 0.15}]
+via 2 [expr {$inverter_x - 0.255}] $tie_y
+rect nwell [expr {$inverter_x + 1.0}] [expr {$column_bottom - 0.5}] [expr {$tap_x + 0.6}] [expr {$column_top + 0.5}]
+rect nsd [expr {$tap_x - 0.18}] [expr {$column_bottom - 0.1}] [expr {$tap_x + 0.18}] [expr {$column_top + 0.1}]
+rect nsc [expr {$tap_x - 0.08}] $column_bottom [expr {$tap_x + 0.08}] $column_top
+rect metal1 [expr {$tap_x - 0.15}] [expr {$column_bottom - 0.05}] [expr {$tap_x + 0.15}] [expr {$column_top + 0.05}]
+
+# tracks on metal4, drops on metal3
+set tracks {top rail6 rail5 rail4 rail3 rail2 rail1 rail0 terminal
+    shunt7 shunt6 shunt5 shunt4 shunt3 shunt2 shunt1 shunt0 dump_line}
+set track_y 27.8
+foreach net $tracks {
+    set net_y($net) $track_y
+    set track_y [expr {$track_y - 0.7}]
+}
+foreach bit {0 1 2 3 4 5 6 7} { set net_y(branch$bit) $branch_y($bit) }
+
+foreach net [array names pins] {
+    set y $net_y($net)
+    set xs {}
+    foreach point $pins($net) {
+        lassign $point x pin_y
+        via 2 $x $pin_y
+        via 3 $x $y
+        if {abs($pin_y - $y) < 0.1} {
+            vwire metal3 $x [expr {$y - 0.1}] [expr {$y + 0.1}]
+        } else {
+            vwire metal3 $x $pin_y $y
+        }
+        lappend xs $x
+    }
+    hwire metal4 [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs] $y
+}
+
+# ports, in the schematic's order
+set ports [list \
+    vdd metal1 [expr {$tap_x - 0.5}] [lindex $ground_ys end] \
+    vss metal3 [expr {$inverter_x - 0.255}] [expr {[lindex $ground_ys 0] + 0.5}] \
+    top metal4 [expr {5 * $pitch}] $net_y(top) \
+    lgate metal1 [expr {5 * $pitch}] [expr {1.5 * $row_pitch}]]
+foreach bit {0 1 2 3 4 5 6 7} {
+    lappend ports code$bit metal1 [expr {$column + 0.65}] $code_y($bit)
+}
+lappend ports out_line metal3 [expr {$column - 0.255}] [expr {[lindex $out_ys 0] + 0.5}] \
+    dump_line metal3 [expr {$column + $spacing + 0.255}] [expr {[lindex $out_ys 0] + 0.5}]
+set index 1
+foreach {name layer x y} $ports {
+    box values [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
+    label $name c $layer
+    port make $index
+    incr index
+}
+
+writeall force
+gds write ladder.gds
+quit -noprompt
