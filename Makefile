@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := signoff ngspice tclsh magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all check tools test signoff pending corners layout
+.PHONY: all check tools test signoff pending corners layout picture
 
 all: tools layout
 	signoff sim signoff/moibias.toml top --corner tt
@@ -30,6 +30,9 @@ layout:
 	cd build/layout && rm -f *.mag *.gds && \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ladder.tcl > magic.log 2>&1 && \
 	  test -s ladder.gds || { cat magic.log; exit 1; }
+
+picture: layout
+	$(PYTHON_EXE) layout/picture.py build/layout/ladder.gds doc/ladder_layout.png
 
 # only SIGNOFF PASS is signed off; OPEN means every failure stands in signoff/pending
 signoff: layout

@@ -3,13 +3,15 @@ cellname delete (UNNAMED)
 units microns
 drc off
 
-# array pitch, rows and columns
-set pitch 34.6
-set row_pitch 11.2
+# units turned a quarter, so that fingers run across each column
+set pitch 11.2
+set row_pitch 35.6
 set strips {-16.76 -8.38 0 8.38 16.76}
+set side_tie [expr {-$pitch / 2.0 - 0.5}]
+set far_tie [expr {10 * $pitch - $side_tie}]
 
 # column of switches and inverters right of the array
-set column [expr {10 * $pitch + 17.22 + 1.8}]
+set column [expr {$far_tie + 0.5 + 1.8}]
 set spacing 1.6
 set inverter_x [expr {$column + 2 * $spacing}]
 set pmos_x [expr {$column + 5.0}]
@@ -34,18 +36,20 @@ proc vwire {layer x y1 y2 {width 0.3}} {
     rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
 }
 
-proc device {name type x y args} {
+proc device {name type x y turn args} {
     box values 0 0 0 0
     magic::gencell sg13g2::$type $name {*}$args viasrc 0 viadrn 0 viagate 0 guard 0
     select cell $name
+    if {$turn} { rotate 90 }
     lassign [box values] x1 y1 x2 y2
     move to [expr {$x - ($x2 - $x1) / 2.0}] [expr {$y - ($y2 - $y1) / 2.0}]
     select clear
 }
 
-# a pin is a piece of metal2 that a metal3 drop reaches from its net's track
-proc pin {net x y} {
-    lappend ::pins($net) [list $x $y]
+# a pin is a vertical stretch of metal1, metal2 or metal3 that its net's metal3 drop reaches
+proc pin {net layer x y1 {y2 ""}} {
+    if {$y2 eq ""} { set y2 $y1 }
+    lappend ::pins($net) [list $layer $x $y1 $y2]
 }
 
 # via1 and via2 over a small diffusion contact; reach widens metal1 for its minimum area
@@ -57,29 +61,36 @@ proc contact_stack {x y reach} {
     via 2 $x $y
 }
 
+# a strap joins a unit's strips on metal2
+proc strap {net x y ends stripes} {
+    vwire metal2 $x [expr {$y + [lindex $ends 0]}] [expr {$y + [lindex $ends 1]}]
+    foreach strip $stripes { via 1 $x [expr {$y + $strip}] }
+    pin $net metal2 $x [expr {$y + [lindex $ends 0]}] [expr {$y + [lindex $ends 1]}]
+}
+
 proc ladder_unit {name row col source drain} {
     set x [expr {$col * $::pitch}]
     set y [expr {$row * $::row_pitch}]
-    device $name sg13_lv_pmos $x $y w 10 l 8 nf 4 conn_gates 1
-    lassign [lindex $::slots $row] source_slot drain_slot
+    device $name sg13_lv_pmos $x $y 1 w 10 l 8 nf 4 conn_gates 1
     if {$drain eq ""} {
-        # dummy: gate, source and drain all on one strap
-        rect metal1 [expr {$x - 16.89}] [expr {$y + 4.9}] [expr {$x - 16.63}] [expr {$y + 5.3}]
-        hwire metal2 [expr {$x - 16.76}] [expr {$x + 16.76}] [expr {$y - 2.0}]
-        foreach strip $::strips { via 1 [expr {$x + $strip}] [expr {$y - 2.0}] }
-        pin $source [expr {$x + $source_slot}] [expr {$y - 2.0}]
+        # dummy: strips and gate bars run out to the side tie on one net
+        if {$col < 5} {
+            set from $::side_tie
+            set to [expr {$x + 4.78}]
+        } else {
+            set from [expr {$x - 4.78}]
+            set to $::far_tie
+        }
+        foreach strip $::strips { hwire metal1 $from $to [expr {$y + $strip}] 0.26 }
         return
     }
-    hwire metal2 [expr {$x - 8.38}] [expr {$x + 8.38}] [expr {$y - 2.0}]
-    foreach strip {-8.38 8.38} { via 1 [expr {$x + $strip}] [expr {$y - 2.0}] }
-    pin $source [expr {$x + $source_slot}] [expr {$y - 2.0}]
-    hwire metal2 [expr {$x - 16.76}] [expr {$x + 16.76}] [expr {$y + 2.0}]
-    foreach strip {-16.76 0 16.76} { via 1 [expr {$x + $strip}] [expr {$y + 2.0}] }
-    pin $drain [expr {$x + $drain_slot}] [expr {$y + 2.0}]
+    lassign [lindex $::straps $row] source_x drain_x
+    strap $source [expr {$x + $source_x}] $y {-8.38 8.38} {-8.38 8.38}
+    strap $drain [expr {$x + $drain_x}] $y {-16.76 16.76} {-16.76 0 16.76}
 }
 
-# drop offsets of the source and drain pins in rows 0, 1 and 2, unique in each column
-set slots {{6.0 2.5} {-2.5 12.0} {-6.0 -12.0}}
+# strap offsets of source and drain in rows 0, 1 and 2, so that no two drops of a column meet
+set straps {{-4.0 -2.4} {-0.8 0.8} {2.4 4.0}}
 
 # placement: name, row, column, source, drain; row 2 and row 0 hold each shunt pair
 # and the termination point-symmetric about the centre unit, row 1 the series units
@@ -121,50 +132,46 @@ set placement {
 
 foreach {name row col source drain} $placement {
     ladder_unit $name $row $col $source $drain
-    set used($row,$col) [expr {$drain ne ""}]
+    set gate($row,$col) [expr {$drain ne ""}]
 }
 
-# gate line: bars along each row, and between rows where both units are on lgate
+# gate line: metal1 between neighbours on lgate, metal2 across the ties between rows
 foreach row {0 1 2} {
     set y [expr {$row * $row_pitch}]
     for {set col 0} {$col < 10} {incr col} {
-        if {$used($row,$col) && $used($row,[expr {$col + 1}])} {
-            set x [expr {$col * $pitch}]
-            rect metal1 [expr {$x + 16.7}] [expr {$y + 5.14}] [expr {$x + $pitch - 16.7}] [expr {$y + 5.3}]
-            rect metal1 [expr {$x + 16.7}] [expr {$y - 5.3}] [expr {$x + $pitch - 16.7}] [expr {$y - 5.14}]
-        }
-    }
-}
-foreach row {0 1} {
-    set y [expr {$row * $row_pitch}]
-    for {set col 0} {$col <= 10} {incr col} {
-        if {$used($row,$col) && $used([expr {$row + 1}],$col)} {
-            set x [expr {$col * $pitch}]
-            rect metal1 [expr {$x - 16.76}] [expr {$y + 5.14}] [expr {$x + 16.76}] [expr {$y + $row_pitch - 5.14}]
+        if {!$gate($row,$col) || !$gate($row,[expr {$col + 1}])} continue
+        set x [expr {$col * $pitch}]
+        rect metal1 [expr {$x + 5.14}] [expr {$y - 16.76}] [expr {$x + $pitch - 5.14}] [expr {$y + 16.76}]
+        if {$row < 2 && $gate([expr {$row + 1}],$col) && $gate([expr {$row + 1}],[expr {$col + 1}])} {
+            set middle [expr {$x + $pitch / 2.0}]
+            set upper [expr {$y + $row_pitch - 16.4}]
+            via 1 $middle [expr {$y + 16.4}]
+            via 1 $middle $upper
+            vwire metal2 $middle [expr {$y + 16.4}] $upper
         }
     }
 }
 
-# n-well over the array, tied to top along both long sides
-set right [expr {10 * $pitch}]
-set bottom_tie -6.12
-set top_tie [expr {2 * $row_pitch + 6.12}]
-rect nwell -17.22 [expr {$bottom_tie - 0.65}] [expr {$right + 17.22}] [expr {$top_tie + 0.65}]
-foreach y [list $bottom_tie $top_tie] {
-    rect nsd -16.5 [expr {$y - 0.18}] [expr {$right + 16.5}] [expr {$y + 0.18}]
-    rect nsc -16.4 [expr {$y - 0.08}] [expr {$right + 16.4}] [expr {$y + 0.08}]
-    rect metal1 -16.5 [expr {$y - 0.13}] [expr {$right + 16.5}] [expr {$y + 0.13}]
+# n-well over the array, tied to top by a comb of nsd strips around and between the rows
+set top_edge [expr {2.5 * $row_pitch}]
+set bottom_edge [expr {-0.5 * $row_pitch}]
+rect nwell [expr {$side_tie - 0.5}] [expr {$bottom_edge - 0.5}] [expr {$far_tie + 0.5}] [expr {$top_edge + 0.5}]
+proc tie_strip {x1 y1 x2 y2} {
+    rect nsd [expr {$x1 - 0.18}] [expr {$y1 - 0.18}] [expr {$x2 + 0.18}] [expr {$y2 + 0.18}]
+    rect nsc [expr {$x1 - 0.08}] [expr {$y1 - 0.08}] [expr {$x2 + 0.08}] [expr {$y2 + 0.08}]
+    rect metal1 [expr {$x1 - 0.13}] [expr {$y1 - 0.13}] [expr {$x2 + 0.13}] [expr {$y2 + 0.13}]
 }
-foreach y [list $bottom_tie $top_tie] x {14.0 15.0} {
-    rect metal1 [expr {$x - 0.3}] [expr {$y - 0.13}] [expr {$x + 0.3}] [expr {$y + 0.13}]
-    via 1 $x $y
-    rect metal2 [expr {$x - 0.3}] [expr {$y - 0.15}] [expr {$x + 0.3}] [expr {$y + 0.15}]
-    pin top $x $y
+foreach row {-0.5 0.5 1.5 2.5} {
+    set y [expr {$row * $row_pitch}]
+    tie_strip $side_tie $y $far_tie $y
 }
+tie_strip $side_tie $bottom_edge $side_tie $top_edge
+tie_strip $far_tie $bottom_edge $far_tie $top_edge
+pin top metal1 $side_tie $bottom_edge $top_edge
 
 # switch slices, one per bit, bottom up; widths as in the schematic
 set widths {0.3 0.3 0.3 0.3 0.3 0.6 1.2 2.4}
-set slice_bottom -4.0
+set slice_bottom -15.0
 foreach bit {0 1 2 3 4 5 6 7} width $widths {
     set gate_y [expr {$slice_bottom + $width + 0.59}]
     set switch_y [expr {$gate_y - 0.22 - $width / 2.0}]
@@ -172,11 +179,11 @@ foreach bit {0 1 2 3 4 5 6 7} width $widths {
     set inverse_y [expr {$switch_y - $width / 2.0 - 0.22}]
     set dump_x [expr {$column + $spacing}]
 
-    device xout$bit sg13_lv_nmos $column [expr {$switch_y + 0.095}] w $width l 0.13 nf 1 topc 1 botc 0
-    device xdump$bit sg13_lv_nmos $dump_x [expr {$switch_y - 0.095}] w $width l 0.13 nf 1 topc 0 botc 1
-    device xinverter${bit}_n sg13_lv_nmos $inverter_x [expr {$inverter_y + 0.095}] w 0.3 l 0.13 nf 1 topc 1 botc 0
-    # the inverter pmos's own n-well is off centre, so its box centre lies 0.065 below its origin
-    device xinverter${bit}_p sg13_lv_pmos $pmos_x [expr {$inverter_y + 0.03}] w 0.3 l 0.13 nf 1 topc 1 botc 0
+    device xout$bit sg13_lv_nmos $column [expr {$switch_y + 0.095}] 0 w $width l 0.13 nf 1 topc 1 botc 0
+    device xdump$bit sg13_lv_nmos $dump_x [expr {$switch_y - 0.095}] 0 w $width l 0.13 nf 1 topc 0 botc 1
+    device xinverter${bit}_n sg13_lv_nmos $inverter_x [expr {$inverter_y + 0.095}] 0 w 0.3 l 0.13 nf 1 topc 1 botc 0
+    # the pmos's own n-well makes its box centre lie 0.065 below its origin
+    device xinverter${bit}_p sg13_lv_pmos $pmos_x [expr {$inverter_y + 0.03}] 0 w 0.3 l 0.13 nf 1 topc 1 botc 0
 
     # code gates
     hwire metal1 [expr {$column + 0.02}] [expr {$pmos_x - 0.02}] $gate_y 0.16
@@ -188,14 +195,14 @@ foreach bit {0 1 2 3 4 5 6 7} width $widths {
     rect metal1 [expr {$column + 0.125}] [expr {$switch_y - $contact_height / 2.0}] \
         [expr {$dump_x - 0.125}] [expr {$switch_y + $contact_height / 2.0}]
     contact_stack [expr {$column + $spacing / 2.0}] $switch_y 0
-    pin branch$bit [expr {$column + $spacing / 2.0}] $switch_y
-    set branch_y($bit) $switch_y
+    pin branch$bit metal2 [expr {$column + $spacing / 2.0}] $switch_y
+    set track(branch$bit) $switch_y
 
     # line and supply contacts
     contact_stack [expr {$column - 0.255}] $switch_y -0.35
     contact_stack [expr {$dump_x + 0.255}] $switch_y 0.35
     contact_stack [expr {$inverter_x - 0.255}] $inverter_y -0.35
-    lappend out_ys $switch_y
+    lappend line_ys $switch_y
     lappend ground_ys $inverter_y
 
     # inverse: dump gate, inverter drains
@@ -210,9 +217,11 @@ foreach bit {0 1 2 3 4 5 6 7} width $widths {
 }
 set column_top $slice_top
 
-# out line and vss spines; dump_line reaches its spine as a pin
-vwire metal3 [expr {$column - 0.255}] [lindex $out_ys 0] [lindex $out_ys end]
-pin dump_line [expr {$column + $spacing + 0.255}] [lindex $out_ys 0]
+# out line, dump line and vss spines
+vwire metal3 [expr {$column - 0.255}] [lindex $line_ys 0] [lindex $line_ys end]
+vwire metal3 [expr {$column + $spacing + 0.255}] [lindex $line_ys 0] [lindex $line_ys end]
+pin dump_line metal3 [expr {$column + $spacing + 0.255}] [lindex $line_ys 0] [lindex $line_ys end]
+set track(dump_line) [expr {([lindex $line_ys 0] + [lindex $line_ys 1]) / 2.0}]
 set tie_y [expr {$column_bottom - 1.0}]
 vwire metal3 [expr {$inverter_x - 0.255}] $tie_y [lindex $ground_ys end]
 
@@ -228,27 +237,35 @@ rect nsd [expr {$tap_x - 0.18}] [expr {$column_bottom - 0.1}] [expr {$tap_x + 0.
 rect nsc [expr {$tap_x - 0.08}] $column_bottom [expr {$tap_x + 0.08}] $column_top
 rect metal1 [expr {$tap_x - 0.15}] [expr {$column_bottom - 0.05}] [expr {$tap_x + 0.15}] [expr {$column_top + 0.05}]
 
-# tracks on metal4, drops on metal3
-set tracks {top rail6 rail5 rail4 rail3 rail2 rail1 rail0 terminal
-    shunt7 shunt6 shunt5 shunt4 shunt3 shunt2 shunt1 shunt0 dump_line}
-set track_y 27.8
-foreach net $tracks {
-    set net_y($net) $track_y
-    set track_y [expr {$track_y - 0.7}]
+# tracks on metal4: rails in row 2, shunts in row 1, branches at their slices in row 0
+set y [expr {2 * $row_pitch - 12.0}]
+foreach net {top rail6 rail5 rail4 rail3 rail2 rail1 rail0} {
+    set track($net) $y
+    set y [expr {$y + 1.0}]
 }
-foreach bit {0 1 2 3 4 5 6 7} { set net_y(branch$bit) $branch_y($bit) }
+set y [expr {$row_pitch - 4.0}]
+foreach net {terminal shunt7 shunt6 shunt5 shunt4 shunt3 shunt2 shunt1 shunt0} {
+    set track($net) $y
+    set y [expr {$y + 1.0}]
+}
 
+# drops on metal3 from each pin to its track
 foreach net [array names pins] {
-    set y $net_y($net)
+    set y $track($net)
     set xs {}
     foreach point $pins($net) {
-        lassign $point x pin_y
-        via 2 $x $pin_y
+        lassign $point layer x low high
+        set reach [expr {min(max($y, $low), $high)}]
+        if {$layer eq "metal1"} {
+            via 1 $x $reach
+            rect metal2 [expr {$x - 0.15}] [expr {$reach - 0.25}] [expr {$x + 0.15}] [expr {$reach + 0.25}]
+        }
+        if {$layer ne "metal3"} { via 2 $x $reach }
         via 3 $x $y
-        if {abs($pin_y - $y) < 0.1} {
+        if {abs($reach - $y) < 0.1} {
             vwire metal3 $x [expr {$y - 0.1}] [expr {$y + 0.1}]
         } else {
-            vwire metal3 $x $pin_y $y
+            vwire metal3 $x $reach $y
         }
         lappend xs $x
     }
@@ -259,13 +276,13 @@ foreach net [array names pins] {
 set ports [list \
     vdd metal1 [expr {$tap_x - 0.5}] [lindex $ground_ys end] \
     vss metal3 [expr {$inverter_x - 0.255}] [expr {[lindex $ground_ys 0] + 0.5}] \
-    top metal4 [expr {5 * $pitch}] $net_y(top) \
-    lgate metal1 [expr {5 * $pitch}] [expr {1.5 * $row_pitch}]]
+    top metal4 [expr {5 * $pitch}] $track(top) \
+    lgate metal1 [expr {4.5 * $pitch}] $row_pitch]
 foreach bit {0 1 2 3 4 5 6 7} {
     lappend ports code$bit metal1 [expr {$column + 0.65}] $code_y($bit)
 }
-lappend ports out_line metal3 [expr {$column - 0.255}] [expr {[lindex $out_ys 0] + 0.5}] \
-    dump_line metal3 [expr {$column + $spacing + 0.255}] [expr {[lindex $out_ys 0] + 0.5}]
+lappend ports out_line metal3 [expr {$column - 0.255}] [expr {[lindex $line_ys 0] + 0.5}] \
+    dump_line metal3 [expr {$column + $spacing + 0.255}] [expr {[lindex $line_ys 0] + 0.5}]
 set index 1
 foreach {name layer x y} $ports {
     box values [expr {$x - 0.05}] [expr {$y - 0.05}] [expr {$x + 0.05}] [expr {$y + 0.05}]
