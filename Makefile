@@ -52,7 +52,7 @@ pending:
 	@cat signoff/pending
 
 # every bench at the three corners, one at a time, for design work
-corners: tools
+corners: tools layout
 	@for bench in top ladder startup supply compliance loop; do \
 	  for corner in tt slow fast; do signoff sim signoff/moibias.toml $$bench --corner $$corner; done; \
 	done

@@ -3,7 +3,7 @@ cellname delete (UNNAMED)
 units microns
 drc off
 
-# units turned a quarter, so that fingers run across each column
+# array pitches, with the units turned a quarter to keep the block near square
 set pitch 11.2
 set row_pitch 35.6
 set strips {-16.76 -8.38 0 8.38 16.76}
@@ -52,7 +52,7 @@ proc pin {net layer x y1 {y2 ""}} {
     lappend ::pins($net) [list $layer $x $y1 $y2]
 }
 
-# via1 and via2 over a small diffusion contact; reach widens metal1 for its minimum area
+# via1 and via2 over a small diffusion contact, with metal1 stretched by reach for its minimum area
 proc contact_stack {x y reach} {
     rect metal1 [expr {min($x - 0.145, $x + $reach)}] [expr {$y - 0.105}] \
         [expr {max($x + 0.145, $x + $reach)}] [expr {$y + 0.105}]
@@ -62,9 +62,9 @@ proc contact_stack {x y reach} {
 }
 
 # a strap joins a unit's strips on metal2
-proc strap {net x y ends stripes} {
+proc strap {net x y ends offsets} {
     vwire metal2 $x [expr {$y + [lindex $ends 0]}] [expr {$y + [lindex $ends 1]}]
-    foreach strip $stripes { via 1 $x [expr {$y + $strip}] }
+    foreach offset $offsets { via 1 $x [expr {$y + $offset}] }
     pin $net metal2 $x [expr {$y + [lindex $ends 0]}] [expr {$y + [lindex $ends 1]}]
 }
 
@@ -92,8 +92,9 @@ proc ladder_unit {name row col source drain} {
 # strap offsets of source and drain in rows 0, 1 and 2, so that no two drops of a column meet
 set straps {{-4.0 -2.4} {-0.8 0.8} {2.4 4.0}}
 
-# placement: name, row, column, source, drain; row 2 and row 0 hold each shunt pair
-# and the termination point-symmetric about the centre unit, row 1 the series units
+# placement (name, row, column, source, drain)
+# each shunt pair and the termination pair sit point-symmetric about the centre unit in
+# rows 2 and 0, and the series units along row 1, so a linear gradient cancels in each split
 set placement {
     xterminal_upper 2 9 rail0 terminal
     xterminal_lower 0 1 terminal dump_line
@@ -169,7 +170,7 @@ tie_strip $side_tie $bottom_edge $side_tie $top_edge
 tie_strip $far_tie $bottom_edge $far_tie $top_edge
 pin top metal1 $side_tie $bottom_edge $top_edge
 
-# switch slices, one per bit, bottom up; widths as in the schematic
+# switch slices, one per bit from the bottom, widths as in the schematic
 set widths {0.3 0.3 0.3 0.3 0.3 0.6 1.2 2.4}
 set slice_bottom -15.0
 foreach bit {0 1 2 3 4 5 6 7} width $widths {

@@ -34,7 +34,7 @@ All figures come from `signoff run signoff/moibias.toml` on 2026-12-20, on the s
     make          # the whole circuit at typical: output current at codes 0, 1, 2, 4, ..., 128 and 255
     make check    # what CI runs: tool checks, unit tests, signoff run on every configuration, open items
 
-`make corners` runs every bench at the three corners one at a time, for design work.
+`make corners` runs every bench at the three corners one at a time, for design work. `make layout` draws the ladder in batch Magic into build/layout/ladder.gds, and `make picture` renders it to doc/ladder_layout.png. `signoff run signoff/ladder.toml` checks the drawn ladder alone: DRC, LVS, extraction and its nominal ratio at the three corners.
 
 ## Pins
 
@@ -47,7 +47,7 @@ All figures come from `signoff run signoff/moibias.toml` on 2026-12-20, on the s
 
 ## Tools
 
-moibias needs `signoff` (the sign-off command, installed on the machine), ngspice with the kit's OSDI models, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The Makefile sets `PDK=ihp-sg13g2` itself. `.ci/run` installs make and Tcl from Debian's packages where they are missing, and stops with the name of any other tool that is missing.
+moibias needs `signoff` (the sign-off command, installed on the machine), ngspice with the kit's OSDI models, Magic, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The Makefile sets `PDK=ihp-sg13g2` itself. `.ci/run` installs make and Tcl from Debian's packages where they are missing, and stops with the name of any other tool that is missing.
 
 `signoff run signoff/moibias.toml` judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which `make check` prints.
 
@@ -56,7 +56,8 @@ moibias needs `signoff` (the sign-off command, installed on the machine), ngspic
 | folder | contents |
 | --- | --- |
 | spice/ | one block a file: reference, startup, feed, ladder, output_mirror, and the top level moibias |
+| layout/ | the Magic script that draws the ladder, and the script that renders its picture |
 | benches/ | ngspice testbenches, and `measure.tcl` and `post.tcl`, which turn their records into figures |
-| signoff/ | the sign-off configuration, its copy of the locked limits, and the list of open items |
-| tests/ | unit tests of the measurement code, with their inputs in tests/cases/ |
+| signoff/ | the sign-off configurations (the whole circuit, and the drawn ladder alone), their copies of the locked limits, and the list of open items |
+| tests/ | unit tests of the measurement code, with their inputs in tests/cases/, and planted faults in tests/faults/ |
 | doc/ | design review, design notes and datasheet |
