@@ -50,9 +50,9 @@ proc post::branch_figures {codes currents} {
 set post::agreement 1e-3
 
 proc post::ladder {folder} {
-    measure::check_log [file join $folder run.log]
     set sweep [load $folder ladder.dat]
     set cut [load $folder ladder_cut.dat]
+    measure::check_log [file join $folder run.log]
     set steps [lmap step [measure::column $sweep v-sweep] {expr {round($step)}}]
     if {$steps ne {0 1 2 3 4 5 6 7 8} || [llength [measure::column $cut v-sweep]] != 1} {
         error "ladder.dat holds steps $steps, expected 0 to 8, and ladder_cut.dat one step"

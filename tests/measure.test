@@ -259,3 +259,34 @@ test pm-sign {a return ratio of the wrong sign} -body {
 } -returnCodes error -match glob -result "*not negative feedback"
 
 cleanupTests
+
+# agreement and simulator log
+
+test agree-close {0.05 percent apart passes at 0.1 percent} -body {
+    list [measure::check_agreement x 1.0 1.0005 1e-3] [measure::check_agreement x 1.0005 1.0 1e-3]
+} -result {1 1}
+
+test agree-far-high {0.2 percent high fails} -body {
+    measure::check_agreement x 1.0 1.002 1e-3
+} -returnCodes error -match glob -result "x: *0.200 % apart"
+
+test agree-far-low {0.2 percent low fails} -body {
+    measure::check_agreement x 1.002 1.0 1e-3
+} -returnCodes error -match glob -result "x: *0.200 % apart"
+
+test agree-zero {a zero reading is no reference} -body {
+    measure::check_agreement x 0 1e-9 1e-3
+} -returnCodes error -match glob -result "x: zero reference"
+
+test log-clean {gmin stepping that completed is no fault} -body {
+    measure::check_log [file join $cases log_clean.log]
+} -result 1
+
+test log-transient-op {an operating point that fell back to a transient} -body {
+    measure::check_log [file join $cases log_transient_op.log]
+} -returnCodes error -match glob -result "*fell back to a transient*"
+
+test log-missing {no log} -body {
+    measure::check_log [file join $cases log_absent.log]
+} -returnCodes error -match glob -result "no simulator log*"
+

@@ -23,32 +23,33 @@ proc near {a b {tolerance 1e-4}} {
     expr {abs($a - $b) <= $tolerance * max(1e-12, abs($b))}
 }
 
-# ladder, on records written here: one step a code, 30 us each
+# ladder, on records written here: a dc sweep of nine steps and the step
+# with the injector cut
 
-proc write_ladder {folder currents {codes {1 2 4 8 16 32 64 128}}} {
+proc write_ladder {folder currents args} {
+    set options [dict merge {again 1.0 cut 1.0 steps {0 1 2 3 4 5 6 7 8} log log_clean.log} $args]
     file mkdir $folder
-    set channel [open [file join $folder ladder_steps.dat] w]
-    puts $channel "code start stop"
-    set index 0
-    foreach code $codes {
-        set edge [expr {80e-6 + 30e-6 * $index}]
-        puts $channel "$code [expr {$edge - 10e-6}] [expr {$edge - 1e-6}]"
-        incr index
+    file copy -force [file join $::cases [dict get $options log]] [file join $folder run.log]
+    lappend currents [expr {[lindex $currents 0] * [dict get $options again]}]
+    set columns " v-sweep output_current master_current out_line dump_line"
+    set channel [open [file join $folder ladder.dat] w]
+    puts $channel $columns
+    foreach step [dict get $options steps] current $currents {
+        if {$step eq ""} break
+        puts $channel "$step $current 2e-06 0.15 0.15"
     }
     close $channel
-
-    set channel [open [file join $folder ladder.dat] w]
-    puts $channel " time output_current"
-    for {set step 0} {$step <= 290} {incr step} {
-        set index [expr {$step < 80 ? 0 : min(7, ($step - 80) / 30 + 1)}]
-        puts $channel "[expr {$step * 1e-6}] [lindex $currents $index]"
-    }
+    set channel [open [file join $folder ladder_cut.dat] w]
+    puts $channel $columns
+    puts $channel "8 [lindex $currents 8] [expr {2e-06 * [dict get $options cut]}] 0.15 0.15"
     close $channel
 }
 
+set ladder_currents {3.1e-08 6.2e-08 1.24e-07 2.48e-07 4.96e-07 9.92e-07 1.984e-06 4.216e-06}
+
 test ladder-good {ratio of the worst neighbours} -setup {
     set folder [makeDirectory ladder_good]
-    write_ladder $folder {3.1e-08 6.2e-08 1.24e-07 2.48e-07 4.96e-07 9.92e-07 1.984e-06 4.216e-06}
+    write_ladder $folder $ladder_currents
 } -body {
     set result [figures [post ladder $folder]]
     list [near [dict get $result ratio_error] 0.125] [near [dict get $result iout_code1_na] 31.0] \
@@ -66,14 +67,74 @@ test ladder-stopped {a circuit that never started is no pass} -setup {
     removeDirectory ladder_stopped
 } -returnCodes error -match glob -result "*not running*"
 
-test ladder-short {a schedule with a code missing} -setup {
+test ladder-drift {code 1 reads 0.5 percent higher at the end of the sweep} -setup {
+    set folder [makeDirectory ladder_drift]
+    write_ladder $folder $ladder_currents again 1.005
+} -body {
+    post ladder $folder
+} -cleanup {
+    removeDirectory ladder_drift
+} -returnCodes error -match glob -result "*code 1 read again*"
+
+test ladder-injector {the state with the injector cut runs 1 percent lower} -setup {
+    set folder [makeDirectory ladder_injector]
+    write_ladder $folder $ladder_currents cut 0.99
+} -body {
+    post ladder $folder
+} -cleanup {
+    removeDirectory ladder_injector
+} -returnCodes error -match glob -result "*master_current with the injector cut*"
+
+test ladder-fallback {an operating point that fell back to a transient} -setup {
+    set folder [makeDirectory ladder_fallback]
+    write_ladder $folder $ladder_currents log log_transient_op.log
+} -body {
+    post ladder $folder
+} -cleanup {
+    removeDirectory ladder_fallback
+} -returnCodes error -match glob -result "*fell back to a transient*"
+
+test ladder-short {a sweep that stopped a step early} -setup {
     set folder [makeDirectory ladder_short]
-    write_ladder $folder {3.1e-08 6.2e-08 1.24e-07 2.48e-07 4.96e-07 9.92e-07 1.984e-06 4.216e-06} {1 2 4 8 16 32 64}
+    write_ladder $folder $ladder_currents steps {0 1 2 3 4 5 6 7}
 } -body {
     post ladder $folder
 } -cleanup {
     removeDirectory ladder_short
-} -returnCodes error -match glob -result "*no step for code 128*"
+} -returnCodes error -match glob -result "*expected 0 to 8*"
+
+# the transient ladder bench, on records written here: one step a code, 30 us each
+
+proc write_ladder_transient {folder currents} {
+    file mkdir $folder
+    set channel [open [file join $folder ladder_transient_steps.dat] w]
+    puts $channel "code start stop"
+    set index 0
+    foreach code {1 2 4 8 16 32 64 128} {
+        set edge [expr {80e-6 + 30e-6 * $index}]
+        puts $channel "$code [expr {$edge - 10e-6}] [expr {$edge - 1e-6}]"
+        incr index
+    }
+    close $channel
+
+    set channel [open [file join $folder ladder_transient.dat] w]
+    puts $channel " time output_current"
+    for {set step 0} {$step <= 290} {incr step} {
+        set index [expr {$step < 80 ? 0 : min(7, ($step - 80) / 30 + 1)}]
+        puts $channel "[expr {$step * 1e-6}] [lindex $currents $index]"
+    }
+    close $channel
+}
+
+test ladder-transient-good {the same ratio from a transient record} -setup {
+    set folder [makeDirectory ladder_transient_good]
+    write_ladder_transient $folder {3.1e-08 6.2e-08 1.24e-07 2.48e-07 4.96e-07 9.92e-07 1.984e-06 3.72e-06}
+} -body {
+    set result [figures [post ladder_transient $folder]]
+    list [near [dict get $result ratio_error] 0.125] [near [dict get $result iout_code64_na] 1984.0]
+} -cleanup {
+    removeDirectory ladder_transient_good
+} -result {1 1}
 
 test ladder-missing {no record at all} -body {
     post ladder [file join $cases absent]
