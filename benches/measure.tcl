@@ -199,6 +199,67 @@ proc measure::settle_time {times values final band} {
     return [expr {$t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}]
 }
 
+# step response
+#
+# The waveform after a step at edge, up to stop, against its final value.
+# settle is the time from the edge after which it stays within band (a
+# fraction) of final, or stop - edge if it ends outside. peak is the largest
+# excursion past final after the first crossing, in percent, signed: above
+# final after a rise, below it after a fall, 0 if it never crosses.
+
+proc measure::step_response {times values edge stop final band} {
+    if {$final == 0} {
+        error "final value is zero"
+    }
+    if {$stop <= $edge} {
+        error "step from $edge ends at $stop"
+    }
+    set limit [expr {abs($band * $final)}]
+    set start [interpolate $times $values $edge]
+    set direction [expr {$final >= $start ? 1.0 : -1.0}]
+
+    set points [list [list $edge $start]]
+    foreach t $times v $values {
+        if {$t > $edge && $t < $stop} {
+            lappend points [list $t $v]
+        }
+    }
+    lappend points [list $stop [interpolate $times $values $stop]]
+
+    set settle 0.0
+    set previous {}
+    foreach point $points {
+        lassign $point t v
+        if {abs($v - $final) > $limit} {
+            set settle {}
+        } elseif {$settle eq {}} {
+            # entry into the band, interpolated from the point before
+            lassign $previous t0 v0
+            set edge_value [expr {$v0 > $final ? $final + $limit : $final - $limit}]
+            set settle [expr {$v == $v0 ? $t : $t0 + ($t - $t0) * ($edge_value - $v0) / ($v - $v0)}]
+            set settle [expr {$settle - $edge}]
+        }
+        set previous $point
+    }
+    if {$settle eq {}} {
+        set settle [expr {$stop - $edge}]
+    }
+
+    set peak 0.0
+    set crossed 0
+    foreach point $points {
+        lassign $point t v
+        set excess [expr {($v - $final) * $direction}]
+        if {$excess >= 0} {
+            set crossed 1
+        }
+        if {$crossed && $excess > 0} {
+            set peak [expr {max($peak, $excess / abs($final) * 100.0)}]
+        }
+    }
+    return [list $settle [expr {$direction * $peak}]]
+}
+
 # running state
 #
 # current is the master current as the circuit ran, running its value in an

@@ -76,37 +76,97 @@ proc post::ladder_transient {folder} {
     branch_figures $codes [lmap code $codes {dict get $results $code}]
 }
 
+# code steps of the top bench whose settling is printed, from_to
+set post::settling_steps {0_255 255_1 0_1}
+
 proc post::top {folder} {
-    set results [steps $folder top {0 1 2 4 8 16 32 64 128 255}]
     set steps [load $folder top_steps.dat]
     set wave [load $folder top.dat]
     set times [measure::column $wave time]
+    set output [measure::column $wave output_current]
     set supply [measure::column $wave supply_current]
     set lgate [measure::column $wave lgate]
     set vl [measure::column $wave vl]
 
-    set quiescent 0.0
+    # segments in order; each starts 1 us after the window of the one before
+    set segments {}
+    set edge 0.0
     foreach code [measure::column $steps code] start [measure::column $steps start] \
             stop [measure::column $steps stop] {
-        set quiescent [expr {max($quiescent, [measure::window_mean $times $supply $start $stop])}]
-        if {int($code) == 255} {
-            set window [list $start $stop]
-        }
+        set code [expr {int($code)}]
+        set mean [measure::window_mean $times $output $start $stop]
+        lappend segments [dict create code $code edge $edge start $start stop $stop mean $mean]
+        set edge [expr {$stop + 1e-6}]
     }
 
+    # the last window of each code gives its current
+    set results [dict create]
+    set quiescent 0.0
+    set code0 {}
+    foreach segment $segments {
+        dict with segment {
+            dict set results $code $mean
+            set quiescent [expr {max($quiescent, [measure::window_mean $times $supply $start $stop])}]
+            if {$code == 0} {
+                set code0 [expr {$code0 eq {} ? $mean : max($code0, $mean)}]
+            }
+        }
+    }
+    foreach code {0 1 2 4 8 16 32 64 128 255} {
+        if {![dict exists $results $code]} {
+            error "top_steps.dat has no step for code $code"
+        }
+    }
     set full [dict get $results 255]
     if {$full < 1e-7} {
         error "full-code current [format %.3g $full] A: the circuit is not running"
     }
-    set onehot [lmap code {1 2 4 8 16 32 64 128} {dict get $results $code}]
-    foreach code {0 1 2 4 8 16 32 64 128 255} {
+    set window [list [dict get [lindex $segments end] start] [dict get [lindex $segments end] stop]]
+
+    foreach code {1 2 4 8 16 32 64 128 255} {
         figure iout_code${code}_na [expr {[dict get $results $code] * 1e9}]
     }
+    figure code0_na [expr {$code0 * 1e9}] %.4f
     figure lgate_v [measure::window_mean $times $lgate {*}$window] %.4f
     figure vl_v [measure::window_mean $times $vl {*}$window] %.4f
     figure full_code_ua [expr {$full * 1e6}]
-    figure weight_error_pct [measure::weight_error_pct $full $onehot]
+    figure weight_error_pct [measure::weight_error_pct $full [lmap code {1 2 4 8 16 32 64 128} {dict get $results $code}]]
     figure quiescent_ua [expr {$quiescent * 1e6}]
+
+    # settling after power-up and after the code steps
+    set found [dict create]
+    set previous {}
+    foreach segment $segments {
+        set code [dict get $segment code]
+        if {$previous eq {}} {
+            set name powerup
+        } else {
+            set name ${previous}_$code
+        }
+        set previous $code
+        if {$name ne "powerup" && $name ni $::post::settling_steps} {
+            continue
+        }
+        # against the last window of the same code; a window of its own that
+        # differs from it by over 0.1 % had not settled
+        dict with segment {
+            set final [dict get $results $code]
+            lassign [measure::step_response $times $output $edge $stop $final 0.005] settle peak
+            if {abs($mean / $final - 1.0) > 1e-3} {
+                set settle [expr {$stop - $edge}]
+            }
+        }
+        dict set found $name 1
+        figure settle_${name}_us [expr {$settle * 1e6}] %.2f
+        if {$name ne "powerup"} {
+            figure peak_${name}_pct $peak %.2f
+        }
+    }
+    foreach name [concat powerup $::post::settling_steps] {
+        if {![dict exists $found $name]} {
+            error "top_steps.dat has no step $name"
+        }
+    }
 }
 
 proc post::compliance {folder} {

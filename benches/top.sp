@@ -1,21 +1,22 @@
-moibias top: whole circuit from a supply ramp through one-hot codes and full code
+moibias top: whole circuit from a supply ramp through code steps, one-hot codes and full code
 .include spice/moibias.sp
 
-.param ramp=10u first=80u step=40u edge=100n
+.param ramp=10u edge=100n
 
 * supply ramp
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
 xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 iout moibias
 
-* code sequence 0, 1, 2, 4, ..., 128, 255; bit k is high for code 2^k and for 255
-vcode0 d0 0 pwl(0 0 {first} 0 {first+edge} {vdd} {first+step} {vdd} {first+step+edge} 0 {first+8*step} 0 {first+8*step+edge} {vdd})
-vcode1 d1 0 pwl(0 0 {first+step} 0 {first+step+edge} {vdd} {first+2*step} {vdd} {first+2*step+edge} 0 {first+8*step} 0 {first+8*step+edge} {vdd})
-vcode2 d2 0 pwl(0 0 {first+2*step} 0 {first+2*step+edge} {vdd} {first+3*step} {vdd} {first+3*step+edge} 0 {first+8*step} 0 {first+8*step+edge} {vdd})
-vcode3 d3 0 pwl(0 0 {first+3*step} 0 {first+3*step+edge} {vdd} {first+4*step} {vdd} {first+4*step+edge} 0 {first+8*step} 0 {first+8*step+edge} {vdd})
-vcode4 d4 0 pwl(0 0 {first+4*step} 0 {first+4*step+edge} {vdd} {first+5*step} {vdd} {first+5*step+edge} 0 {first+8*step} 0 {first+8*step+edge} {vdd})
-vcode5 d5 0 pwl(0 0 {first+5*step} 0 {first+5*step+edge} {vdd} {first+6*step} {vdd} {first+6*step+edge} 0 {first+8*step} 0 {first+8*step+edge} {vdd})
-vcode6 d6 0 pwl(0 0 {first+6*step} 0 {first+6*step+edge} {vdd} {first+7*step} {vdd} {first+7*step+edge} 0 {first+8*step} 0 {first+8*step+edge} {vdd})
-vcode7 d7 0 pwl(0 0 {first+7*step} 0 {first+7*step+edge} {vdd})
+* Codes from 0 us: 255 from power-up, 0 at 80, 255 at 140, 1 at 200, 0 at 260,
+* 1 at 300, then 2, 4, ..., 128 every 40 us from 360, and 255 from 640 to 680.
+vcode0 d0 0 pwl(0 0 {ramp} {vdd} 80e-6 {vdd} {80e-6+edge} 0 140e-6 0 {140e-6+edge} {vdd} 260e-6 {vdd} {260e-6+edge} 0 300e-6 0 {300e-6+edge} {vdd} 360e-6 {vdd} {360e-6+edge} 0 640e-6 0 {640e-6+edge} {vdd})
+vcode1 d1 0 pwl(0 0 {ramp} {vdd} 80e-6 {vdd} {80e-6+edge} 0 140e-6 0 {140e-6+edge} {vdd} 200e-6 {vdd} {200e-6+edge} 0 360e-6 0 {360e-6+edge} {vdd} 400e-6 {vdd} {400e-6+edge} 0 640e-6 0 {640e-6+edge} {vdd})
+vcode2 d2 0 pwl(0 0 {ramp} {vdd} 80e-6 {vdd} {80e-6+edge} 0 140e-6 0 {140e-6+edge} {vdd} 200e-6 {vdd} {200e-6+edge} 0 400e-6 0 {400e-6+edge} {vdd} 440e-6 {vdd} {440e-6+edge} 0 640e-6 0 {640e-6+edge} {vdd})
+vcode3 d3 0 pwl(0 0 {ramp} {vdd} 80e-6 {vdd} {80e-6+edge} 0 140e-6 0 {140e-6+edge} {vdd} 200e-6 {vdd} {200e-6+edge} 0 440e-6 0 {440e-6+edge} {vdd} 480e-6 {vdd} {480e-6+edge} 0 640e-6 0 {640e-6+edge} {vdd})
+vcode4 d4 0 pwl(0 0 {ramp} {vdd} 80e-6 {vdd} {80e-6+edge} 0 140e-6 0 {140e-6+edge} {vdd} 200e-6 {vdd} {200e-6+edge} 0 480e-6 0 {480e-6+edge} {vdd} 520e-6 {vdd} {520e-6+edge} 0 640e-6 0 {640e-6+edge} {vdd})
+vcode5 d5 0 pwl(0 0 {ramp} {vdd} 80e-6 {vdd} {80e-6+edge} 0 140e-6 0 {140e-6+edge} {vdd} 200e-6 {vdd} {200e-6+edge} 0 520e-6 0 {520e-6+edge} {vdd} 560e-6 {vdd} {560e-6+edge} 0 640e-6 0 {640e-6+edge} {vdd})
+vcode6 d6 0 pwl(0 0 {ramp} {vdd} 80e-6 {vdd} {80e-6+edge} 0 140e-6 0 {140e-6+edge} {vdd} 200e-6 {vdd} {200e-6+edge} 0 560e-6 0 {560e-6+edge} {vdd} 600e-6 {vdd} {600e-6+edge} 0 640e-6 0 {640e-6+edge} {vdd})
+vcode7 d7 0 pwl(0 0 {ramp} {vdd} 80e-6 {vdd} {80e-6+edge} 0 140e-6 0 {140e-6+edge} {vdd} 200e-6 {vdd} {200e-6+edge} 0 600e-6 0 {600e-6+edge} {vdd})
 rcode0 d0 c0 1k
 rcode1 d1 c1 1k
 rcode2 d2 c2 1k
@@ -35,21 +36,25 @@ set wr_singlescale
 set wr_vecnames
 save vdd#branch vload#branch xdut.lgate xdut.vl
 
-* averaging windows, 10 us ending 1 us before each edge of the code sequence above
+* averaging windows, 10 us ending 1 us before each edge of the sequence above
 echo "code start stop" > top_steps.dat
-echo "0 70e-6 79e-6" >> top_steps.dat
-echo "1 110e-6 119e-6" >> top_steps.dat
-echo "2 150e-6 159e-6" >> top_steps.dat
-echo "4 190e-6 199e-6" >> top_steps.dat
-echo "8 230e-6 239e-6" >> top_steps.dat
-echo "16 270e-6 279e-6" >> top_steps.dat
-echo "32 310e-6 319e-6" >> top_steps.dat
-echo "64 350e-6 359e-6" >> top_steps.dat
-echo "128 390e-6 399e-6" >> top_steps.dat
-echo "255 430e-6 439e-6" >> top_steps.dat
+echo "255 70e-6 79e-6" >> top_steps.dat
+echo "0 130e-6 139e-6" >> top_steps.dat
+echo "255 190e-6 199e-6" >> top_steps.dat
+echo "1 250e-6 259e-6" >> top_steps.dat
+echo "0 290e-6 299e-6" >> top_steps.dat
+echo "1 350e-6 359e-6" >> top_steps.dat
+echo "2 390e-6 399e-6" >> top_steps.dat
+echo "4 430e-6 439e-6" >> top_steps.dat
+echo "8 470e-6 479e-6" >> top_steps.dat
+echo "16 510e-6 519e-6" >> top_steps.dat
+echo "32 550e-6 559e-6" >> top_steps.dat
+echo "64 590e-6 599e-6" >> top_steps.dat
+echo "128 630e-6 639e-6" >> top_steps.dat
+echo "255 670e-6 679e-6" >> top_steps.dat
 
 * a 200 ns step stopped at code edges with 'timestep too small'
-tran 100n 440u 0 50n
+tran 100n 680u 0 50n
 let supply_current = -vdd#branch
 let output_current = -vload#branch
 let lgate = v(xdut.lgate)

@@ -290,3 +290,60 @@ test log-missing {no log} -body {
     measure::check_log [file join $cases log_absent.log]
 } -returnCodes error -match glob -result "no simulator log*"
 
+# step response
+
+proc exponential {final start tau {ring 0.0}} {
+    set times {}
+    set values {}
+    for {set i 0} {$i <= 1000} {incr i} {
+        set t [expr {$i * 0.1}]
+        lappend times $t
+        lappend values [expr {$final + ($start - $final) * exp(-$t / $tau) + $ring * sin($t) * exp(-$t / 20.0)}]
+    }
+    return [list $times $values]
+}
+
+test step-rise {a first-order rise settles in tau ln 200} -body {
+    lassign [exponential 1.0 0.0 4.0] times values
+    lassign [measure::step_response $times $values 0.0 100.0 1.0 0.005] settle peak
+    list [near $settle [expr {4 * log(200)}] 1e-3] $peak
+} -result {1 0.0}
+
+test step-fall {a first-order fall from 254 times its final value} -body {
+    lassign [exponential 1.0 255.0 4.0] times values
+    lassign [measure::step_response $times $values 0.0 100.0 1.0 0.005] settle peak
+    list [near $settle [expr {4 * log(254 / 0.005)}] 1e-3] [expr {$peak == 0}]
+} -result {1 1}
+
+test step-overshoot {ringing past a rise gives a positive peak} -body {
+    lassign [exponential 1.0 0.0 1.0 0.5] times values
+    lassign [measure::step_response $times $values 0.0 100.0 1.0 0.005] settle peak
+    list [expr {$peak > 20 && $peak < 45}] [expr {$settle > 40}]
+} -result {1 1}
+
+test step-undershoot {ringing past a fall gives a negative peak} -body {
+    lassign [exponential 1.0 2.0 1.0 -0.5] times values
+    lassign [measure::step_response $times $values 0.0 100.0 1.0 0.005] settle peak
+    expr {$peak < -20 && $peak > -60}
+} -result 1
+
+test step-peak-late {the larger excursion counts when it comes second} -body {
+    set times {0 1 2 3 4 5 6}
+    lassign [measure::step_response $times {0 1.1 0.95 1.3 1.0 1.0 1.0} 0 6 1.0 0.005] settle peak
+    list [near $peak 30.0 1e-6] [near $settle [expr {3 + 0.295 / 0.3}] 1e-6]
+} -result {1 1}
+
+test step-peak-early {the larger excursion counts when it comes first} -body {
+    set times {0 1 2 3 4 5 6}
+    lassign [measure::step_response $times {0 1.3 0.95 1.1 1.0 1.0 1.0} 0 6 1.0 0.005] settle peak
+    list [near $peak 30.0 1e-6] [near $settle [expr {3 + 0.095 / 0.1}] 1e-6]
+} -result {1 1}
+
+test step-unsettled {a record that ends outside the band gives the whole step} -body {
+    lassign [exponential 1.0 0.0 40.0] times values
+    lindex [measure::step_response $times $values 0.0 60.0 1.0 0.005] 0
+} -result 60.0
+
+test step-zero {a final value of zero is an error} -body {
+    measure::step_response {0 1 2} {1 0 0} 0 2 0 0.005
+} -returnCodes error -match glob -result "final value is zero"

@@ -185,48 +185,104 @@ test supply-short {a record without 1.32 V} -body {
     post supply [file join $cases supply_short]
 } -returnCodes error -match glob -result "*expected the corner's*"
 
-# top, on a record written here: 31.25 nA steps, bit 3 three percent high
+# top, on a record written here: 31.25 nA steps, bit 3 three percent high,
+# and the four settling steps as exponentials of 4 us, the 0 to 1 step with
+# 20 percent overshoot
 
-proc write_top {folder {bit3 1.03} {codes {0 1 2 4 8 16 32 64 128 255}}} {
+set top_schedule {0 255 80 0 140 255 200 1 260 0 300 1 360 2 400 4 440 8 480 16 520 32 560 64 600 128 640 255}
+
+proc write_top {folder args} {
+    set options [dict merge {bit3 1.03 codes {} zero {0.3e-9 0.2e-9}} $args]
+    set schedule $::top_schedule
+    if {[dict get $options codes] ne {}} {
+        set schedule {}
+        foreach {time code} $::top_schedule {
+            if {$code in [dict get $options codes]} {
+                lappend schedule $time $code
+            }
+        }
+    }
     file mkdir $folder
     set channel [open [file join $folder top_steps.dat] w]
     puts $channel "code start stop"
+    set edges {}
+    foreach {time code} $schedule {
+        lappend edges $time
+    }
+    lappend edges 680
     set index 0
-    foreach code $codes {
-        set edge [expr {80e-6 + 40e-6 * $index}]
-        puts $channel "$code [expr {$edge - 10e-6}] [expr {$edge - 1e-6}]"
+    foreach {time code} $schedule {
+        set next [lindex $edges [expr {$index + 1}]]
+        puts $channel "$code [expr {($next - 10) * 1e-6}] [expr {($next - 1) * 1e-6}]"
         incr index
     }
     close $channel
 
+    set tau 4.0
     set channel [open [file join $folder top.dat] w]
     puts $channel " time supply_current output_current lgate vl"
-    for {set step 0} {$step <= 440} {incr step} {
-        set time [expr {$step * 1e-6}]
-        set index [expr {$step < 80 ? 0 : min(9, ($step - 80) / 40 + 1)}]
-        set code [lindex {0 1 2 4 8 16 32 64 128 255} $index]
-        set output [expr {$code * 31.25e-9 * ($code == 8 ? $bit3 : 1.0)}]
+    set value 0.0
+    set zeros [dict get $options zero]
+    set index 0
+    set segment 0
+    for {set step 0} {$step <= 1360} {incr step} {
+        set time [expr {$step * 0.5}]
+        while {$segment + 2 < [llength $schedule] && $time > [lindex $schedule [expr {$segment + 2}]]} {
+            set start $value
+            incr segment 2
+        }
+        set edge [lindex $schedule $segment]
+        set code [lindex $schedule [expr {$segment + 1}]]
+        if {$code == 0} {
+            set final [lindex $zeros [expr {$edge < 200 ? 0 : 1}]]
+        } else {
+            set final [expr {$code * 31.25e-9 * ($code == 8 ? [dict get $options bit3] : 1.0)}]
+        }
+        set decay [expr {exp(-($time - $edge) / $tau)}]
+        if {$segment == 0} {
+            set value [expr {$final * (1.0 - $decay)}]
+        } elseif {$edge == 300} {
+            set value [expr {$final * (1.0 + 0.2 * $decay)}]
+        } elseif {$edge in {140 200}} {
+            set value [expr {$final + ($start - $final) * $decay}]
+        } else {
+            set value $final
+        }
         set supply [expr {$code == 128 ? 15e-6 : 14e-6}]
-        puts $channel "$time $supply $output 0.2 0.155"
+        puts $channel "[expr {$time * 1e-6}] $supply $value 0.2 0.155"
     }
     close $channel
 }
 
-test top-good {full code, weights and supply current} -setup {
+test top-good {full code, weights, supply current, code 0 and settling} -setup {
     set folder [makeDirectory top_good]
     write_top $folder
 } -body {
     set result [figures [post top $folder]]
     list [near [dict get $result full_code_ua] 7.96875] [near [dict get $result weight_error_pct] 3.0] \
         [near [dict get $result quiescent_ua] 15.0] [near [dict get $result iout_code1_na] 31.25] \
-        [near [dict get $result lgate_v] 0.2]
+        [near [dict get $result lgate_v] 0.2] [near [dict get $result code0_na] 0.3 1e-3] \
+        [near [dict get $result settle_powerup_us] [expr {4 * log(200)}] 2e-3] \
+        [near [dict get $result settle_255_1_us] [expr {4 * log(254 / 0.005)}] 2e-3] \
+        [near [dict get $result settle_0_1_us] [expr {4 * log(40)}] 2e-3] \
+        [near [dict get $result peak_0_1_pct] [expr {20 * exp(-0.125)}] 1e-3] \
+        [near [dict get $result peak_255_1_pct] 0.0]
 } -cleanup {
     removeDirectory top_good
-} -result {1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+test top-code0-order {the larger code-0 current counts, in either window} -setup {
+    set folder [makeDirectory top_zero]
+    write_top $folder zero {0.2e-9 0.4e-9}
+} -body {
+    near [dict get [figures [post top $folder]] code0_na] 0.4 1e-3
+} -cleanup {
+    removeDirectory top_zero
+} -result 1
 
 test top-low-bit {the same error, low} -setup {
     set folder [makeDirectory top_low]
-    write_top $folder 0.97
+    write_top $folder bit3 0.97
 } -body {
     near [dict get [figures [post top $folder]] weight_error_pct] 3.0
 } -cleanup {
@@ -235,7 +291,7 @@ test top-low-bit {the same error, low} -setup {
 
 test top-missing-step {a schedule without full code} -setup {
     set folder [makeDirectory top_short]
-    write_top $folder 1.0 {0 1 2 4 8 16 32 64 128}
+    write_top $folder codes {0 1 2 4 8 16 32 64 128}
 } -body {
     post top $folder
 } -cleanup {
