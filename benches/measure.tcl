@@ -199,6 +199,67 @@ proc measure::settle_time {times values final band} {
     return [expr {$t0 + ($t1 - $t0) * ($edge - $v0) / ($v1 - $v0)}]
 }
 
+# step response
+#
+# The waveform after a step at edge, up to stop, against its final value.
+# settle is the time from the edge after which it stays within band (a
+# fraction) of final, or stop - edge if it ends outside. peak is the largest
+# excursion past final after the first crossing, in percent, signed: above
+# final after a rise, below it after a fall, 0 if it never crosses.
+
+proc measure::step_response {times values edge stop final band} {
+    if {$final == 0} {
+        error "final value is zero"
+    }
+    if {$stop <= $edge} {
+        error "step from $edge ends at $stop"
+    }
+    set limit [expr {abs($band * $final)}]
+    set start [interpolate $times $values $edge]
+    set direction [expr {$final >= $start ? 1.0 : -1.0}]
+
+    set points [list [list $edge $start]]
+    foreach t $times v $values {
+        if {$t > $edge && $t < $stop} {
+            lappend points [list $t $v]
+        }
+    }
+    lappend points [list $stop [interpolate $times $values $stop]]
+
+    set settle 0.0
+    set previous {}
+    foreach point $points {
+        lassign $point t v
+        if {abs($v - $final) > $limit} {
+            set settle {}
+        } elseif {$settle eq {}} {
+            # entry into the band, interpolated from the point before
+            lassign $previous t0 v0
+            set edge_value [expr {$v0 > $final ? $final + $limit : $final - $limit}]
+            set settle [expr {$v == $v0 ? $t : $t0 + ($t - $t0) * ($edge_value - $v0) / ($v - $v0)}]
+            set settle [expr {$settle - $edge}]
+        }
+        set previous $point
+    }
+    if {$settle eq {}} {
+        set settle [expr {$stop - $edge}]
+    }
+
+    set peak 0.0
+    set crossed 0
+    foreach point $points {
+        lassign $point t v
+        set excess [expr {($v - $final) * $direction}]
+        if {$excess >= 0} {
+            set crossed 1
+        }
+        if {$crossed && $excess > 0} {
+            set peak [expr {max($peak, $excess / abs($final) * 100.0)}]
+        }
+    }
+    return [list $settle [expr {$direction * $peak}]]
+}
+
 # running state
 #
 # current is the master current as the circuit ran, running its value in an
@@ -215,6 +276,39 @@ proc measure::check_running {current running injector {floor 0.3e-6} {match 0.03
     }
     if {$injector > $leak * $running} {
         error "the injector still carries [format %.2f [expr {100.0 * $injector / $running}]] % of the master current"
+    }
+    return 1
+}
+
+# simulator log
+#
+# ngspice falls back to a transient operating point when gmin and source
+# stepping fail, and that can stop short of the solution without an error.
+
+proc measure::check_log {path} {
+    if {![file readable $path]} {
+        error "no simulator log $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text "\n"] {
+        if {[string match -nocase "*transient op started*" $line]} {
+            error "$path: an operating point fell back to a transient ($line)"
+        }
+    }
+    return 1
+}
+
+# agreement of two readings of one quantity, relative to the first
+
+proc measure::check_agreement {what first second tolerance} {
+    if {$first == 0} {
+        error "$what: zero reference"
+    }
+    set difference [expr {abs($second / $first - 1.0)}]
+    if {$difference > $tolerance} {
+        error "$what: [format %.4g $second] against [format %.4g $first], [format %.3f [expr {100.0 * $difference}]] % apart"
     }
     return 1
 }
