@@ -38,8 +38,9 @@ xcas iout gate_casc drain 0 cascode
 
 xzero vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 zero nonzero zero_detect
 xoff gate_casc zero 0 0 sg13_lv_nmos w=0.3u l=0.13u
-xkeep_switch keep_source nonzero vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xkeep out_line pgate keep_source vdd sg13_lv_pmos w=0.3u l=8u
+xkeep keep pgate vdd vdd sg13_lv_pmos w=0.3u l=8u
+xkeep_out out_line zero keep 0 sg13_lv_nmos w=0.3u l=0.13u
+xkeep_dump dump_line nonzero keep 0 sg13_lv_nmos w=0.3u l=0.13u
 
 * wire load estimates, as in the top level and in output_mirror
 cw_pgate pgate 0 20f

@@ -21,19 +21,23 @@ xkr cas cas sr vss sg13_lv_nmos w=2u l=1u               ; copy of xca
 xmr sr sr vss vss sg13_lv_nmos w=0.5u l=8u              ; copy of xma
 .ends line_amp
 
+* Matching sets the area. Width was doubled rather than length, because a
+* longer stack nears moderate inversion at full code, where a threshold
+* offset turns into a gain error that changes with code. More area slows the
+* 255 to 1 step, which is slew limited on this gate.
 .subckt sink_stack d g s
-x1 d g n1 s sg13_lv_nmos w=12u l=0.13u ng=2             ; short segments keep the halo threshold
-x2 n1 g n2 s sg13_lv_nmos w=12u l=0.13u ng=2
-x3 n2 g n3 s sg13_lv_nmos w=12u l=0.13u ng=2
-x4 n3 g n4 s sg13_lv_nmos w=12u l=0.13u ng=2
-x5 n4 g n5 s sg13_lv_nmos w=12u l=0.13u ng=2
-x6 n5 g n6 s sg13_lv_nmos w=12u l=0.13u ng=2
-x7 n6 g n7 s sg13_lv_nmos w=12u l=0.13u ng=2
-x8 n7 g n8 s sg13_lv_nmos w=12u l=0.13u ng=2
-x9 n8 g n9 s sg13_lv_nmos w=12u l=0.13u ng=2
-x10 n9 g n10 s sg13_lv_nmos w=12u l=0.13u ng=2
-x11 n10 g n11 s sg13_lv_nmos w=12u l=0.13u ng=2
-x12 n11 g s s sg13_lv_nmos w=12u l=0.13u ng=2
+x1 d g n1 s sg13_lv_nmos w=24u l=0.13u ng=4             ; short segments keep the halo threshold
+x2 n1 g n2 s sg13_lv_nmos w=24u l=0.13u ng=4
+x3 n2 g n3 s sg13_lv_nmos w=24u l=0.13u ng=4
+x4 n3 g n4 s sg13_lv_nmos w=24u l=0.13u ng=4
+x5 n4 g n5 s sg13_lv_nmos w=24u l=0.13u ng=4
+x6 n5 g n6 s sg13_lv_nmos w=24u l=0.13u ng=4
+x7 n6 g n7 s sg13_lv_nmos w=24u l=0.13u ng=4
+x8 n7 g n8 s sg13_lv_nmos w=24u l=0.13u ng=4
+x9 n8 g n9 s sg13_lv_nmos w=24u l=0.13u ng=4
+x10 n9 g n10 s sg13_lv_nmos w=24u l=0.13u ng=4
+x11 n10 g n11 s sg13_lv_nmos w=24u l=0.13u ng=4
+x12 n11 g s s sg13_lv_nmos w=24u l=0.13u ng=4           ; 37 um2 of gate
 .ends sink_stack
 
 .subckt line_sink line gate vss
@@ -99,12 +103,14 @@ xcas iout gate_casc drain vss cascode
 
 * code 0
 * Only leakage reaches the out line at code 0, so the output cascode is turned
-* off, and a small current from pgate keeps the out holder regulating near
-* the code-1 gate voltage, ready for the next code.
+* off there. A keep current near one step then holds the out holder near its
+* code-1 state. It is steered to the dump line at every other code, so that
+* its off switch sees no drain voltage and leaks nothing into the out line.
 xzero vdd vss code0 code1 code2 code3 code4 code5 code6 code7 zero nonzero zero_detect
 xoff gate_casc zero vss vss sg13_lv_nmos w=0.3u l=0.13u
-xkeep_switch keep_source nonzero vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xkeep out_line pgate keep_source vdd sg13_lv_pmos w=0.3u l=8u ; about 25 nA at tt, near one step
+xkeep keep pgate vdd vdd sg13_lv_pmos w=0.3u l=8u        ; about 25 nA at tt, near one step
+xkeep_out out_line zero keep vss sg13_lv_nmos w=0.3u l=0.13u
+xkeep_dump dump_line nonzero keep vss sg13_lv_nmos w=0.3u l=0.13u
 
 * wire load estimates
 cw_gate_out gate_out vss 10f
