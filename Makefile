@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := signoff ngspice tclsh magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all check tools test signoff pending corners layout picture
+.PHONY: all check tools test signoff pending corners crossings layout picture
 
 all: tools layout
 	signoff sim signoff/moibias.toml top --corner tt
@@ -56,3 +56,13 @@ corners: tools layout
 	@for bench in top ladder startup supply compliance loop; do \
 	  for corner in tt slow fast; do signoff sim signoff/moibias.toml $$bench --corner $$corner; done; \
 	done
+
+# the shortest bench of each block at the crossings of the ranges, six at a time
+CROSSINGS := ss_hot_wcs ss_hot_bcs ss_cold_bcs ff_cold_bcs ff_cold_wcs ff_hot_wcs
+CROSSING_BENCHES := supply startup compliance loop top
+
+crossings: tools layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
+	  xargs -P 6 -n 2 sh -c 'signoff sim benches/crossings.toml $$1 --corner $$0 --samples 0 -j 1 \
+	    --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.txt 2>&1; echo "== $$0 $$1"; cat build/crossings/$$0-$$1.txt'

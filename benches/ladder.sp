@@ -29,8 +29,12 @@ rcode7 d7 c7 1k
 vload load 0 {vdd}
 xload iout iout load load sg13_lv_pmos w=10u l=1u ng=2
 
-* guesses for the running state of the reference
+* Guesses for the running state of the reference and the lines. Without the
+* lines', gmin stepping failed on some seeds at slow, -40 C, and the transient
+* operating point that followed found the holders dead with both lines near
+* 0.64 V.
 .nodeset v(xdut.ngate)=0.3 v(xdut.ncas)=0.48 v(xdut.pgate)={vdd-0.45} v(xdut.pcas)={vdd-0.55}
+.nodeset v(xdut.out_line)={0.11*vdd} v(xdut.dump_line)={0.11*vdd}
 
 .control
 set num_threads=1

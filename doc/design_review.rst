@@ -121,3 +121,119 @@ and both were fixed before the first circuit landed.
 Not faults, recorded for the design: the start-up circuit was not drawn
 in the plan, so its false states were not judged in the review, and the
 0.04 stretch has no margin with the 40 x 8 um unit.
+
+Review of the first circuit
+---------------------------
+
+The first whole circuit, which met every locked row but the model on the
+schematic, was read netlist by netlist and run at the slow corner through
+a power-up at code 255 and the codes 0, 255, 1 and 128, with operating
+points at every corner and 12 mismatch seeds. No locked row failed. The
+cases are behaviours that no bench looked at then.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10
+     - The 25 ladder gates (about 45 pF) hung on the top of the feed's
+       174 kOhm rppd string, a time constant near 8 us. At slow, a step
+       from code 0 to 255 lifted ``top`` by 0.29 V and dragged ``lgate``
+       from 0.117 to 0.387 V and then below 0 V. The output was within
+       0.5 % only 50 us after the step, and about 85 us after the start
+       of the power-up ramp.
+     - medium
+     - FIX_10
+     - ``top`` prints ``settle_powerup_us`` and ``settle_0_255_us`` at
+       every corner
+   * - 11
+     - At code 0 the floor follower carried the holder amplifier's whole
+       pull-down current, about 34 times its replica's density, so the
+       floor sat 120 to 190 mV under the code-1 gate. The out line
+       collapsed to 2 mV, and the step from 0 to 1 overshot by 42 % at
+       slow and 20 % at fast. The step from 255 to 1 undershot by 30 %.
+     - medium
+     - FIX_11
+     - ``top`` prints ``settle_0_1_us``, ``peak_0_1_pct``,
+       ``settle_255_1_us`` and ``peak_255_1_pct`` at every corner
+   * - 12
+     - At fast, code 0 sank 1.92 nA (4.2 % of the LSB): the collapsed out
+       line left the off out-switches at V_GS near -40 mV, and the
+       4 um by 0.5 um output cascode leaked 1.88 nA once its amplifier
+       stopped regulating.
+     - medium
+     - FIX_12
+     - ``top`` prints ``code0_na`` at every corner
+   * - 13
+     - In 12 seeds at slow the output against the out-line sink spread
+       -7.0 to +14.9 % at code 1. The 18.7 um2 sink and output stacks run
+       in weak inversion and set most of the worst ratio error (0.0336),
+       not the 320 um2 ladder units.
+     - low to medium
+     - FIX_13
+     - rows ratio and ratio_stretch on the extracted ladder
+   * - 14
+     - Saturation margins below zero: the feed cascodes at ss, 85 C
+       (65 mV of V_SD against 134 mV), the amplifiers' output cascodes
+       at fast at low codes, and the reference cascodes xnc1 at fast and
+       xnc2 at ss, 85 C. The measured effects were 0.13 % or less.
+     - low
+     - FIX_14
+     - the crossing runs (``make crossings``)
+   * - 15
+     - CI took 25.7 minutes, 22 of them in the ladder row's 160
+       whole-circuit transients of 360 us each.
+     - budget
+     - The one-hot codes are stepped as operating points (case 17).
+     - the elapsed time that ``.ci/run`` prints
+
+Review of the changed plan
+--------------------------
+
+The fixes planned for cases 10 to 15 were reviewed before they were built,
+with short runs at fast and slow on a copy of the first circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16
+     - At code 0 only off-switch leakage flows into the out line, so a
+       floor pulls the line down until that leakage balances it. A floor
+       sized against the amplifier's whole pull-down current raised the
+       code-0 current at fast from 1.43 to 5.93 nA, and still took 12 %
+       of the LSB at code 1.
+     - high
+     - FIX_16
+     - ``top`` prints ``code0_na`` at every corner
+   * - 17
+     - The out-line holder settles with a time constant of 3 to 4.5 us,
+       so a transient that reads each one-hot code within 0.05 % needs
+       21 to 31 us a code, and 11 to 13 minutes for the ratio row.
+     - medium
+     - The ``ladder`` bench steps the one-hot codes as the points of a dc
+       sweep, each from the solution of the code before. The transient
+       bench stays as ``ladder_transient`` for design work.
+     - the elapsed time that ``.ci/run`` prints; FIX_17
+   * - 18
+     - An operating point can stop short and still give a plausible
+       ratio: a state off by a constant factor cancels in every ratio,
+       and one that drifts shows only as a modest error.
+     - medium
+     - The ``ladder`` bench fails on any note that an operating point fell
+       back to a transient, reads code 1 first and last, and reads it
+       once more with the start-up's injector cut; the output, the master
+       current and both lines must agree within 0.1 %.
+     - the ``ladder`` bench, with unit tests in which a drifting record,
+       a state that moves when the injector is cut and a fallback in the
+       log each fail
