@@ -1,23 +1,33 @@
 .subckt reference vdd vss pgate pcas ngate ncas
 
 * pmos mirror, two units a side
+* Every unit on pgate, here and in the feed, is the same 4 um by 2 um device.
+* The length keeps the copies matched and their output resistance high.
 xp1a p1 pgate vdd vdd sg13_lv_pmos w=4u l=2u      ; mirror unit, i_m/2 each
-xp1b p1 pgate vdd vdd sg13_lv_pmos w=4u l=2u      ; mirror unit
-xp2a p2 pgate vdd vdd sg13_lv_pmos w=4u l=2u      ; mirror unit
-xp2b p2 pgate vdd vdd sg13_lv_pmos w=4u l=2u      ; mirror unit
+xp1b p1 pgate vdd vdd sg13_lv_pmos w=4u l=2u
+xp2a p2 pgate vdd vdd sg13_lv_pmos w=4u l=2u
+xp2b p2 pgate vdd vdd sg13_lv_pmos w=4u l=2u
 xpc1a ncas pcas p1 vdd sg13_lv_pmos w=8u l=0.5u   ; cascode unit, wide for low v_dsat
-xpc1b ncas pcas p1 vdd sg13_lv_pmos w=8u l=0.5u   ; cascode unit
-xpc2a pgate pcas p2 vdd sg13_lv_pmos w=8u l=0.5u  ; cascode unit
-xpc2b pgate pcas p2 vdd sg13_lv_pmos w=8u l=0.5u  ; cascode unit
-xrcp pgate pcas vss rppd w=0.5u l=155u b=0        ; r_cp 80k, v_sd of the mirror units
+xpc1b ncas pcas p1 vdd sg13_lv_pmos w=8u l=0.5u
+xpc2a pgate pcas p2 vdd sg13_lv_pmos w=8u l=0.5u
+xpc2b pgate pcas p2 vdd sg13_lv_pmos w=8u l=0.5u
+* r_cp sets the split of the headroom between the mirror units and the
+* cascodes. At 72k the units keep 33 mV at the slow corner, and xpc2 stays
+* saturated at the fast one. The feed cascodes still fall 54 mV short at
+* ss, 85 C, 1.08 V, where a unit and its cascode need 0.30 V of the 0.31 V
+* left below top.
+xrcp pgate pcas vss rppd w=0.5u l=140u b=0        ; r_cp 72k
 
 * nmos diode side
-xrcn ncas ngate vss rppd w=0.5u l=175u b=0        ; r_cn 90k, v_ds of m1 and m2
-xnc1 ngate ncas n1 vss sg13_lv_nmos w=4u l=2u     ; cascode of m1
-xm1 n1 ngate vss vss sg13_lv_nmos w=3u l=3u       ; moderate inversion, v_gs room for the cascode
+* xm1 and xnc1 share the v_gs of xm1 between their two v_ds, which is too
+* little for both when hot and fast. xnc1 is wide for a low v_dsat, and r_cn
+* gives xm1 the larger share, because the master current rests on xm1.
+xrcn ncas ngate vss rppd w=0.5u l=70u b=0         ; r_cn 36k
+xnc1 ngate ncas n1 vss sg13_lv_nmos w=16u l=1u
+xm1 n1 ngate vss vss sg13_lv_nmos w=3u l=3u       ; moderate inversion, 9 um2 for the i_m spread
 
 * nmos output side
-xnc2 pcas ncas n2 vss sg13_lv_nmos w=32u l=2u ng=8 ; 8 x cascode of m1
+xnc2 pcas ncas n2 vss sg13_lv_nmos w=128u l=1u ng=8 ; 8 x xnc1
 xm2a n2 ngate s2 vss sg13_lv_nmos w=3u l=3u       ; m2, 8 x m1 as separate draws
 xm2b n2 ngate s2 vss sg13_lv_nmos w=3u l=3u
 xm2c n2 ngate s2 vss sg13_lv_nmos w=3u l=3u
@@ -26,7 +36,7 @@ xm2e n2 ngate s2 vss sg13_lv_nmos w=3u l=3u
 xm2f n2 ngate s2 vss sg13_lv_nmos w=3u l=3u
 xm2g n2 ngate s2 vss sg13_lv_nmos w=3u l=3u
 xm2h n2 ngate s2 vss sg13_lv_nmos w=3u l=3u
-xrs s2 vss vss rppd w=1u l=182u b=0               ; r_s 47.1k, sets i_m = 2.0 uA at tt
+xrs s2 vss vss rppd w=1u l=181u b=0               ; r_s 46.8k, sets i_m = 2.0 uA at tt
 
 * wire load estimates
 cw_n2 n2 vss 3f
