@@ -45,14 +45,26 @@ Ladder input too high when hot
 ------------------------------
 
 With ``lgate`` at 0.2 V at 27 C, the ladder's input ``top`` reached
-0.815 V at ss, 85 C, 1.08 V, above the 0.78 V that keeps the feed's
-cascode saturated. The ladder's gate window at 85 C is 0.043 to 0.203 V
-(ratio within 0.02 with 5 mV line offsets, and ``top`` below
+0.815 V at ss, 85 C, 1.08 V. The ladder's gate window at 85 C is 0.043
+to 0.203 V (ratio within 0.02 with 5 mV line offsets, and ``top`` below
 vdd - 0.3 V), so ``lgate`` was lowered to 0.16 V at 27 C. The string in
 the feed is now sixteen equal 10 kOhm segments with ``vl`` fifteen
 segments up, which gives 0.159 V and 0.149 V at tt (ladder harness with
 ideal line holders; feed with the reference, tt, slow, fast and ss at
 85 C).
+
+This did not fix the feed. With ``top`` at 0.772 V at ss, 85 C, 1.08 V
+the feed cascodes kept 65 mV of V_SD against a saturation voltage of
+134 mV. A mirror unit and its cascode need 0.30 V there, and only
+0.31 V is left below ``top``. R_CP sets how the two share it, and was
+lowered from 80 to 72 kOhm. The feed cascodes now fall 54 mV short at
+ss, 85 C, 1.08 V (``top`` at 0.771 V), and every mirror unit keeps at
+least 33 mV at tt, slow and fast. At 67 kOhm the cascodes were still
+45 mV short and the mirror units kept only 26 mV at the slow corner.
+The cost is small, because the mirror unit still sets the current. A
+feed unit then carries 0.12 % less than the string's unit, against
+0.045 % at tt (whole circuit at code 255, operating points at tt, slow,
+fast and at ss, 85 C, 1.08 V).
 
 Code switch drop
 ----------------
@@ -160,7 +172,94 @@ slowly from its start-up overshoot (0.58 V), and in the worst of 40 seeds
 code 1 read 20.03 nA where the settled value is 19.04 nA, which gave a
 ratio error of 0.089 against the 0.1 limit. The same seed held for
 150 us gives 0.026. The bench now holds code 1 for 150 us. During the
-same start-up ``vl`` dipped to -0.13 V for some 15 us, pulled through the
-holder amplifiers' input devices; it has no effect once the circuit runs,
-but the power-up settling of the output is slower than the master
-current's.
+same start-up ``vl`` dipped to -0.13 V for some 15 us. ``vl`` was then a
+tap of the string that also carried the ladder gates, so it followed
+``lgate``, which ``top`` pulled down through the ladder's gate
+capacitance (see Ladder gates on the string). The power-up settling of the
+output is slower than the master current's.
+
+Ladder gates on the string
+--------------------------
+
+The gates of the 25 ladder units (about 45 pF) first hung on the top of
+the feed's string, 174 kOhm at the slow corner. The gates couple to
+``top`` through the units' wells and channels, so every swing of ``top``
+after a code step or at power-up carried ``lgate`` with it, and ``vl``
+followed as a tap of the same string. The string pulled them back with a
+time constant near 8 us. A step from code 0 to 255 lifted ``lgate`` by
+285 mV at the slow corner.
+
+A unity-gain buffer of the string's top (``tap``) now drives ``lgate``,
+and ``vl`` stays a tap of the string, which carries no ladder gate. The
+buffer is a single stage with a PMOS input pair, which suits inputs of
+0.12 to 0.21 V, and its tail takes 2 I_M from ``pgate`` and ``pcas``.
+``top`` follows ``lgate`` at small signal, so the ladder gates do not
+set a low dominant pole, and the loop crosses over at 2.7 to 3.4 MHz
+with a loop gain of 30 dB. The figures below come from a whole-circuit
+transient from a 10 us supply ramp at code 255, then codes 0, 255, 0
+and 1, held 120 us each, with the code pins driven through 1 kOhm and
+the output into a PMOS diode. The figures in brackets are those of the
+string-driven gates in the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Slow
+     - Fast
+   * - output within 0.5 % after the start of the supply ramp
+     - 72.8 us (62.6 us)
+     - 20.5 us (23.3 us)
+   * - output within 0.5 % after code 0 to 255
+     - 15.1 us (14.4 us)
+     - 16.1 us (16.6 us)
+   * - output within 0.5 % after code 0 to 1
+     - 24.4 us (24.5 us)
+     - 9.3 us (9.2 us)
+   * - rise of ``lgate`` after code 0 to 255
+     - 99 mV (285 mV)
+     - 149 mV (271 mV)
+   * - buffer supply current
+     - 2.70 uA
+     - 5.72 uA
+   * - buffer loop phase margin, codes 0, 1 and 255
+     - 60.7 deg
+     - 61.6 deg
+   * - ``lgate`` minus ``tap``
+     - +3.0 mV
+     - -2.3 mV
+
+The buffer cannot hold ``lgate`` when ``top`` jumps. At code 0 the out
+line's sink is off, so a step to code 255 lifts the out line by 0.55 V
+(slow) to 0.75 V (fast) within 0.1 us, and ``top`` and ``lgate`` follow
+before the loop can answer. The tail brings ``lgate`` back within about
+5 us. It dips again when the output path takes up the current and
+``top`` falls, and is back 13 to 14 us after the step, as the output
+settles. After power-up the out line comes down slowly from 0.64 V, and
+the output stays 0.35 to 0.5 % high until it has. At the slow corner
+the output is within 0.6 % from 54 us.
+
+Wider mirror units slowed the holders
+-------------------------------------
+
+To give the feed cascodes more room when hot, the mirror units on
+``pgate`` were first widened from 4 um to 8 um. This lowered V_SG on
+``pgate``, and with it the current of every device that the output
+mirror biases from ``pgate`` at its own size, by about half. The holder
+amplifiers then slewed more slowly, and at the slow corner the output
+settled 90 us after power-up and 29 us after code 0 to 255. The units
+were kept at 4 um by 2 um, and R_CP alone was changed (see Ladder input
+too high when hot).
+
+Reference cascodes out of saturation
+------------------------------------
+
+M1 and its cascode XNC1 share the V_GS of M1 between their two V_DS.
+At the fast corner that is 0.28 V against saturation voltages of 0.19 and
+0.18 V, and XNC1 was 120 mV short. XNC1 was widened from 4 um by 2 um to
+16 um by 1 um for a lower saturation voltage, XNC2 follows it at eight
+times the width, and R_CN was lowered from 90 to 36 kOhm so that M1
+keeps the larger share. XNC1 is now 85 mV short at fast and 15 mV at
+ss, 85 C, 1.08 V, M1 keeps at least 25 mV at every corner, and XNC2,
+which was 30 mV short at ss, 85 C, keeps 24 mV. R_S was trimmed from
+182 um to 181 um of length, which brings I_M back to 2.00 uA at tt.

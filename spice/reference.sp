@@ -11,11 +11,9 @@ xpc1a ncas pcas p1 vdd sg13_lv_pmos w=8u l=0.5u   ; cascode unit, wide for low v
 xpc1b ncas pcas p1 vdd sg13_lv_pmos w=8u l=0.5u
 xpc2a pgate pcas p2 vdd sg13_lv_pmos w=8u l=0.5u
 xpc2b pgate pcas p2 vdd sg13_lv_pmos w=8u l=0.5u
-* r_cp sets the split of the headroom between the mirror units and the
-* cascodes. At 72k the units keep 33 mV at the slow corner, and xpc2 stays
-* saturated at the fast one. The feed cascodes still fall 54 mV short at
-* ss, 85 C, 1.08 V, where a unit and its cascode need 0.30 V of the 0.31 V
-* left below top.
+* r_cp splits the headroom between the mirror units and the cascodes. 72k
+* keeps the units 33 mV clear at slow and xpc2 saturated at fast, and still
+* leaves the feed cascodes short of saturation at ss, 85 C, 1.08 V.
 xrcp pgate pcas vss rppd w=0.5u l=140u b=0        ; r_cp 72k
 
 * nmos diode side
