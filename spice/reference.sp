@@ -12,8 +12,8 @@ xpc1b ncas pcas p1 vdd sg13_lv_pmos w=8u l=0.5u
 xpc2a pgate pcas p2 vdd sg13_lv_pmos w=8u l=0.5u
 xpc2b pgate pcas p2 vdd sg13_lv_pmos w=8u l=0.5u
 * r_cp splits the headroom between the mirror units and the cascodes. 72k
-* keeps the units 33 mV clear at slow and xpc2 saturated at fast, and still
-* leaves the feed cascodes short of saturation at ss, 85 C, 1.08 V.
+* keeps the units 33 mV clear at slow and xpc2 at the edge of saturation at
+* fast, and still leaves the feed cascodes short at ss, 85 C, 1.08 V.
 xrcp pgate pcas vss rppd w=0.5u l=140u b=0        ; r_cp 72k
 
 * nmos diode side
