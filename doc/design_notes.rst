@@ -263,3 +263,27 @@ keeps the larger share. XNC1 is now 85 mV short at fast and 15 mV at
 ss, 85 C, 1.08 V, M1 keeps at least 25 mV at every corner, and XNC2,
 which was 30 mV short at ss, 85 C, keeps 24 mV. R_S was trimmed from
 182 um to 181 um of length, which brings I_M back to 2.00 uA at tt.
+
+Operating points of the ladder bench
+------------------------------------
+
+The ``ladder`` bench reads the eight one-hot codes as the steps of a dc
+sweep instead of a transient. Newton's method did not converge from the
+previous code's solution at any step: the first iteration after a code
+change drove the reference's node ``p1`` to NaN, and ngspice fell back
+to dynamic gmin stepping, about 2000 iterations and 3 to 5 s a step at
+the slow corner. A sweep in steps of a twentieth of a code, smaller
+Newton steps on the way, fared no better. In 2 of 20 seeds at slow,
+-40 C, gmin and source stepping both failed at code 16 or 128, and the
+transient operating point that followed found both holders dead with
+the lines near 0.64 V. The bench's log check refused both runs. Node
+sets for the two lines (0.11 vdd) cured both seeds.
+
+On seeds 1 to 20 at slow, 1.08 V, -40 C the operating-point bench and
+the transient bench (``ladder_transient``) gave the same worst ratio
+error within 0.0006 (seed 13), and both found the worst seed at 0.0225
+(seed 7) (``signoff sim signoff/moibias.toml ladder`` and
+``ladder_transient``, ``--corner slow --samples 20 --at temp=-40``, on
+the circuit before the gate buffer and the output-mirror changes). A
+run of the operating-point bench takes 35 to 75 s at slow, against 2.5
+to 4 minutes for the transient.
