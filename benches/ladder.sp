@@ -4,9 +4,8 @@ moibias ladder: branch ratios at the output, one-hot codes as operating points
 vdd vdd 0 {vdd}
 xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 iout moibias
 
-* One-hot codes 1, 2, 4, ..., 128, then 1 again, as the steps 0 to 8 of a dc
-* sweep. Each step starts from the solution of the one before, and ngspice
-* falls back to gmin stepping where Newton fails from there.
+* One-hot codes 1, 2, 4, ..., 128, then 1 again, as the steps 0 to 8 of step.
+* Each is an operating point of its own.
 vstep step 0 0
 bcode0 d0 0 v = {vdd} * (u(0.5 - abs(v(step))) + u(0.5 - abs(v(step) - 8)))
 bcode1 d1 0 v = {vdd} * u(0.5 - abs(v(step) - 1))
@@ -38,28 +37,31 @@ xload iout iout load load sg13_lv_pmos w=10u l=1u ng=2
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-save vload#branch xdut.xref.s2 xdut.out_line xdut.dump_line step
+save vload#branch xdut.xref.s2 xdut.out_line xdut.dump_line
+echo "step injector output_current master_current out_line dump_line" > ladder.dat
 
-dc vstep 0 8 1
-let resistance = @n.xdut.xref.xrs.nr1[r_dc]
-set resistance = $&resistance
-let output_current = -vload#branch
-let master_current = v(xdut.xref.s2) / $resistance
-let out_line = v(xdut.out_line)
-let dump_line = v(xdut.dump_line)
-wrdata ladder.dat output_current master_current out_line dump_line
+* Newton fails from the previous code's solution in every step, and gmin
+* stepping from there failed in some seeds, so every code starts afresh from
+* the node sets above.
+foreach step 0 1 2 3 4 5 6 7 8
+  alter vstep dc = $step
+  op
+  let output = -vload#branch
+  let master = v(xdut.xref.s2) / @n.xdut.xref.xrs.nr1[r_dc]
+  let out_line = v(xdut.out_line)
+  let dump_line = v(xdut.dump_line)
+  echo "$step 1 $&output $&master $&out_line $&dump_line" >> ladder.dat
+end
 
 * Code 1 once more with the start-up's injector cut to a millionth. A state
 * that stopped short of the running one shows as a disagreement with the
 * last step, which post.tcl refuses.
 alter @n.xdut.xsu.xinj.nsg13_lv_nmos[mult] = 1e-6
-dc vstep 8 8 1
-let output_current = -vload#branch
-let master_current = v(xdut.xref.s2) / $resistance
+op
+let output = -vload#branch
+let master = v(xdut.xref.s2) / @n.xdut.xref.xrs.nr1[r_dc]
 let out_line = v(xdut.out_line)
 let dump_line = v(xdut.dump_line)
-wrdata ladder_cut.dat output_current master_current out_line dump_line
+echo "8 0 $&output $&master $&out_line $&dump_line" >> ladder.dat
 .endc
 .end

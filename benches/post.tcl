@@ -50,22 +50,23 @@ proc post::branch_figures {codes currents} {
 set post::agreement 1e-3
 
 proc post::ladder {folder} {
-    set sweep [load $folder ladder.dat]
-    set cut [load $folder ladder_cut.dat]
+    set table [load $folder ladder.dat]
     measure::check_log [file join $folder run.log]
-    set steps [lmap step [measure::column $sweep v-sweep] {expr {round($step)}}]
-    if {$steps ne {0 1 2 3 4 5 6 7 8} || [llength [measure::column $cut v-sweep]] != 1} {
-        error "ladder.dat holds steps $steps, expected 0 to 8, and ladder_cut.dat one step"
+    set steps [lmap step [measure::column $table step] {expr {round($step)}}]
+    set injector [lmap on [measure::column $table injector] {expr {round($on)}}]
+    if {$steps ne {0 1 2 3 4 5 6 7 8 8} || $injector ne {1 1 1 1 1 1 1 1 1 0}} {
+        error "ladder.dat holds steps $steps with injector $injector, expected 0 to 8 and step 8 again with the injector cut"
     }
-    set output [measure::column $sweep output_current]
-    if {[lindex [measure::column $sweep master_current] 0] < 0.3e-6} {
-        error "master current [format %.3g [lindex [measure::column $sweep master_current] 0]] A: the reference is not running"
+    set output [measure::column $table output_current]
+    set master [lindex [measure::column $table master_current] 0]
+    if {$master < 0.3e-6} {
+        error "master current [format %.3g $master] A: the reference is not running"
     }
 
     measure::check_agreement "code 1 read again" [lindex $output 0] [lindex $output 8] $::post::agreement
     foreach name {output_current master_current out_line dump_line} {
-        measure::check_agreement "$name with the injector cut" [lindex [measure::column $sweep $name] 8] \
-            [lindex [measure::column $cut $name] 0] $::post::agreement
+        set values [measure::column $table $name]
+        measure::check_agreement "$name with the injector cut" [lindex $values 8] [lindex $values 9] $::post::agreement
     }
     branch_figures {1 2 4 8 16 32 64 128} [lrange $output 0 7]
 }

@@ -23,25 +23,21 @@ proc near {a b {tolerance 1e-4}} {
     expr {abs($a - $b) <= $tolerance * max(1e-12, abs($b))}
 }
 
-# ladder, on records written here: a dc sweep of nine steps and the step
-# with the injector cut
+# ladder, on records written here: nine operating points and the last
+# once more with the injector cut
 
 proc write_ladder {folder currents args} {
     set options [dict merge {again 1.0 cut 1.0 steps {0 1 2 3 4 5 6 7 8} log log_clean.log} $args]
     file mkdir $folder
     file copy -force [file join $::cases [dict get $options log]] [file join $folder run.log]
     lappend currents [expr {[lindex $currents 0] * [dict get $options again]}]
-    set columns " v-sweep output_current master_current out_line dump_line"
     set channel [open [file join $folder ladder.dat] w]
-    puts $channel $columns
+    puts $channel "step injector output_current master_current out_line dump_line"
     foreach step [dict get $options steps] current $currents {
         if {$step eq ""} break
-        puts $channel "$step $current 2e-06 0.15 0.15"
+        puts $channel "$step 1 $current 2e-06 0.15 0.15"
     }
-    close $channel
-    set channel [open [file join $folder ladder_cut.dat] w]
-    puts $channel $columns
-    puts $channel "8 [lindex $currents 8] [expr {2e-06 * [dict get $options cut]}] 0.15 0.15"
+    puts $channel "8 0 [lindex $currents 8] [expr {2e-06 * [dict get $options cut]}] 0.15 0.15"
     close $channel
 }
 
