@@ -4,10 +4,9 @@ moibias ladder: branch ratios at the output, one-hot codes as operating points
 vdd vdd 0 {vdd}
 xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 iout moibias
 
-* One-hot codes 1, 2, 4, ..., 128, then 1 again, as the steps 0 to 8 of step.
-* Each is an operating point of its own.
+* one-hot codes 1, 2, 4, ..., 128 as steps 0 to 7
 vstep step 0 0
-bcode0 d0 0 v = {vdd} * (u(0.5 - abs(v(step))) + u(0.5 - abs(v(step) - 8)))
+bcode0 d0 0 v = {vdd} * u(0.5 - abs(v(step)))
 bcode1 d1 0 v = {vdd} * u(0.5 - abs(v(step) - 1))
 bcode2 d2 0 v = {vdd} * u(0.5 - abs(v(step) - 2))
 bcode3 d3 0 v = {vdd} * u(0.5 - abs(v(step) - 3))
@@ -42,8 +41,12 @@ echo "step injector output_current master_current out_line dump_line" > ladder.d
 
 * Newton fails from the previous code's solution in every step, and gmin
 * stepping from there failed in some seeds, so every code starts afresh from
-* the node sets above.
-foreach step 0 1 2 3 4 5 6 7 8
+* the node sets above. Direct Newton never converged here either, so gmin
+* stepping starts at once, with 400 iterations a step: with the default 100,
+* one seed at fast, 85 C fell back to a transient operating point that stopped
+* 5 mV off on the out line.
+option noopiter itl1=400
+foreach step 0 1 2 3 4 5 6 7
   alter vstep dc = $step
   op
   let output = -vload#branch
@@ -55,13 +58,14 @@ end
 
 * Code 1 once more with the start-up's injector cut to a millionth. A state
 * that stopped short of the running one shows as a disagreement with the
-* last step, which post.tcl refuses.
+* first step, which post.tcl refuses.
 alter @n.xdut.xsu.xinj.nsg13_lv_nmos[mult] = 1e-6
+alter vstep dc = 0
 op
 let output = -vload#branch
 let master = v(xdut.xref.s2) / @n.xdut.xref.xrs.nr1[r_dc]
 let out_line = v(xdut.out_line)
 let dump_line = v(xdut.dump_line)
-echo "8 0 $&output $&master $&out_line $&dump_line" >> ladder.dat
+echo "0 0 $&output $&master $&out_line $&dump_line" >> ladder.dat
 .endc
 .end

@@ -1,10 +1,11 @@
-moibias loop: phase margin of the two line holders and the output cascode loop
+moibias loop: phase margin of the two line holders, the output cascode loop and the gate buffer
 * Each loop is broken at its amplifier output by a 0 V source in series and a
 * current source into the load side. Two ac runs per loop then give the loop
 * gain with its real loading by Tian's method, T = (Tv*Ti - 1)/(Tv + Ti + 2).
 
-* the holder pieces come from the block's own file
+* the holder and feed pieces come from the blocks' own files
 .include spice/output_mirror.sp
+.include spice/feed.sp
 
 vdd vdd 0 {vdd}
 
@@ -16,8 +17,13 @@ vdd vdd 0 {vdd}
 * bias and ladder
 xref vdd 0 pgate pcas ngate ncas reference
 xsu vdd 0 pgate ngate startup
-xfeed vdd 0 pgate pcas top lgate vl feed
-xlad vdd 0 top lgate c0 c1 c2 c3 c4 c5 c6 c7 out_line dump_line ladder
+xlad vdd 0 top gate_buffer c0 c1 c2 c3 c4 c5 c6 c7 out_line dump_line ladder
+
+* feed pieces, wired as in feed, with the gate line as the buffer's load side
+xstring vdd 0 pgate pcas top tap vl feed_string
+xbuffer vdd 0 pgate pcas tap gate_buffer drive_buffer gate_buffer
+vprobe_buffer gate_buffer drive_buffer dc 0 ac 0
+iprobe_buffer 0 gate_buffer dc 0 ac 0
 
 * output mirror pieces, wired as in output_mirror
 xamp_out vdd 0 pgate out_line vl drive_out line_amp
@@ -47,7 +53,7 @@ cw_pgate pgate 0 20f
 cw_pcas pcas 0 15f
 cw_ngate ngate 0 10f
 cw_top top 0 10f
-cw_lgate lgate 0 30f
+cw_lgate gate_buffer 0 30f
 cw_vl vl 0 20f
 cw_out_line out_line 0 15f
 cw_dump_line dump_line 0 15f
@@ -82,7 +88,7 @@ xload iout iout load load sg13_lv_pmos w=10u l=1u ng=2
 
 .control
 set num_threads=1
-save vdd vl out_line dump_line drain drive_out gate_out vprobe_out#branch drive_dump gate_dump vprobe_dump#branch drive_casc gate_casc vprobe_casc#branch
+save vdd vl out_line dump_line drain drive_out gate_out vprobe_out#branch drive_dump gate_dump vprobe_dump#branch drive_casc gate_casc vprobe_casc#branch drive_buffer gate_buffer vprobe_buffer#branch
 op
 let supply = v(vdd)
 set vsup = $&supply
@@ -116,7 +122,7 @@ foreach code 1 2 16 128 254 255
   let drain_error = abs(v(drain) - v(out_line))
   echo "$code $&line_error $&drain_error" >> loop_checks.dat
 
-  foreach loop out dump casc
+  foreach loop out dump casc buffer
     * voltage injection
     alter @vprobe_{$loop}[acmag] = 1
     alter @iprobe_{$loop}[acmag] = 0

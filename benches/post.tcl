@@ -54,8 +54,8 @@ proc post::ladder {folder} {
     measure::check_log [file join $folder run.log]
     set steps [lmap step [measure::column $table step] {expr {round($step)}}]
     set injector [lmap on [measure::column $table injector] {expr {round($on)}}]
-    if {$steps ne {0 1 2 3 4 5 6 7 8 8} || $injector ne {1 1 1 1 1 1 1 1 1 0}} {
-        error "ladder.dat holds steps $steps with injector $injector, expected 0 to 8 and step 8 again with the injector cut"
+    if {$steps ne {0 1 2 3 4 5 6 7 0} || $injector ne {1 1 1 1 1 1 1 1 0}} {
+        error "ladder.dat holds steps $steps with injector $injector, expected 0 to 7 and step 0 again with the injector cut"
     }
     set output [measure::column $table output_current]
     set master [lindex [measure::column $table master_current] 0]
@@ -63,10 +63,9 @@ proc post::ladder {folder} {
         error "master current [format %.3g $master] A: the reference is not running"
     }
 
-    measure::check_agreement "code 1 read again" [lindex $output 0] [lindex $output 8] $::post::agreement
     foreach name {output_current master_current out_line dump_line} {
         set values [measure::column $table $name]
-        measure::check_agreement "$name with the injector cut" [lindex $values 8] [lindex $values 9] $::post::agreement
+        measure::check_agreement "$name with the injector cut" [lindex $values 0] [lindex $values 8] $::post::agreement
     }
     branch_figures {1 2 4 8 16 32 64 128} [lrange $output 0 7]
 }
@@ -227,7 +226,7 @@ proc post::loop {folder} {
     }
 
     set worst [dict create]
-    foreach loop {out dump casc} {
+    foreach loop {out dump casc buffer} {
         foreach code $codes {
             set table [load $folder loop_${code}_$loop.dat]
             lassign [measure::phase_margin [measure::column $table frequency] \

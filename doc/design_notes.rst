@@ -119,9 +119,9 @@ Slow recovery from code 0
 At code 0 the out-line holder drives its sink's gate to 0 V. On a change
 to code 1 the gate slewed back at about 6 nA into the 430 fF Miller
 capacitor and needed 48 us to settle to 0.5 % at the slow corner. A
-follower on a scaled replica of the sink now holds the gate near the
-level for a few nA, which cuts this to 30 us and takes under 0.4 nA at
-code 1.
+follower on a scaled replica of the sink held the gate near the level
+for a few nA, which cut this to 30 us. That follower was later removed
+(see Code 0 current and the keep current).
 
 Sink leakage and matching
 -------------------------
@@ -287,3 +287,35 @@ error within 0.0006 (seed 13), and both found the worst seed at 0.0225
 the circuit before the gate buffer and the output-mirror changes). A
 run of the operating-point bench takes 35 to 75 s at slow, against 2.5
 to 4 minutes for the transient.
+
+Code 0 current and the keep current
+-----------------------------------
+
+At code 0 only off-switch leakage reaches the out line, so no floor can
+hold it at ``vl``, and the output sank 1.92 nA at fast. An all-zero
+detect of the code pins now pulls the output cascode's gate to vss, and
+the output cascode is eight segments of 2 um by 0.13 um, which leak
+0.17 nA with the gate at vss at ff, 85 C, 1.32 V (four 4 um by 0.13 um
+segments leaked 0.85 nA there). A keep current of about one step, from
+``pgate``, feeds the out line at code 0 so that the out holder stays
+near its code-1 state, and the floor follower was removed. The first
+keep current had a PMOS switch on its vdd side. That switch had 0.2 V
+across it when off, and the long keep device still conducted, so code 1
+at fast read 0.72 nA high (weight error 3.5 %). Two NMOS switches now
+steer the keep current to the out line at code 0 and to the dump line
+at every other code, and the off switch carries 0.07 pA.
+
+Stack area for matching
+-----------------------
+
+The sink and output stacks of twelve 12 um by 0.13 um segments set most
+of the ratio error. On a bench of the output mirror alone, a stack of
+twenty-four 12 um segments gave 0.0327 in 20 seeds against 0.0225 for
+the twelve-segment stack in 9 seeds: the longer stack runs nearer to
+moderate inversion at full code, where a threshold offset becomes a gain
+error that changes with code. The stacks were widened instead, to
+twelve 24 um segments (37 um2). Sixteen 36 um segments (75 um2) matched
+no better in the first 8 seeds, where the ladder's own mismatch
+dominates, and left the step from 255 to 1 unsettled after 59 us at
+slow, because that step is slew-limited at about 9 nA into the gate
+capacitance.

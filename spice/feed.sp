@@ -1,4 +1,4 @@
-.subckt gate_buffer vdd vss pgate pcas inp out
+.subckt gate_buffer vdd vss pgate pcas inp inn out
 
 * tail, 2 i_m
 * The tail sets the slew of lgate. The ladder gates couple to top through
@@ -15,7 +15,7 @@ xtailc4 tail pcas t4 vdd sg13_lv_pmos w=8u l=0.5u
 
 * input pair, unity gain
 xina mirror inp tail tail sg13_lv_pmos w=16u l=4u     ; 64 um2 each for low offset
-xinb out out tail tail sg13_lv_pmos w=16u l=4u
+xinb out inn tail tail sg13_lv_pmos w=16u l=4u
 
 * load mirror
 * xlb works at v_ds = lgate (0.12 V at slow), so the loads are wide enough for
@@ -28,7 +28,7 @@ cw_tail tail vss 3f
 cw_mirror mirror vss 2f
 .ends gate_buffer
 
-.subckt feed vdd vss pgate pcas top lgate vl
+.subckt feed_string vdd vss pgate pcas top tap vl
 
 * ladder feed, 8 units for 4 i_m
 xt1 t1 pgate vdd vdd sg13_lv_pmos w=4u l=2u       ; mirror unit, i_m/2 each
@@ -72,9 +72,13 @@ xr14 s13 s14 vss rppd w=1u l=38.46u b=0
 xr15 s14 s15 vss rppd w=1u l=38.46u b=0
 xr16 s15 vss vss rppd w=1u l=38.46u b=0
 
-* ladder gate buffer
-xbuffer vdd vss pgate pcas tap lgate gate_buffer
-
 * wire load estimates
 cw_tap tap vss 3f
+.ends feed_string
+
+* The buffer's inverting input is a port of its own so that the loop bench
+* can break the loop at its output.
+.subckt feed vdd vss pgate pcas top lgate vl
+xstring vdd vss pgate pcas top tap vl feed_string
+xbuffer vdd vss pgate pcas tap lgate lgate gate_buffer
 .ends feed

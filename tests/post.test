@@ -23,21 +23,21 @@ proc near {a b {tolerance 1e-4}} {
     expr {abs($a - $b) <= $tolerance * max(1e-12, abs($b))}
 }
 
-# ladder, on records written here: nine operating points and the last
+# ladder, on records written here: eight operating points and the first
 # once more with the injector cut
 
 proc write_ladder {folder currents args} {
-    set options [dict merge {again 1.0 cut 1.0 steps {0 1 2 3 4 5 6 7 8} log log_clean.log} $args]
+    set options [dict merge {cut 1.0 cut_output 1.0 steps {0 1 2 3 4 5 6 7} log log_clean.log} $args]
     file mkdir $folder
     file copy -force [file join $::cases [dict get $options log]] [file join $folder run.log]
-    lappend currents [expr {[lindex $currents 0] * [dict get $options again]}]
     set channel [open [file join $folder ladder.dat] w]
     puts $channel "step injector output_current master_current out_line dump_line"
     foreach step [dict get $options steps] current $currents {
         if {$step eq ""} break
         puts $channel "$step 1 $current 2e-06 0.15 0.15"
     }
-    puts $channel "8 0 [lindex $currents 8] [expr {2e-06 * [dict get $options cut]}] 0.15 0.15"
+    set current [expr {[lindex $currents 0] * [dict get $options cut_output]}]
+    puts $channel "0 0 $current [expr {2e-06 * [dict get $options cut]}] 0.15 0.15"
     close $channel
 }
 
@@ -63,14 +63,14 @@ test ladder-stopped {a circuit that never started is no pass} -setup {
     removeDirectory ladder_stopped
 } -returnCodes error -match glob -result "*not running*"
 
-test ladder-drift {code 1 reads 0.5 percent higher at the end of the sweep} -setup {
+test ladder-drift {code 1 reads 0.5 percent higher with the injector cut} -setup {
     set folder [makeDirectory ladder_drift]
-    write_ladder $folder $ladder_currents again 1.005
+    write_ladder $folder $ladder_currents cut_output 1.005
 } -body {
     post ladder $folder
 } -cleanup {
     removeDirectory ladder_drift
-} -returnCodes error -match glob -result "*code 1 read again*"
+} -returnCodes error -match glob -result "*output_current with the injector cut*"
 
 test ladder-injector {the state with the injector cut runs 1 percent lower} -setup {
     set folder [makeDirectory ladder_injector]
@@ -92,12 +92,12 @@ test ladder-fallback {an operating point that fell back to a transient} -setup {
 
 test ladder-short {a sweep that stopped a step early} -setup {
     set folder [makeDirectory ladder_short]
-    write_ladder $folder $ladder_currents steps {0 1 2 3 4 5 6 7}
+    write_ladder $folder $ladder_currents steps {0 1 2 3 4 5 6}
 } -body {
     post ladder $folder
 } -cleanup {
     removeDirectory ladder_short
-} -returnCodes error -match glob -result "*expected 0 to 8*"
+} -returnCodes error -match glob -result "*expected 0 to 7*"
 
 # the transient ladder bench, on records written here: one step a code, 30 us each
 
@@ -310,7 +310,7 @@ proc write_loop {folder {second 1000.0} {line_error 0.001}} {
     close $channel
     set pi [expr {acos(-1)}]
     foreach code {1 2 16 128 254 255} {
-        foreach loop {out dump casc} {
+        foreach loop {out dump casc buffer} {
             # the dump loop at code 2 has its second pole lower
             set pole [expr {$loop eq "dump" && $code == 2 ? $second : 1000.0}]
             set channel [open [file join $folder loop_${code}_$loop.dat] w]
