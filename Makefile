@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := signoff ngspice tclsh magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all check tools test signoff pending corners crossings layout picture
+.PHONY: all check tools test signoff pending corners crossings ladder-transient layout picture
 
 all: tools layout
 	signoff sim signoff/moibias.toml top --corner tt
@@ -57,12 +57,16 @@ corners: tools layout
 	  for corner in tt slow fast; do signoff sim signoff/moibias.toml $$bench --corner $$corner; done; \
 	done
 
-# the shortest bench of each block at the crossings of the ranges, six at a time
+# the shortest bench of each block at the crossings of the ranges, seven at a time
 CROSSINGS := ss_hot_wcs ss_hot_bcs ss_cold_bcs ff_cold_bcs ff_cold_wcs ff_hot_wcs
 CROSSING_BENCHES := supply startup compliance loop top
 
 crossings: tools layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
-	  xargs -P 6 -n 2 sh -c 'signoff sim benches/crossings.toml $$1 --corner $$0 --samples 0 -j 1 \
+	  xargs -P 7 -n 2 sh -c 'signoff sim benches/crossings.toml $$1 --corner $$0 --samples 0 -j 1 \
 	    --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.txt 2>&1; echo "== $$0 $$1"; cat build/crossings/$$0-$$1.txt'
+
+# the ratio row's seeds at slow, -40 C, read from a transient instead of operating points
+ladder-transient: tools layout
+	signoff sim signoff/moibias.toml ladder_transient --corner slow --samples 20 --at temp=-40 --out build/ladder-transient

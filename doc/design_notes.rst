@@ -267,26 +267,36 @@ which was 30 mV short at ss, 85 C, keeps 24 mV. R_S was trimmed from
 Operating points of the ladder bench
 ------------------------------------
 
-The ``ladder`` bench reads the eight one-hot codes as the steps of a dc
-sweep instead of a transient. Newton's method did not converge from the
-previous code's solution at any step: the first iteration after a code
-change drove the reference's node ``p1`` to NaN, and ngspice fell back
-to dynamic gmin stepping, about 2000 iterations and 3 to 5 s a step at
-the slow corner. A sweep in steps of a twentieth of a code, smaller
-Newton steps on the way, fared no better. In 2 of 20 seeds at slow,
--40 C, gmin and source stepping both failed at code 16 or 128, and the
-transient operating point that followed found both holders dead with
-the lines near 0.64 V. The bench's log check refused both runs. Node
-sets for the two lines (0.11 vdd) cured both seeds.
+The ``ladder`` bench reads the eight one-hot codes as operating points
+instead of a transient. It first stepped them as a dc sweep, each step
+from the previous code's solution. Newton's method never converged from
+there: the first iteration after a code change drove the reference's
+node ``p1`` to NaN, and ngspice fell back to dynamic gmin stepping, about
+2000 iterations and 3 to 5 s a step at the slow corner. Even node sets
+equal to the solution of the code before did not help, while node sets
+equal to the solution of the same code converged in 5 iterations, so the
+switch of the code logic itself is the step Newton cannot take. In 2 of
+20 seeds at slow, -40 C, gmin and source stepping then failed at code 16
+or 128, and the transient operating point that followed found both
+holders dead with the lines near 0.64 V. The bench's log check refused
+both runs.
 
-On seeds 1 to 20 at slow, 1.08 V, -40 C the operating-point bench and
-the transient bench (``ladder_transient``) gave the same worst ratio
-error within 0.0006 (seed 13), and both found the worst seed at 0.0225
-(seed 7) (``signoff sim signoff/moibias.toml ladder`` and
+Three changes made it hold. Node sets for the two lines (0.11 vdd) cured
+those two seeds, but the dc sweep still failed in 3 of 38 seeds with the
+wider output stacks. Every code is now an operating point of its own from
+the same node sets, which cured those three, but one seed at fast, 85 C
+still fell back at code 8, to a state 5 mV off on the out line that read
+0.3 % high. gmin stepping now starts at once, with up to 400 iterations
+a step (``noopiter``, ``itl1=400``), which cured that seed too and took
+788 iterations for that point instead of 2000.
+
+On seeds 1 to 20 at slow, 1.08 V, -40 C the operating-point bench (then a
+dc sweep) and the transient bench (``ladder_transient``) gave the same
+worst ratio error within 0.0006 (seed 13), and both found the worst seed
+at 0.0225 (seed 7) (``signoff sim signoff/moibias.toml ladder`` and
 ``ladder_transient``, ``--corner slow --samples 20 --at temp=-40``, on
-the circuit before the gate buffer and the output-mirror changes). A
-run of the operating-point bench takes 35 to 75 s at slow, against 2.5
-to 4 minutes for the transient.
+the circuit before the gate buffer and the output-mirror changes). The
+transient takes 2.5 to 4 minutes a run.
 
 Code 0 current and the keep current
 -----------------------------------

@@ -148,7 +148,12 @@ cases are behaviours that no bench looked at then.
        0.5 % only 50 us after the step, and about 85 us after the start
        of the power-up ramp.
      - medium
-     - FIX_10
+     - A single-stage PMOS-input buffer with its own tail of 2 I_M drives the
+       ladder gates from the string's tap, and the string carries no gate.
+       ``lgate`` now rises 99 mV instead of 285 mV on the step from 0 to
+       255 at slow. Power-up at slow still takes longer than the project's
+       50 us, because the out line comes down slowly from 0.64 V; this is
+       listed in ``signoff/pending``.
      - ``top`` prints ``settle_powerup_us`` and ``settle_0_255_us`` at
        every corner
    * - 11
@@ -158,7 +163,12 @@ cases are behaviours that no bench looked at then.
        collapsed to 2 mV, and the step from 0 to 1 overshot by 42 % at
        slow and 20 % at fast. The step from 255 to 1 undershot by 30 %.
      - medium
-     - FIX_11
+     - The floor is removed. At code 0 the output path is turned off
+       (case 16), and a keep current of about one step from ``pgate``
+       holds the out holder near its code-1 state. At every other code
+       the keep current is steered to the dump line. The steps from 0 to 1
+       and from 255 to 1 settle within the project's 50 us at every corner;
+       their overshoot and undershoot are printed.
      - ``top`` prints ``settle_0_1_us``, ``peak_0_1_pct``,
        ``settle_255_1_us`` and ``peak_255_1_pct`` at every corner
    * - 12
@@ -167,7 +177,9 @@ cases are behaviours that no bench looked at then.
        4 um by 0.5 um output cascode leaked 1.88 nA once its amplifier
        stopped regulating.
      - medium
-     - FIX_12
+     - The output cascode is eight segments of 2 um by 0.13 um, turned off at
+       code 0 by the all-zero detect, and leaks 0.17 nA with its gate at
+       vss at ff, 85 C, 1.32 V.
      - ``top`` prints ``code0_na`` at every corner
    * - 13
      - In 12 seeds at slow the output against the out-line sink spread
@@ -175,7 +187,11 @@ cases are behaviours that no bench looked at then.
        in weak inversion and set most of the worst ratio error (0.0336),
        not the 320 um2 ladder units.
      - low to medium
-     - FIX_13
+     - The stacks were widened to twelve segments of 24 um by 0.13 um
+       (37 um2). A longer stack matched worse, because it runs nearer to
+       moderate inversion at full code, and a wider one slowed the step
+       from 255 to 1 past 59 us at slow. The worst seed is near 0.035 at
+       slow, -40 C, so the 0.03 target is not met; see ``signoff/pending``.
      - rows ratio and ratio_stretch on the extracted ladder
    * - 14
      - Saturation margins below zero: the feed cascodes at ss, 85 C
@@ -183,7 +199,12 @@ cases are behaviours that no bench looked at then.
        at fast at low codes, and the reference cascodes xnc1 at fast and
        xnc2 at ss, 85 C. The measured effects were 0.13 % or less.
      - low
-     - FIX_14
+     - The reference cascodes were rebalanced (XNC1 16 um by 1 um, XNC2 at
+       eight times its width, R_CN 36 kOhm, R_CP 72 kOhm): XNC2 keeps
+       24 mV, XNC1 is 85 mV short at fast. The feed cascodes (-54 mV at
+       ss, 85 C) and the out holder amplifier's output cascode at code 1
+       at fast (-124 mV) are left, because they need more supply than
+       there is; the cascode amplifier's output cascode now keeps 128 mV.
      - the crossing runs (``make crossings``)
    * - 15
      - CI took 25.7 minutes, 22 of them in the ladder row's 160
@@ -214,26 +235,31 @@ with short runs at fast and slow on a copy of the first circuit.
        code-0 current at fast from 1.43 to 5.93 nA, and still took 12 %
        of the LSB at code 1.
      - high
-     - FIX_16
+     - A static all-zero detect of the code pins (two NOR4, a NAND2 and an
+       inverter) pulls the output cascode's gate to vss at code 0. The
+       out line is not held at ``vl`` then; the keep current of case 11
+       holds the out holder near its code-1 state instead.
      - ``top`` prints ``code0_na`` at every corner
    * - 17
      - The out-line holder settles with a time constant of 3 to 4.5 us,
        so a transient that reads each one-hot code within 0.05 % needs
        21 to 31 us a code, and 11 to 13 minutes for the ratio row.
      - medium
-     - The ``ladder`` bench steps the one-hot codes as the points of a dc
-       sweep, each from the solution of the code before. The transient
-       bench stays as ``ladder_transient`` for design work.
-     - the elapsed time that ``.ci/run`` prints; FIX_17
+     - The ``ladder`` bench reads the one-hot codes as operating points.
+       The transient bench stays as ``ladder_transient`` for design work.
+     - the elapsed time that ``.ci/run`` prints; the ``ladder`` and ``ladder_transient`` benches agreed within 0.0006
+       of ratio on 20 seeds at slow, -40 C (design notes)
    * - 18
      - An operating point can stop short and still give a plausible
        ratio: a state off by a constant factor cancels in every ratio,
        and one that drifts shows only as a modest error.
      - medium
      - The ``ladder`` bench fails on any note that an operating point fell
-       back to a transient, reads code 1 first and last, and reads it
-       once more with the start-up's injector cut; the output, the master
-       current and both lines must agree within 0.1 %.
-     - the ``ladder`` bench, with unit tests in which a drifting record,
-       a state that moves when the injector is cut and a fallback in the
-       log each fail
+       back to a transient, and reads code 1 once more with the start-up's
+       injector cut; the output, the master current and both lines must
+       agree within 0.1 %. Every code is an operating point of its own
+       from the same node sets, so a second reading of code 1 would repeat
+       the first exactly, and the bench does not take one.
+     - the ``ladder`` bench, with unit tests in which an output or a
+       master current that moves when the injector is cut, and a fallback
+       in the log, each fail

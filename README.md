@@ -34,7 +34,9 @@ All figures come from `signoff run signoff/moibias.toml` on 2026-12-20, on the s
     make          # the whole circuit at typical: output current at codes 0, 1, 2, 4, ..., 128 and 255
     make check    # what CI runs: tool checks, unit tests, signoff run on every configuration, open items
 
-`make corners` runs every bench at the three corners one at a time, for design work. `make layout` draws the ladder in batch Magic into build/layout/ladder.gds, and `make picture` renders it to doc/ladder_layout.png. `signoff run signoff/ladder.toml` checks the drawn ladder alone: DRC, LVS, extraction and its nominal ratio at the three corners.
+`make layout` draws the ladder in batch Magic into build/layout/ladder.gds, and `make picture` renders it to doc/ladder_layout.png. CI runs `signoff run` on both configurations: signoff/moibias.toml holds every row of the specification and the project's own rows for code 0 and settling, with the ladder extracted from its layout, and signoff/ladder.toml checks the drawn ladder alone (DRC, LVS, extraction and its nominal ratio at the three corners).
+
+For design work, `make corners` runs every bench at the three corners one at a time, `make crossings` runs the shortest bench of each block at the six crossings of process, temperature and passives in benches/crossings.toml (results in doc/crossings.rst), and `make ladder-transient` reads the ratio row's first 20 seeds at slow, -40 C from a transient, to compare with the operating points of the `ladder` bench.
 
 ## Pins
 
@@ -60,4 +62,4 @@ moibias needs `signoff` (the sign-off command, installed on the machine), ngspic
 | benches/ | ngspice testbenches, and `measure.tcl` and `post.tcl`, which turn their records into figures |
 | signoff/ | the sign-off configurations (the whole circuit, and the drawn ladder alone), their copies of the locked limits, and the list of open items |
 | tests/ | unit tests of the measurement code, with their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | design review, design notes and datasheet |
+| doc/ | design review, design notes, crossings, datasheet and the layout picture |
