@@ -42,10 +42,11 @@ echo "step injector output_current master_current out_line dump_line" > ladder.d
 * Newton fails from the previous code's solution in every step, and gmin
 * stepping from there failed in some seeds, so every code starts afresh from
 * the node sets above. Direct Newton never converged here either, so gmin
-* stepping starts at once, with 400 iterations a step: with the default 100,
-* one seed at fast, 85 C fell back to a transient operating point that stopped
-* 5 mV off on the out line.
-option noopiter itl1=400
+* stepping starts at once, with 400 iterations a step and gmin cut by 3 a
+* step instead of 10: with the defaults, seeds at slow, -40 C and at fast,
+* 85 C fell back to a transient operating point, which found the holders dead
+* or stopped 5 mV off on the out line.
+option noopiter itl1=400 gminfactor=3
 foreach step 0 1 2 3 4 5 6 7
   alter vstep dc = $step
   op
