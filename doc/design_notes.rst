@@ -281,14 +281,18 @@ or 128, and the transient operating point that followed found both
 holders dead with the lines near 0.64 V. The bench's log check refused
 both runs.
 
-Three changes made it hold. Node sets for the two lines (0.11 vdd) cured
+Four changes made it hold. Node sets for the two lines (0.11 vdd) cured
 those two seeds, but the dc sweep still failed in 3 of 38 seeds with the
 wider output stacks. Every code is now an operating point of its own from
 the same node sets, which cured those three, but one seed at fast, 85 C
-still fell back at code 8, to a state 5 mV off on the out line that read
-0.3 % high. gmin stepping now starts at once, with up to 400 iterations
-a step (``noopiter``, ``itl1=400``), which cured that seed too and took
-788 iterations for that point instead of 2000.
+fell back at code 8, to a state 5 mV off on the out line that read 0.3 %
+high. gmin stepping then started at once, with up to 400 iterations a
+step (``noopiter``, ``itl1=400``), which cured that seed, but the first
+whole sign-off run still lost 3 of its first 43 seeds at slow, -40 C
+(seeds 19, 20 and 25, at codes 16, 128 and 2), again to the dead-holder
+state. Cutting gmin by 3 a step instead of 10 (``gminfactor=3``) cured
+those three and the four earlier ones. A run then takes 55 s at fast
+and about 105 s at slow with seven runs side by side.
 
 On seeds 1 to 20 at slow, 1.08 V, -40 C the operating-point bench (then a
 dc sweep) and the transient bench (``ladder_transient``) gave the same
@@ -329,3 +333,20 @@ no better in the first 8 seeds, where the ladder's own mismatch
 dominates, and left the step from 255 to 1 unsettled after 59 us at
 slow, because that step is slew-limited at about 9 nA into the gate
 capacitance.
+
+Power-up settling at the slow corner
+------------------------------------
+
+The master current settles within 10 us of the start of the supply
+ramp, but at the slow corner the output is within 0.5 % only about 70 us
+after it, against the project's own row of 50 us. During the ramp the
+out line rises to about 0.64 V, above the range of the holder
+amplifier's PMOS input pair, and comes down only as the amplifier slews
+the sink's gate. The same state, with both lines near 0.64 V and the
+holders idle, is where the failed operating points of the ladder bench
+ended. Three attempts are recorded: the first circuit was not settled
+after 79 us (``top`` bench, slow), the gate buffer gave 72.8 us (a
+whole-circuit transient with 120 us holds, slow), and the keep current
+of the output mirror 70.2 us (``top``, slow, on the schematic). The row
+stays open in ``signoff/pending``. A clamp that keeps the lines below
+the input pair's range during the ramp is the next thing to try.
