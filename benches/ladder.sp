@@ -39,27 +39,14 @@ set num_threads=1
 save vload#branch xdut.xref.s2 xdut.out_line xdut.dump_line
 echo "step injector output_current master_current out_line dump_line" > ladder.dat
 
-* Newton fails from the previous code's solution in every step, and gmin
-* stepping from there failed in some seeds, so every code starts afresh from
-* the node sets above. Direct Newton never converged here either, so gmin
-* stepping starts at once, with 400 iterations a step and gmin cut by 3 a
-* step instead of 10: with the defaults, seeds at slow, -40 C and at fast,
-* 85 C fell back to a transient operating point, which found the holders dead
-* or stopped 5 mV off on the out line.
+* Newton fails from the previous code's solution in every step, so every
+* code starts afresh from the node sets above. Direct Newton never converged
+* there either, so gmin stepping starts at once, with 400 iterations a step
+* and gmin cut by 3 a step.
 option noopiter itl1=400 gminfactor=3
-foreach step 0 1 2 3 4 5 6 7
-  alter vstep dc = $step
-  op
-  let output = -vload#branch
-  let master = v(xdut.xref.s2) / @n.xdut.xref.xrs.nr1[r_dc]
-  let out_line = v(xdut.out_line)
-  let dump_line = v(xdut.dump_line)
-  echo "$step 1 $&output $&master $&out_line $&dump_line" >> ladder.dat
-end
 
-* Code 1 once more with the start-up's injector cut to a millionth. A state
-* that stopped short of the running one shows as a disagreement with the
-* first step, which post.tcl refuses.
+* Code 1 first with the start-up's injector cut to a millionth, which holds
+* the reference in its running state. Its lines are the yardstick below.
 alter @n.xdut.xsu.xinj.nsg13_lv_nmos[mult] = 1e-6
 alter vstep dc = 0
 op
@@ -67,6 +54,35 @@ let output = -vload#branch
 let master = v(xdut.xref.s2) / @n.xdut.xref.xrs.nr1[r_dc]
 let out_line = v(xdut.out_line)
 let dump_line = v(xdut.dump_line)
+set reference_out = $&out_line
+set reference_dump = $&dump_line
 echo "0 0 $&output $&master $&out_line $&dump_line" >> ladder.dat
+alter @n.xdut.xsu.xinj.nsg13_lv_nmos[mult] = 1
+
+* The lines move by about 1 mV over the codes. In a few seeds gmin and
+* source stepping failed and ngspice fell back to a transient operating
+* point, which stopped with a line 5 to 35 mV off or found both holders dead
+* near 0.65 V. Such a step is discarded and taken again with gmin cut by 2 a
+* step, and post.tcl allows no more fallbacks than discarded steps.
+set discarded = 0
+foreach step 0 1 2 3 4 5 6 7
+  alter vstep dc = $step
+  op
+  let deviation = abs(v(xdut.out_line) - $reference_out) + abs(v(xdut.dump_line) - $reference_dump)
+  if deviation > 2e-3
+    let count = $discarded + 1
+    set discarded = $&count
+    option gminfactor=2
+    op
+    option gminfactor=3
+  end
+  let output = -vload#branch
+  let master = v(xdut.xref.s2) / @n.xdut.xref.xrs.nr1[r_dc]
+  let out_line = v(xdut.out_line)
+  let dump_line = v(xdut.dump_line)
+  echo "$step 1 $&output $&master $&out_line $&dump_line" >> ladder.dat
+end
+echo "discarded" > ladder_discarded.dat
+echo "$discarded" >> ladder_discarded.dat
 .endc
 .end

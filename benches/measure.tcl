@@ -284,20 +284,22 @@ proc measure::check_running {current running injector {floor 0.3e-6} {match 0.03
 #
 # ngspice falls back to a transient operating point when gmin and source
 # stepping fail, and that can stop short of the solution without an error.
+# The count of such fallbacks in a log.
 
-proc measure::check_log {path} {
+proc measure::count_fallbacks {path} {
     if {![file readable $path]} {
         error "no simulator log $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
+    set count 0
     foreach line [split $text "\n"] {
         if {[string match -nocase "*transient op started*" $line]} {
-            error "$path: an operating point fell back to a transient ($line)"
+            incr count
         }
     }
-    return 1
+    return $count
 }
 
 # agreement of two readings of one quantity, relative to the first

@@ -49,13 +49,20 @@ proc post::branch_figures {codes currents} {
 # agreement demanded of the repeated and the injector-cut operating points
 set post::agreement 1e-3
 
+# largest distance of a line from its place with the injector cut, in V
+set post::line_tolerance 2e-3
+
 proc post::ladder {folder} {
     set table [load $folder ladder.dat]
-    measure::check_log [file join $folder run.log]
+    set discarded [lindex [measure::column [load $folder ladder_discarded.dat] discarded] 0]
+    set fallbacks [measure::count_fallbacks [file join $folder run.log]]
+    if {$fallbacks > $discarded} {
+        error "$fallbacks operating points fell back to a transient, and the bench discarded only $discarded"
+    }
     set steps [lmap step [measure::column $table step] {expr {round($step)}}]
     set injector [lmap on [measure::column $table injector] {expr {round($on)}}]
-    if {$steps ne {0 1 2 3 4 5 6 7 0} || $injector ne {1 1 1 1 1 1 1 1 0}} {
-        error "ladder.dat holds steps $steps with injector $injector, expected 0 to 7 and step 0 again with the injector cut"
+    if {$steps ne {0 0 1 2 3 4 5 6 7} || $injector ne {0 1 1 1 1 1 1 1 1}} {
+        error "ladder.dat holds steps $steps with injector $injector, expected step 0 with the injector cut, then 0 to 7"
     }
     set output [measure::column $table output_current]
     set master [lindex [measure::column $table master_current] 0]
@@ -65,9 +72,17 @@ proc post::ladder {folder} {
 
     foreach name {output_current master_current out_line dump_line} {
         set values [measure::column $table $name]
-        measure::check_agreement "$name with the injector cut" [lindex $values 0] [lindex $values 8] $::post::agreement
+        measure::check_agreement "$name with the injector cut" [lindex $values 0] [lindex $values 1] $::post::agreement
     }
-    branch_figures {1 2 4 8 16 32 64 128} [lrange $output 0 7]
+    foreach name {out_line dump_line} {
+        set values [measure::column $table $name]
+        foreach step [lrange $steps 1 end] value [lrange $values 1 end] {
+            if {abs($value - [lindex $values 0]) > $::post::line_tolerance} {
+                error "step $step: $name at [format %.4f $value] V, [format %.1f [expr {1e3 * ($value - [lindex $values 0])}]] mV off its place with the injector cut"
+            }
+        }
+    }
+    branch_figures {1 2 4 8 16 32 64 128} [lrange $output 1 end]
 }
 
 proc post::ladder_transient {folder} {

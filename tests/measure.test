@@ -278,16 +278,16 @@ test agree-zero {a zero reading is no reference} -body {
     measure::check_agreement x 0 1e-9 1e-3
 } -returnCodes error -match glob -result "x: zero reference"
 
-test log-clean {gmin stepping that completed is no fault} -body {
-    measure::check_log [file join $cases log_clean.log]
-} -result 1
+test log-clean {gmin stepping that completed is no fallback} -body {
+    measure::count_fallbacks [file join $cases log_clean.log]
+} -result 0
 
 test log-transient-op {an operating point that fell back to a transient} -body {
-    measure::check_log [file join $cases log_transient_op.log]
-} -returnCodes error -match glob -result "*fell back to a transient*"
+    measure::count_fallbacks [file join $cases log_transient_op.log]
+} -result 1
 
 test log-missing {no log} -body {
-    measure::check_log [file join $cases log_absent.log]
+    measure::count_fallbacks [file join $cases log_absent.log]
 } -returnCodes error -match glob -result "no simulator log*"
 
 # step response

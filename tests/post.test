@@ -23,21 +23,26 @@ proc near {a b {tolerance 1e-4}} {
     expr {abs($a - $b) <= $tolerance * max(1e-12, abs($b))}
 }
 
-# ladder, on records written here: eight operating points and the first
-# once more with the injector cut
+# ladder, on records written here: code 1 with the injector cut, then the
+# eight one-hot codes
 
 proc write_ladder {folder currents args} {
-    set options [dict merge {cut 1.0 cut_output 1.0 steps {0 1 2 3 4 5 6 7} log log_clean.log} $args]
+    set options [dict merge {cut 1.0 cut_output 1.0 steps {0 1 2 3 4 5 6 7} log log_clean.log \
+        discarded 0 line {}} $args]
     file mkdir $folder
     file copy -force [file join $::cases [dict get $options log]] [file join $folder run.log]
+    set channel [open [file join $folder ladder_discarded.dat] w]
+    puts $channel "discarded\n[dict get $options discarded]"
+    close $channel
     set channel [open [file join $folder ladder.dat] w]
     puts $channel "step injector output_current master_current out_line dump_line"
+    set current [expr {[lindex $currents 0] * [dict get $options cut_output]}]
+    puts $channel "0 0 $current [expr {2e-06 * [dict get $options cut]}] 0.1505 0.1495"
     foreach step [dict get $options steps] current $currents {
         if {$step eq ""} break
-        puts $channel "$step 1 $current 2e-06 0.15 0.15"
+        set line [expr {$step eq [dict get $options line] ? 0.155 : 0.1505}]
+        puts $channel "$step 1 $current 2e-06 $line 0.1495"
     }
-    set current [expr {[lindex $currents 0] * [dict get $options cut_output]}]
-    puts $channel "0 0 $current [expr {2e-06 * [dict get $options cut]}] 0.15 0.15"
     close $channel
 }
 
@@ -63,9 +68,9 @@ test ladder-stopped {a circuit that never started is no pass} -setup {
     removeDirectory ladder_stopped
 } -returnCodes error -match glob -result "*not running*"
 
-test ladder-drift {code 1 reads 0.5 percent higher with the injector cut} -setup {
+test ladder-drift {code 1 reads 0.5 percent lower with the injector cut} -setup {
     set folder [makeDirectory ladder_drift]
-    write_ladder $folder $ladder_currents cut_output 1.005
+    write_ladder $folder $ladder_currents cut_output 0.995
 } -body {
     post ladder $folder
 } -cleanup {
@@ -81,23 +86,45 @@ test ladder-injector {the state with the injector cut runs 1 percent lower} -set
     removeDirectory ladder_injector
 } -returnCodes error -match glob -result "*master_current with the injector cut*"
 
-test ladder-fallback {an operating point that fell back to a transient} -setup {
+test ladder-line-off {one code with its out line 4.5 mV off} -setup {
+    set folder [makeDirectory ladder_line]
+    write_ladder $folder $ladder_currents line 4
+} -body {
+    post ladder $folder
+} -cleanup {
+    removeDirectory ladder_line
+} -returnCodes error -match glob -result "*step 4: out_line*4.5 mV off*"
+
+test ladder-fallback {an operating point that fell back to a transient and was kept} -setup {
     set folder [makeDirectory ladder_fallback]
     write_ladder $folder $ladder_currents log log_transient_op.log
 } -body {
     post ladder $folder
 } -cleanup {
     removeDirectory ladder_fallback
-} -returnCodes error -match glob -result "*fell back to a transient*"
+} -returnCodes error -match glob -result "*fell back to a transient, and the bench discarded only 0*"
 
-test ladder-short {a sweep that stopped a step early} -setup {
+test ladder-fallback-discarded {a fallback that the bench discarded and took again} -setup {
+    set folder [makeDirectory ladder_discarded]
+    write_ladder $folder $ladder_currents log log_transient_op.log discarded 1
+} -body {
+    near [dict get [figures [post ladder $folder]] ratio_error] 0.125
+} -cleanup {
+    removeDirectory ladder_discarded
+} -result 1
+
+test ladder-short {a run that stopped a step early} -setup {
     set folder [makeDirectory ladder_short]
     write_ladder $folder $ladder_currents steps {0 1 2 3 4 5 6}
 } -body {
     post ladder $folder
 } -cleanup {
     removeDirectory ladder_short
-} -returnCodes error -match glob -result "*expected 0 to 7*"
+} -returnCodes error -match glob -result "*then 0 to 7*"
+
+test ladder-missing {no record at all} -body {
+    post ladder [file join $cases absent]
+} -returnCodes error -match glob -result "*no data file*"
 
 # the transient ladder bench, on records written here: one step a code, 30 us each
 
@@ -131,10 +158,6 @@ test ladder-transient-good {the same ratio from a transient record} -setup {
 } -cleanup {
     removeDirectory ladder_transient_good
 } -result {1 1}
-
-test ladder-missing {no record at all} -body {
-    post ladder [file join $cases absent]
-} -returnCodes error -match glob -result "*no data file*"
 
 # compliance
 
