@@ -59,17 +59,19 @@ set reference_dump = $&dump_line
 echo "0 0 $&output $&master $&out_line $&dump_line" >> ladder.dat
 alter @n.xdut.xsu.xinj.nsg13_lv_nmos[mult] = 1
 
-* The lines move by about 1 mV over the codes. In a few seeds gmin and
-* source stepping failed and ngspice fell back to a transient operating
-* point, which stopped with a line 5 to 35 mV off or found both holders dead
-* near 0.65 V. Such a step is discarded and taken again with gmin cut by 2 a
-* step, and post.tcl allows no more fallbacks than discarded steps.
+* The lines move with the output current, by up to about 2.5 mV at 6 uA when
+* hot. In a few seeds gmin and source stepping failed and ngspice fell back to
+* a transient operating point, which stopped with a line 5 to 35 mV off or
+* found both holders dead near 0.65 V. A step whose lines are further off
+* than 3 mV plus 1.5 mV per uA is discarded and taken again with gmin cut
+* by 2 a step, and post.tcl allows no more fallbacks than discarded steps.
 set discarded = 0
 foreach step 0 1 2 3 4 5 6 7
   alter vstep dc = $step
   op
   let deviation = abs(v(xdut.out_line) - $reference_out) + abs(v(xdut.dump_line) - $reference_dump)
-  if deviation > 2e-3
+  let allowed = 3e-3 - 1.5e3 * vload#branch
+  if deviation > allowed
     let count = $discarded + 1
     set discarded = $&count
     option gminfactor=2

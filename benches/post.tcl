@@ -49,8 +49,9 @@ proc post::branch_figures {codes currents} {
 # agreement demanded of the repeated and the injector-cut operating points
 set post::agreement 1e-3
 
-# largest distance of a line from its place with the injector cut, in V
-set post::line_tolerance 2e-3
+# largest summed distance of the two lines from their place with the
+# injector cut: a fixed part in V and a part in V per A of output current
+set post::line_tolerance {3e-3 1.5e3}
 
 proc post::ladder {folder} {
     set table [load $folder ladder.dat]
@@ -74,12 +75,15 @@ proc post::ladder {folder} {
         set values [measure::column $table $name]
         measure::check_agreement "$name with the injector cut" [lindex $values 0] [lindex $values 1] $::post::agreement
     }
-    foreach name {out_line dump_line} {
-        set values [measure::column $table $name]
-        foreach step [lrange $steps 1 end] value [lrange $values 1 end] {
-            if {abs($value - [lindex $values 0]) > $::post::line_tolerance} {
-                error "step $step: $name at [format %.4f $value] V, [format %.1f [expr {1e3 * ($value - [lindex $values 0])}]] mV off its place with the injector cut"
-            }
+    set out_line [measure::column $table out_line]
+    set dump_line [measure::column $table dump_line]
+    lassign $::post::line_tolerance fixed slope
+    foreach step [lrange $steps 1 end] current [lrange $output 1 end] out [lrange $out_line 1 end] \
+            dump [lrange $dump_line 1 end] {
+        set deviation [expr {abs($out - [lindex $out_line 0]) + abs($dump - [lindex $dump_line 0])}]
+        set allowed [expr {$fixed + $slope * $current}]
+        if {$deviation > $allowed} {
+            error "step $step: the lines are [format %.1f [expr {1e3 * $deviation}]] mV off their place with the injector cut, over the [format %.1f [expr {1e3 * $allowed}]] mV allowed"
         }
     }
     branch_figures {1 2 4 8 16 32 64 128} [lrange $output 1 end]

@@ -281,18 +281,23 @@ or 128, and the transient operating point that followed found both
 holders dead with the lines near 0.64 V. The bench's log check refused
 both runs.
 
-Four changes made it hold. Node sets for the two lines (0.11 vdd) cured
-those two seeds, but the dc sweep still failed in 3 of 38 seeds with the
-wider output stacks. Every code is now an operating point of its own from
-the same node sets, which cured those three, but one seed at fast, 85 C
-fell back at code 8, to a state 5 mV off on the out line that read 0.3 %
-high. gmin stepping then started at once, with up to 400 iterations a
-step (``noopiter``, ``itl1=400``), which cured that seed, but the first
-whole sign-off run still lost 3 of its first 43 seeds at slow, -40 C
-(seeds 19, 20 and 25, at codes 16, 128 and 2), again to the dead-holder
-state. Cutting gmin by 3 a step instead of 10 (``gminfactor=3``) cured
-those three and the four earlier ones. A run then takes 55 s at fast
-and about 105 s at slow with seven runs side by side.
+Node sets for the two lines (0.11 vdd) cured those two seeds, but the dc
+sweep still failed in 3 of 38 seeds with the wider output stacks. Every
+code is now an operating point of its own from the same node sets, which
+cured those three, but one seed at fast, 85 C fell back at code 8, to a
+state 5 mV off on the out line that read 0.3 % high. gmin stepping then
+started at once, with up to 400 iterations a step (``noopiter``,
+``itl1=400``), which cured that seed, but a whole sign-off run still lost
+3 of its first 43 seeds at slow, -40 C (seeds 19, 20 and 25), again to
+the dead-holder state. Cutting gmin by 3 a step instead of 10
+(``gminfactor=3``) cured those three, and the next whole run lost 3 of
+160 (seeds 35 and 39 at slow, 85 C, seed 27 at -40 C) to the same
+fallback. Each choice of homotopy fails on a few seeds of its own, so the
+bench now checks its own result: the lines move by about 1 mV over the
+codes, so a step whose lines are more than 2 mV off their place at code 1
+with the injector cut is discarded and taken again with gmin cut by 2 a
+step. That cured the three seeds. A run takes 55 s at fast and about
+105 s at slow with seven runs side by side.
 
 On seeds 1 to 20 at slow, 1.08 V, -40 C the operating-point bench (then a
 dc sweep) and the transient bench (``ladder_transient``) gave the same

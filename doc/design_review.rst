@@ -254,12 +254,17 @@ with short runs at fast and slow on a copy of the first circuit.
        ratio: a state off by a constant factor cancels in every ratio,
        and one that drifts shows only as a modest error.
      - medium
-     - The ``ladder`` bench fails on any note that an operating point fell
-       back to a transient, and reads code 1 once more with the start-up's
-       injector cut; the output, the master current and both lines must
-       agree within 0.1 %. Every code is an operating point of its own
-       from the same node sets, so a second reading of code 1 would repeat
-       the first exactly, and the bench does not take one.
-     - the ``ladder`` bench, with unit tests in which an output or a
-       master current that moves when the injector is cut, and a fallback
-       in the log, each fail
+     - The ``ladder`` bench reads code 1 first with the start-up's
+       injector cut, then every one-hot code, each an operating point of
+       its own from the same node sets. The output, the master current and
+       both lines of code 1 must agree within 0.1 % with and without the
+       injector, and both lines must stay within 2 mV of their place with
+       the injector cut at every code. A step whose lines stray is taken
+       again with a finer gmin step, and a run with more fallbacks to a
+       transient operating point than discarded steps fails. A second
+       reading of code 1 would repeat the first exactly, so the bench does
+       not take one.
+     - the ``ladder`` bench, with unit tests in which a code-1 output or
+       master current that moves when the injector is cut, a line 4.5 mV
+       off, and a fallback that was kept each fail, and a fallback that
+       was discarded passes

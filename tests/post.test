@@ -93,7 +93,7 @@ test ladder-line-off {one code with its out line 4.5 mV off} -setup {
     post ladder $folder
 } -cleanup {
     removeDirectory ladder_line
-} -returnCodes error -match glob -result "*step 4: out_line*4.5 mV off*"
+} -returnCodes error -match glob -result "*step 4: the lines are 4.5 mV off*over the 3.7 mV allowed*"
 
 test ladder-fallback {an operating point that fell back to a transient and was kept} -setup {
     set folder [makeDirectory ladder_fallback]

@@ -4,34 +4,26 @@ moibias is a programmable bias current generator for analog blocks on IHP SG13G2
 
 ```
 startup --kick--> reference --pgate, pcas--> feed --top (8 uA)--> ladder --out_line---> output_mirror --> iout (sink)
-                                               |  lgate, vl          ^      --dump_line-->      ^
-                                               +---------------------+--------------------------+ vl
-                                                       code0..code7 -+
+                                              |  lgate (buffered), vl  ^     --dump_line-->    ^  ^
+                                              +------------------------+-----------------------+  |
+                                                     code0..code7 -----+--------------------------+
 ```
+
+The feed's rppd string carries I_M/2 and sets `lgate` and `vl`, and a unity-gain buffer drives the 25 ladder gates from it. Two identical holders keep both lines at `vl`. At code 0 an all-zero detect of the code pins turns the output path off.
 
 ## Results
 
-All figures come from `signoff run signoff/moibias.toml` on 2026-12-20, on the schematic (no layout is extracted yet), and are the worst over the row's corners and seeds. The verdict of that run was SIGNOFF OPEN: every row is met except the model's, which is not built yet (see `signoff/pending`).
+RESULTS
 
-| row | limit | result | worst at | source |
-| --- | --- | --- | --- | --- |
-| neighbouring branch ratio, 40 seeds, 1.08 V, slow and fast, -40 and 85 C | 2 +/- 0.1 | 2 +/- 0.0336 | slow, -40 C, seed 2 | schematic |
-| the same, stretch | 2 +/- 0.04 | 2 +/- 0.0336 | slow, -40 C, seed 2 | schematic |
-| start-up after a 10 us ramp to 1.08 and 1.32 V | at most 50 us | 8.61 us | slow, 1.08 V | schematic |
-| start-up, 40 seeds at 1.08 and 1.32 V, slow and fast, -40 and 85 C | at most 50 us | 8.81 us | slow, -40 C, 1.08 V, seed 22 | schematic |
-| master current shift, 1.08 to 1.32 V | at most 3 % | 0.33 % | fast | schematic |
-| output compliance, full code, 0.3 V to vdd | at most 2 % | 0.0024 % | slow | schematic |
-| full-code current, every corner | 3.5 to 20 uA | 5.37 to 11.48 uA | slow, fast | schematic |
-| full-code current, typical | 7.6 to 8.4 uA | 7.977 uA | tt | schematic |
-| supply current, output excluded, typical | at most 40 uA | 13.36 uA | tt | schematic |
-| one-hot codes against their binary share, typical | at most 5 % | 0.62 % | tt | schematic |
-| the same, every corner | at most 5 % | 1.90 % | fast | schematic |
-| holder and cascode loop phase margin, codes 1 to 255 | at least 45 deg | 66.7 deg | fast | schematic |
-| Verilog-A model against the transistors | within 3 % or 1 nA | not built | | |
+## Layout
+
+![The drawn ladder](doc/ladder_layout.png)
+
+The ladder with its code switches is the drawn core: 25 units of 40 um by 8 um, common-centroid in three rows with dummies, one n-well on `top`, and the switches and inverters in the column at the right. It measures 14424 um2 (`ladder.area_um2` of `signoff run signoff/ladder.toml`, which passes DRC and LVS and simulates the extraction).
 
 ## Use
 
-    make          # the whole circuit at typical: output current at codes 0, 1, 2, 4, ..., 128 and 255
+    make          # the whole circuit at typical: output current at codes 0, 1, 2, 4, ..., 128 and 255, and its settling
     make check    # what CI runs: tool checks, unit tests, signoff run on every configuration, open items
 
 `make layout` draws the ladder in batch Magic into build/layout/ladder.gds, and `make picture` renders it to doc/ladder_layout.png. CI runs `signoff run` on both configurations: signoff/moibias.toml holds every row of the specification and the project's own rows for code 0 and settling, with the ladder extracted from its layout, and signoff/ladder.toml checks the drawn ladder alone (DRC, LVS, extraction and its nominal ratio at the three corners).
