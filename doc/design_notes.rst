@@ -293,11 +293,15 @@ the dead-holder state. Cutting gmin by 3 a step instead of 10
 (``gminfactor=3``) cured those three, and the next whole run lost 3 of
 160 (seeds 35 and 39 at slow, 85 C, seed 27 at -40 C) to the same
 fallback. Each choice of homotopy fails on a few seeds of its own, so the
-bench now checks its own result: the lines move by about 1 mV over the
-codes, so a step whose lines are more than 2 mV off their place at code 1
-with the injector cut is discarded and taken again with gmin cut by 2 a
-step. That cured the three seeds. A run takes 55 s at fast and about
-105 s at slow with seven runs side by side.
+bench now checks its own result: a step whose lines are off their place
+at code 1 with the injector cut by more than an allowance is discarded
+and taken again with gmin cut by 2 a step. That cured the three seeds.
+The first allowance, a fixed 2 mV, failed every seed at fast, 85 C,
+where the out line moves by 2.1 mV at code 64 and 2.4 mV at code 128, so
+the allowance is now 3 mV plus 1.5 mV per uA of output current. The
+smallest wrong state seen, 4.9 mV off at code 8 (0.36 uA), is still
+outside it. A run takes 25 to 55 s at fast and about 105 s at slow with
+seven runs side by side.
 
 On seeds 1 to 20 at slow, 1.08 V, -40 C the operating-point bench (then a
 dc sweep) and the transient bench (``ladder_transient``) gave the same

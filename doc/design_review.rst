@@ -258,8 +258,8 @@ with short runs at fast and slow on a copy of the first circuit.
        injector cut, then every one-hot code, each an operating point of
        its own from the same node sets. The output, the master current and
        both lines of code 1 must agree within 0.1 % with and without the
-       injector, and both lines must stay within 2 mV of their place with
-       the injector cut at every code. A step whose lines stray is taken
+       injector, and the lines must stay within 3 mV plus 1.5 mV per uA
+       of output of their place with the injector cut at every code. A step whose lines stray is taken
        again with a finer gmin step, and a run with more fallbacks to a
        transient operating point than discarded steps fails. A second
        reading of code 1 would repeat the first exactly, so the bench does
