@@ -13,7 +13,28 @@ The feed's rppd string carries I_M/2 and sets `lgate` and `vl`, and a unity-gain
 
 ## Results
 
-RESULTS
+All figures come from the clean-clone CI run of 2026-12-21 (`.ci/run` at commit 588d53d, 23 min 24 s on 8 cores), and are the worst over each row's corners and seeds. The source column says whether the bench held the ladder as extracted from its layout or only schematics. The verdict was SIGNOFF OPEN: every locked row is met except the model's, which is not built yet, and the project's own power-up settling row misses at the slow corner (see `signoff/pending`). `signoff run signoff/ladder.toml` ended SIGNOFF PASS in the same run.
+
+| row | limit | result | worst at | source |
+| --- | --- | --- | --- | --- |
+| neighbouring branch ratio, 40 seeds, 1.08 V, slow and fast, -40 and 85 C | 2 +/- 0.1 | 2 +/- 0.0278 | slow temp=85 vdd=1.08 sample 40 | extracted ladder |
+| the same, stretch | 2 +/- 0.04 | 2 +/- 0.0278 | slow temp=85 vdd=1.08 sample 40 | extracted ladder |
+| start-up after a 10 us ramp to 1.08 and 1.32 V | at most 50 us | 9.32 us | slow vdd=1.08 | schematic |
+| start-up, 40 seeds at 1.08 and 1.32 V, slow and fast, -40 and 85 C | at most 50 us | 9.56 us | slow temp=-40 vdd=1.08 sample 22 | schematic |
+| master current shift, 1.08 to 1.32 V | at most 3 % | 0.33 % | fast | schematic |
+| output compliance, full code, 0.3 V to vdd | at most 2 % | 0.0008 % | slow | extracted ladder |
+| full-code current, every corner | 3.5 to 20 uA | 5.38 to 11.37 uA | slow, fast | extracted ladder |
+| full-code current, typical | 7.6 to 8.4 uA | 7.979 uA | tt | extracted ladder |
+| supply current, output excluded, typical | at most 40 uA | 17.41 uA | tt | extracted ladder |
+| one-hot codes against their binary share, typical | at most 5 % | 0.67 % | tt | extracted ladder |
+| the same, every corner | at most 5 % | 2.02 % | fast | extracted ladder |
+| phase margin of the holder, cascode and gate buffer loops, codes 1 to 255 | at least 45 deg | 58.5 deg | slow | extracted ladder |
+| Verilog-A model against the transistors | within 3 % or 1 nA | not built | | |
+| code-0 current (own row) | at most 0.5 nA | 0.174 nA | fast | extracted ladder |
+| output within 0.5 % after the supply ramp starts (own row) | at most 50 us | 70.2 us | slow | extracted ladder |
+| the same after code 0 to 255 (own row) | at most 50 us | 20.1 us | tt | extracted ladder |
+| the same after code 255 to 1 (own row) | at most 50 us | 38.5 us | slow | extracted ladder |
+| the same after code 0 to 1 (own row) | at most 50 us | 21.8 us | slow | extracted ladder |
 
 ## Layout
 
