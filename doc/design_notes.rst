@@ -2,7 +2,7 @@ Design notes
 ============
 
 Each note records a failure met while designing, its cause and the fix.
-Figures are from ngspice on the schematic, in the run named.
+Figures are from ngspice, in the run named.
 
 Reference ran at 5.7 uA
 -----------------------
