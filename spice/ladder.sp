@@ -40,9 +40,9 @@ xout2 branch2 code2 out_line vss sg13_lv_nmos w=0.3u l=0.13u
 xdump2 branch2 inverse2 dump_line vss sg13_lv_nmos w=0.3u l=0.13u
 xout3 branch3 code3 out_line vss sg13_lv_nmos w=0.3u l=0.13u
 xdump3 branch3 inverse3 dump_line vss sg13_lv_nmos w=0.3u l=0.13u
-xout4 branch4 code4 out_line vss sg13_lv_nmos w=0.3u l=0.13u $ width follows branch current, drop under 4 mV
+xout4 branch4 code4 out_line vss sg13_lv_nmos w=0.3u l=0.13u
 xdump4 branch4 inverse4 dump_line vss sg13_lv_nmos w=0.3u l=0.13u
-xout5 branch5 code5 out_line vss sg13_lv_nmos w=0.6u l=0.13u
+xout5 branch5 code5 out_line vss sg13_lv_nmos w=0.6u l=0.13u $ width doubles with the branch current from here, on drop under 3.3 mV
 xdump5 branch5 inverse5 dump_line vss sg13_lv_nmos w=0.6u l=0.13u
 xout6 branch6 code6 out_line vss sg13_lv_nmos w=1.2u l=0.13u
 xdump6 branch6 inverse6 dump_line vss sg13_lv_nmos w=1.2u l=0.13u
