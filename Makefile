@@ -4,13 +4,15 @@ PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-TOOLS := signoff ngspice tclsh magic
+TOOLS := signoff ngspice tclsh magic openvaf
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all check tools test signoff pending corners crossings ladder-transient layout picture
+.PHONY: all check tools test signoff pending corners crossings ladder-transient layout picture model plots yield linearity
 
-all: tools layout
-	signoff sim signoff/moibias.toml top --corner tt
+# the whole circuit at typical: output current at every code, transistors beside the model
+all: tools layout model
+	signoff sim signoff/moibias.toml model --corner tt --samples 0 --out build/main
+	tclsh benches/table.tcl build/main/spec/model/tt
 
 check: tools test signoff pending
 
@@ -31,11 +33,18 @@ layout:
 	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ladder.tcl > magic.log 2>&1 && \
 	  test -s ladder.gds || { cat magic.log; exit 1; }
 
+# the Verilog-A model, compiled for ngspice; signoff loads it in every run
+model: build/moibias.osdi
+
+build/moibias.osdi: model/moibias.va
+	@mkdir -p build
+	openvaf model/moibias.va -o $@
+
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/ladder.gds doc/ladder_layout.png
 
 # only SIGNOFF PASS is signed off; OPEN means every failure stands in signoff/pending
-signoff: layout
+signoff: layout model
 	@mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -70,3 +79,29 @@ crossings: tools layout
 # the ratio row's seeds at slow, -40 C, read from a transient instead of operating points
 ladder-transient: tools layout
 	signoff sim signoff/moibias.toml ladder_transient --corner slow --samples 20 --at temp=-40 --out build/ladder-transient
+
+# the datasheet's curves from the records of one signoff run of signoff/moibias.toml;
+# RUN names that run in every plot, for example RUN="CI, commit abc1234, 2026-12-21"
+RUN_FOLDER ?= build/signoff/moibias
+plots: model
+	@test -n "$(RUN)" || { echo 'name the run: make plots RUN="..."'; exit 1; }
+	tclsh doc/plots.tcl $(RUN_FOLDER) "$(RUN)"
+
+# Long sweeps, too long for CI; their last results and dates go into the datasheet.
+# yield: the ratio rows at 300 seeds on the extracted ladder, slow and fast, -40 and 85 C
+yield: tools layout model
+	@mkdir -p build/yield
+	for corner in slow fast; do \
+	  signoff sim signoff/moibias.toml ladder --corner $$corner --samples 300 --out build/yield/$$corner \
+	    > build/yield/$$corner.txt 2>&1; tail -n 4 build/yield/$$corner.txt; \
+	done
+
+# linearity: the model bench (transistors at all 256 codes, INL and DNL, model error)
+# at every corner over temperature and supply
+linearity: tools layout model
+	@mkdir -p build/linearity
+	for corner in tt slow fast; do \
+	  signoff sim signoff/moibias.toml model --corner $$corner --samples 0 -j 1 \
+	    --at temp=-40,27,85 --at vdd=1.08,1.2,1.32 --out build/linearity/$$corner \
+	    > build/linearity/$$corner.txt 2>&1; cat build/linearity/$$corner.txt; \
+	done

@@ -24,7 +24,7 @@ set wr_vecnames
 op
 let supply = v(vdd)
 set vsup = $&supply
-dc vout 0.3 $vsup 5m
+dc vout 0 $vsup 5m
 let output_voltage = v(iout)
 let output_current = -vout#branch
 wrdata compliance.dat output_voltage output_current

@@ -416,3 +416,238 @@ proc measure::phase_margin {freqs gain_db phase_deg} {
     }
     return $worst
 }
+
+# model fit
+#
+# The ladder's input current I_L measured on a grid of temperatures (C) and
+# supplies (V) that holds the reference point t0, v0. The model is
+#   I_L = il0 (1 + tc1 dT + tc2 dT^2) (1 + (sv + svt dT) dV)
+# with dT = T - t0 and dV = vdd - v0. il0 is the reading at t0, v0; tc1 and
+# tc2 the least-squares quadratic through the readings at v0; at each
+# temperature the relative supply slope is the least-squares line of
+# I_L / I_L(T, v0) against dV, and sv and svt the least-squares line of
+# those slopes against dT. Three temperatures and two supplies at least.
+
+proc measure::least_squares {rows values} {
+    # normal equations for a few unknowns, by Gaussian elimination
+    set n [llength [lindex $rows 0]]
+    for {set i 0} {$i < $n} {incr i} {
+        for {set j 0} {$j <= $n} {incr j} {
+            set a($i,$j) 0.0
+        }
+    }
+    foreach row $rows value $values {
+        if {[llength $row] != $n} {
+            error "least squares: a row of [llength $row] terms, expected $n"
+        }
+        for {set i 0} {$i < $n} {incr i} {
+            for {set j 0} {$j < $n} {incr j} {
+                set a($i,$j) [expr {$a($i,$j) + [lindex $row $i] * [lindex $row $j]}]
+            }
+            set a($i,$n) [expr {$a($i,$n) + [lindex $row $i] * $value}]
+        }
+    }
+    for {set k 0} {$k < $n} {incr k} {
+        set pivot $k
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            if {abs($a($i,$k)) > abs($a($pivot,$k))} {
+                set pivot $i
+            }
+        }
+        if {abs($a($pivot,$k)) < 1e-300} {
+            error "least squares: the readings do not fix the unknowns"
+        }
+        for {set j 0} {$j <= $n} {incr j} {
+            set swap $a($k,$j)
+            set a($k,$j) $a($pivot,$j)
+            set a($pivot,$j) $swap
+        }
+        for {set i [expr {$k + 1}]} {$i < $n} {incr i} {
+            set factor [expr {$a($i,$k) / $a($k,$k)}]
+            for {set j $k} {$j <= $n} {incr j} {
+                set a($i,$j) [expr {$a($i,$j) - $factor * $a($k,$j)}]
+            }
+        }
+    }
+    set solution {}
+    for {set i [expr {$n - 1}]} {$i >= 0} {incr i -1} {
+        set sum $a($i,$n)
+        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
+            set sum [expr {$sum - $a($i,$j) * [lindex $solution [expr {$j - $i - 1}]]}]
+        }
+        set solution [linsert $solution 0 [expr {$sum / $a($i,$i)}]]
+    }
+    return $solution
+}
+
+proc measure::fit_input_current {temperatures supplies currents t0 v0} {
+    if {[llength $temperatures] != [llength $supplies] || [llength $temperatures] != [llength $currents]} {
+        error "fit: columns of unequal length"
+    }
+    set grid [dict create]
+    foreach t $temperatures v $supplies i $currents {
+        if {!($i > 0)} {
+            error "fit: input current [format %.4g $i] A at $t C, $v V is not positive"
+        }
+        set key [list [expr {double($t)}] [expr {double($v)}]]
+        if {[dict exists $grid $key]} {
+            error "fit: two readings at $t C, $v V"
+        }
+        dict set grid $key $i
+    }
+    set temps [lsort -real -unique [lmap key [dict keys $grid] {lindex $key 0}]]
+    set volts [lsort -real -unique [lmap key [dict keys $grid] {lindex $key 1}]]
+    if {[llength $temps] < 3} {
+        error "fit: [llength $temps] temperatures, at least 3 needed"
+    }
+    if {[llength $volts] < 2} {
+        error "fit: [llength $volts] supplies, at least 2 needed"
+    }
+    foreach t $temps {
+        foreach v $volts {
+            if {![dict exists $grid [list $t $v]]} {
+                error "fit: no reading at $t C, $v V"
+            }
+        }
+    }
+    set t0 [expr {double($t0)}]
+    set v0 [expr {double($v0)}]
+    if {![dict exists $grid [list $t0 $v0]]} {
+        error "fit: no reading at the reference point $t0 C, $v0 V"
+    }
+    set il0 [dict get $grid [list $t0 $v0]]
+
+    # temperature at v0
+    set rows {}
+    set values {}
+    foreach t $temps {
+        set dt [expr {$t - $t0}]
+        if {$dt == 0} continue
+        lappend rows [list $dt [expr {$dt * $dt}]]
+        lappend values [expr {[dict get $grid [list $t $v0]] / $il0 - 1.0}]
+    }
+    lassign [least_squares $rows $values] tc1 tc2
+
+    # supply slope at each temperature, then its line against temperature
+    set slope_rows {}
+    set slopes {}
+    foreach t $temps {
+        set middle [dict get $grid [list $t $v0]]
+        set rows {}
+        set values {}
+        foreach v $volts {
+            lappend rows [list 1.0 [expr {$v - $v0}]]
+            lappend values [expr {[dict get $grid [list $t $v]] / $middle}]
+        }
+        lappend slopes [lindex [least_squares $rows $values] 1]
+        lappend slope_rows [list 1.0 [expr {$t - $t0}]]
+    }
+    lassign [least_squares $slope_rows $slopes] sv svt
+    return [dict create il0 $il0 t0 $t0 v0 $v0 tc1 $tc1 tc2 $tc2 sv $sv svt $svt]
+}
+
+# the model's I_L at a temperature (C) and supply (V), as model/moibias.va has it
+
+proc measure::input_current {parameters temperature supply} {
+    dict with parameters {
+        set dt [expr {$temperature - $t0}]
+        set dv [expr {$supply - $v0}]
+        return [expr {$il0 * (1.0 + $tc1 * $dt + $tc2 * $dt * $dt) * (1.0 + ($sv + $svt * $dt) * $dv)}]
+    }
+}
+
+# model against transistors
+#
+# For each code the error |I_model - I_transistor| over the larger of a share
+# of |I_transistor| (3 %) and a floor (1 nA). Returns the largest ratio and
+# its code; the first code wins a tie. Both lists run over the same codes.
+
+proc measure::error_ratio {codes model transistor {share 0.03} {floor 1e-9}} {
+    if {[llength $codes] == 0} {
+        error "error ratio: no codes"
+    }
+    if {[llength $model] != [llength $codes] || [llength $transistor] != [llength $codes]} {
+        error "error ratio: [llength $codes] codes, [llength $model] model and [llength $transistor] transistor currents"
+    }
+    set worst -1.0
+    set worst_code {}
+    foreach code $codes m $model t $transistor {
+        foreach value [list $code $m $t] {
+            if {![string is double -strict $value]} {
+                error "error ratio: not a number: $value"
+            }
+        }
+        set ratio [expr {abs($m - $t) / max($share * abs($t), $floor)}]
+        if {$ratio > $worst} {
+            set worst $ratio
+            set worst_code $code
+        }
+    }
+    return [list $worst $worst_code]
+}
+
+# codes 0 to 255, each once: the sweep must not have lost or doubled a code
+
+proc measure::check_codes {codes {count 256}} {
+    set seen [dict create]
+    foreach code $codes {
+        set rounded [expr {round($code)}]
+        if {abs($code - $rounded) > 1e-3} {
+            error "code $code is not a whole code"
+        }
+        if {[dict exists $seen $rounded]} {
+            error "code $rounded appears twice"
+        }
+        dict set seen $rounded 1
+    }
+    for {set code 0} {$code < $count} {incr code} {
+        if {![dict exists $seen $code]} {
+            error "code $code is missing"
+        }
+    }
+    return 1
+}
+
+# linearity
+#
+# Codes 0 to N-1 in order with their currents. The step (LSB) is the
+# end-point one, (I(N-1) - I(0)) / (N-1). INL is the largest |I(k) - I(0) -
+# k LSB| and DNL the largest |I(k) - I(k-1) - LSB|, both in LSB, each with
+# its code; the first code wins a tie.
+
+proc measure::linearity {codes currents} {
+    set count [llength $codes]
+    if {$count < 3 || [llength $currents] != $count} {
+        error "linearity: [llength $codes] codes and [llength $currents] currents"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        if {[lindex $codes $k] != $k} {
+            error "linearity: code [lindex $codes $k] in place $k"
+        }
+    }
+    set first [lindex $currents 0]
+    set step [expr {([lindex $currents end] - $first) / ($count - 1)}]
+    if {!($step > 0)} {
+        error "linearity: the current does not rise with the code"
+    }
+    set inl 0.0
+    set inl_code 0
+    set dnl 0.0
+    set dnl_code 1
+    for {set k 0} {$k < $count} {incr k} {
+        set current [lindex $currents $k]
+        set error [expr {abs($current - $first - $k * $step) / $step}]
+        if {$error > $inl} {
+            set inl $error
+            set inl_code $k
+        }
+        if {$k > 0} {
+            set error [expr {abs($current - [lindex $currents [expr {$k - 1}]] - $step) / $step}]
+            if {$error > $dnl} {
+                set dnl $error
+                set dnl_code $k
+            }
+        }
+    }
+    return [list $inl $inl_code $dnl $dnl_code]
+}

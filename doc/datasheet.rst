@@ -250,10 +250,98 @@ right. It measures 14424 um2 (``ladder.area_um2``) and carries 1258 fF of
 wiring capacitance (``ladder.wiring_fF``), and it passes the kit's DRC
 and LVS in ``signoff run signoff/ladder.toml``.
 
-Not yet characterised
----------------------
+Curves
+------
 
-The curves of output current against code, supply, temperature and
-output voltage, and the Verilog-A model, are not part of this release of
-the datasheet.
+Each curve is drawn by ``doc/plots.tcl`` (``make plots``) from the
+records of one signoff run, which its title names; the transistor curves
+come from the schematics with the ladder extracted from its layout.
 
+.. image:: code_current.png
+   :width: 700
+
+Output current at every code at the three corners, transistors (points)
+and the model fitted at the same corner (dashed), and below it the model
+row's error ratio at each code (``model`` bench).
+
+.. image:: ratio_seeds.png
+   :width: 700
+
+Neighbouring branch ratio of every mismatch seed of the ratio row
+(``ladder`` bench, extracted ladder, 1.08 V).
+
+.. image:: compliance.png
+   :width: 700
+
+Full-code output current against output voltage at the slow corner,
+transistors (``compliance`` bench) and the model with the parameters that
+the same run fitted at slow.
+
+.. image:: master_current.png
+   :width: 700
+
+Master current of the reference and feed alone, loaded by one ladder
+unit, at -40, 27 and 85 C and 1.08, 1.2 and 1.32 V (the ``model``
+bench's block runs, from which the model is fitted).
+
+.. image:: settling.png
+   :width: 700
+
+Output current of the whole circuit through the supply ramp and the code
+steps of the ``top`` bench.
+
+Verilog-A model
+---------------
+
+``model/moibias.va`` is a behavioural model for chip-level simulation,
+compiled by ``make model`` with OpenVAF into ``build/moibias.osdi``. Its
+ports are those of the circuit: vdd, vss, code0 .. code7, iout. It reads
+like its equations:
+
+.. math::
+
+   I_L = il0 \, (1 + tc1 \, \Delta T + tc2 \, \Delta T^2)
+         (1 + (sv + svt \, \Delta T) \, \Delta V)
+
+.. math::
+
+   I_{out} = I_L \, \frac{\sum_i 2^i b_i}{256} \,
+             \tanh\left(\frac{V_{iout}}{vknee}\right), \qquad
+   b_i = \tfrac{1}{2} \left(1 + \tanh \frac{V_{code_i} - V_{dd}/2}{vlogic}\right)
+
+with ΔT = T - t0 and ΔV = vdd - v0 (t0 = 27 C, v0 = 1.2 V). The branch
+weights are the ideal binary ones. The knee vknee = 50 mV follows the
+transistors' full-code curve at slow (46 % at 30 mV, 98 % at 120 mV,
+the compliance curve above), and vlogic = 20 mV thresholds the code pins
+smoothly at vdd/2. The model draws no supply current, has no dynamics
+(settling is in the electrical characteristics) and no mismatch.
+
+The ``model`` bench fits il0 to svt at each process corner from operating
+points of the reference, start-up and feed alone, loaded by one ladder
+unit as in the ``supply`` bench, at -40, 27 and 85 C and 1.08, 1.2 and
+1.32 V: il0 is the ladder's input current at 27 C and 1.2 V, tc1 and tc2
+the quadratic through the three temperatures at 1.2 V, and sv and svt a
+line through the relative supply slopes at each temperature. It then runs
+the model and the whole transistor circuit at all 256 codes, each into a
+PMOS diode on its own supply, and judges the largest
+\|I_model - I_transistors\| / max(3 % of I_transistors, 1 nA).
+
+FITTED_PARAMETERS
+
+To use the model in ngspice, load the compiled file and give the
+parameters of the corner::
+
+    .control
+    pre_osdi build/moibias.osdi
+    .endc
+    nbias vdd vss c0 c1 c2 c3 c4 c5 c6 c7 iout moibias_tt
+    .model moibias_tt moibias il0=... tc1=... tc2=... sv=... svt=...
+
+Long sweeps
+-----------
+
+``make linearity`` runs the ``model`` bench at every corner over -40,
+27 and 85 C and 1.08, 1.2 and 1.32 V, so that the transistors' INL and
+DNL and the model's error stand at every temperature and supply, and
+``make yield`` runs the ratio rows at 300 seeds at slow and fast. Neither
+has been run to its end yet; their results and dates will stand here.

@@ -359,3 +359,56 @@ whole-circuit transient with 120 us holds, slow), and the keep current
 of the output mirror 70.2 us (``top``, slow, on the schematic). The row
 stays open in ``signoff/pending``. A clamp that keeps the lines below
 the input pair's range during the ramp is the next thing to try.
+
+Model bench: Newton from the previous code
+------------------------------------------
+
+The model bench needs the whole circuit at all 256 codes at each corner.
+An operating point from scratch costs gmin stepping, about 5 s at tt and
+more at slow, so 256 of them do not fit CI. A DC sweep of one source
+that drives the code pins carries each solution to the next code and
+costs a few Newton iterations a point, but Newton fails from the
+previous point at some codes, and ngspice then starts that point afresh
+by gmin stepping (a restart). With the code bits switched whole, codes 0
+to 255 at tt made 87 restarts. Ramping the changing bits over four
+steps a code cut this to 33 at tt and 7 at fast, nearly all where four or
+more bits change at once (7 to 8, 15 to 16, ...); finer ramps, other
+iteration limits, tolerances, KLU, more shunt conductance and ramping the
+rising bits before the falling ones did not cut it further (runs on codes
+0 to 63 at tt, 2 to 4 and 0 to 31 at slow). A sweep of a source that
+changes nothing restarted nowhere, so the restarts come from the circuit
+near a code change, not from the sweep itself. In the cold Newton fails
+at most ramp steps, even at 8 mV, near the point where the rising and
+falling bits cross mid-rail together: codes 0 to 31 at slow made 42
+restarts with the ramp and 17 with whole-code steps, so below 0 C the
+sweep takes whole codes. The sweep is cut into eight parts of 32 codes
+run side by side, which shortens the bench's time in CI but not the
+processor time that it takes.
+
+A first version drove the bits from two intermediate nodes, the whole
+code k and the fraction, each a B-source. At a step across a whole code
+Newton's first iteration still saw the old k with the new fraction,
+that is the old code in full, and failed there. The bits are now each
+one expression of the swept source.
+
+Model bench: lines guard under the output fault
+-----------------------------------------------
+
+The lines' guard first allowed 3 mV plus 1.5 mV per uA of the output
+current, as in the ladder bench. With the output device wired to the dump
+holder's gate (the planted fault) the output parts from the out line's
+current, and at code 246 at fast the lines were 3.82 mV off against an
+allowance of 3.74 mV, so the bench failed instead of measuring the fault.
+The allowance now takes the larger of the model's and the transistors'
+output, since the out line carries code/256 of I_L whatever the output
+device does; the fault then gives an error ratio of 4295 at fast.
+
+Start-up fault: a slip that still measures
+------------------------------------------
+
+The planted start-up fault draws the sense device wider. At 150 um and
+at 64 um (against 1.5 um) the reference stayed dead at slow, 1.08 V, so
+the ``startup`` bench's post stopped with an error instead of a time,
+which is no catch. At 48 um the master current reaches its band 54.1 us
+after the ramp starts at slow, 1.08 V (limit 50 us) and 27.1 us at
+1.32 V, so the row misses with a measured figure.

@@ -44,10 +44,10 @@ The ladder with its code switches is the drawn core: 25 units of 40 um by 8 um, 
 
 ## Use
 
-    make          # the whole circuit at typical: output current at codes 0, 1, 2, 4, ..., 128 and 255, and its settling
+    make          # the whole circuit at typical: output current at every code, transistors beside the model
     make check    # what CI runs: tool checks, unit tests, signoff run on every configuration, open items
 
-`make layout` draws the ladder in batch Magic into build/layout/ladder.gds, and `make picture` renders it to doc/ladder_layout.png. CI runs `signoff run` on both configurations: signoff/moibias.toml holds every row of the specification and the project's own rows for code 0 and settling, with the ladder extracted from its layout, and signoff/ladder.toml checks the drawn ladder alone (DRC, LVS, extraction and its nominal ratio at the three corners).
+`make layout` draws the ladder in batch Magic into build/layout/ladder.gds, and `make picture` renders it to doc/ladder_layout.png. `make model` compiles the Verilog-A model model/moibias.va with OpenVAF into build/moibias.osdi, which signoff loads into every simulation. `make plots RUN="..."` draws the datasheet's curves from the records of a signoff run (build/signoff/moibias by default) with gnuplot, naming the run in every plot. `make yield` (the ratio rows at 300 seeds) and `make linearity` (the model bench over temperature and supply at every corner) are the long sweeps, too long for CI. CI runs `signoff run` on both configurations: signoff/moibias.toml holds every row of the specification and the project's own rows for code 0 and settling, with the ladder extracted from its layout, and signoff/ladder.toml checks the drawn ladder alone (DRC, LVS, extraction and its nominal ratio at the three corners).
 
 For design work, `make corners` runs every bench at the three corners one at a time, `make crossings` runs the shortest bench of each block at the six crossings of process, temperature and passives in benches/crossings.toml (results in doc/crossings.rst), and `make ladder-transient` reads the ratio row's first 20 seeds at slow, -40 C from a transient, to compare with the operating points of the `ladder` bench.
 
@@ -62,7 +62,7 @@ For design work, `make corners` runs every bench at the three corners one at a t
 
 ## Tools
 
-moibias needs `signoff` (the sign-off command, installed on the machine), ngspice with the kit's OSDI models, Magic, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`). The Makefile sets `PDK=ihp-sg13g2` itself. `.ci/run` installs make and Tcl from Debian's packages where they are missing, and stops with the name of any other tool that is missing.
+moibias needs `signoff` (the sign-off command, installed on the machine), ngspice with the kit's OSDI models, OpenVAF, Magic, Tcl 8.6 with tcltest, GNU make and the IHP SG13G2 kit under `$PDK_ROOT` (default `/opt/pdk`); `make plots` also needs gnuplot (Debian's gnuplot-nox). The Makefile sets `PDK=ihp-sg13g2` itself. `.ci/run` installs make and Tcl from Debian's packages where they are missing, and stops with the name of any other tool that is missing.
 
 `signoff run signoff/moibias.toml` judges every row of the specification. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure stands in `signoff/pending`, which `make check` prints.
 
@@ -72,7 +72,8 @@ moibias needs `signoff` (the sign-off command, installed on the machine), ngspic
 | --- | --- |
 | spice/ | one block a file: reference, startup, feed, ladder, output_mirror, and the top level moibias |
 | layout/ | the Magic script that draws the ladder, and the script that renders its picture |
-| benches/ | ngspice testbenches, and `measure.tcl` and `post.tcl`, which turn their records into figures |
+| model/ | the Verilog-A model of the whole generator |
+| benches/ | ngspice testbenches; `model.tcl`, the model bench (block runs, fit, model and transistors at all 256 codes); `measure.tcl` and `post.tcl`, which turn records into figures; `table.tcl`, the table of `make` |
 | signoff/ | the sign-off configurations (the whole circuit, and the drawn ladder alone), their copies of the locked limits, and the list of open items |
 | tests/ | unit tests of the measurement code, with their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | design review, design notes, crossings, datasheet and the layout picture |
+| doc/ | design review, design notes, crossings, datasheet with its curves and the layout picture, and `plots.tcl`, which draws the curves |
