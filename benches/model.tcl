@@ -227,9 +227,10 @@ wrdata model.dat output_current
 "
 }
 
-proc model::transistor_deck {header netlist top first last name step} {
-    return "moibias model bench: the transistors at codes $first to $last
-.include $header
+# the whole circuit, its code pins and its load, with guesses for the running
+# state of the reference and the lines as in the ladder bench
+proc model::circuit {header netlist top} {
+    return ".include $header
 .include $netlist
 .include $top
 vdd vdd 0 {vdd}
@@ -237,9 +238,13 @@ xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 iout moibias
 vcode code 0 0
 [code_sources]
 $::model::load
-* guesses for the running state of the reference and the lines, as in the ladder bench
 .nodeset v(xdut.ngate)=0.3 v(xdut.ncas)=0.48 v(xdut.pgate)={vdd-0.45} v(xdut.pcas)={vdd-0.55}
-.nodeset v(xdut.out_line)={0.11*vdd} v(xdut.dump_line)={0.11*vdd}
+.nodeset v(xdut.out_line)={0.11*vdd} v(xdut.dump_line)={0.11*vdd}"
+}
+
+proc model::transistor_deck {header netlist top first last name step} {
+    return "moibias model bench: the transistors at codes $first to $last
+[circuit $header $netlist $top]
 .control
 set num_threads=1
 set wr_singlescale
@@ -338,16 +343,7 @@ proc model::retake_deck {header netlist top codes} {
     }
     set body [join $lines "\n"]
     return "moibias model bench: codes taken again as operating points
-.include $header
-.include $netlist
-.include $top
-vdd vdd 0 {vdd}
-xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 iout moibias
-vcode code 0 0
-[code_sources]
-$::model::load
-.nodeset v(xdut.ngate)=0.3 v(xdut.ncas)=0.48 v(xdut.pgate)={vdd-0.45} v(xdut.pcas)={vdd-0.55}
-.nodeset v(xdut.out_line)={0.11*vdd} v(xdut.dump_line)={0.11*vdd}
+[circuit $header $netlist $top]
 .control
 set num_threads=1
 option noopiter itl1=400 gminfactor=2

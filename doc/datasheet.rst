@@ -75,7 +75,7 @@ and fast (ff, bcs passives, 1.32 V, 85 C). Every figure is from ngspice
 with the kit's device models, with the ladder extracted from its layout
 and the other blocks as schematics with estimated junction areas and
 wire loads. The figures come from ``signoff run signoff/moibias.toml`` in
-the clean-clone CI run of 2026-12-21 at commit 588d53d.
+the clean-clone CI run of 2026-12-21 at commit c421455.
 
 .. list-table::
    :header-rows: 1
@@ -89,6 +89,11 @@ the clean-clone CI run of 2026-12-21 at commit 588d53d.
      - 2.003
      - 1.352
      - 2.859
+     - uA
+   * - Ladder input current I_L (block runs)
+     - 8.014
+     - 5.407
+     - 11.440
      - uA
    * - Output at code 1 (I_LSB)
      - 31.50
@@ -115,6 +120,26 @@ the clean-clone CI run of 2026-12-21 at commit 588d53d.
      - 0.35
      - 2.02
      - %
+   * - INL, end-point, all 256 codes
+     - 0.167
+     - 0.079
+     - 0.304
+     - LSB
+   * - DNL, all 256 codes
+     - 0.318
+     - 0.113
+     - 0.549
+     - LSB
+   * - Model error ratio, all 256 codes (row model, at most 1)
+     - 0.190
+     - 0.137
+     - 0.586
+     - 1
+   * - Code of the largest model error
+     - 1
+     - 4
+     - 1
+     - 
    * - Supply current, output excluded
      - 17.41
      - 11.75
@@ -326,16 +351,56 @@ the model and the whole transistor circuit at all 256 codes, each into a
 PMOS diode on its own supply, and judges the largest
 \|I_model - I_transistors\| / max(3 % of I_transistors, 1 nA).
 
-FITTED_PARAMETERS
+Parameters fitted in the clean-clone CI run of 2026-12-21 at commit
+c421455, in which the model row was met at every corner (error ratio
+0.190 at tt and 0.586 at fast, both at code 1, where the 1 nA floor
+holds, and 0.137 at slow, at code 4):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - il0
+     - 8.0139
+     - 7.1039
+     - 9.1489
+     - uA
+   * - tc1
+     - 3887.1
+     - 3845.8
+     - 3959.3
+     - ppm/K
+   * - tc2
+     - 4.828
+     - 4.476
+     - 5.467
+     - ppm/K2
+   * - sv
+     - 1.540
+     - 1.739
+     - 1.389
+     - %/V
+   * - svt
+     - 40.03
+     - 55.60
+     - 31.85
+     - ppm/(V K)
 
 To use the model in ngspice, load the compiled file and give the
-parameters of the corner::
+parameters of the corner, in the model's own units (A, 1/K, 1/K2, 1/V,
+1/(V K)), as that run's ``model`` bench wrote them::
 
     .control
     pre_osdi build/moibias.osdi
     .endc
     nbias vdd vss c0 c1 c2 c3 c4 c5 c6 c7 iout moibias_tt
-    .model moibias_tt moibias il0=... tc1=... tc2=... sv=... svt=...
+    .model moibias_tt moibias il0=8.01395e-06 t0=27 v0=1.2 tc1=0.003887077447 tc2=4.827752476e-06 sv=0.01540502695 svt=4.002830045e-05
+    .model moibias_slow moibias il0=7.10394e-06 t0=27 v0=1.2 tc1=0.003845746632 tc2=4.476284833e-06 sv=0.01739487381 svt=5.560155265e-05
+    .model moibias_fast moibias il0=9.1489e-06 t0=27 v0=1.2 tc1=0.003959309424 tc2=5.466668012e-06 sv=0.0138917833 svt=3.184646495e-05
 
 Long sweeps
 -----------

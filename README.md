@@ -13,7 +13,7 @@ The feed's rppd string carries I_M/2 and sets `lgate` and `vl`, and a unity-gain
 
 ## Results
 
-All figures come from the clean-clone CI run of 2026-12-21 (`.ci/run` at commit 588d53d, 23 min 24 s on 8 cores), and are the worst over each row's corners and seeds. The source column says whether the bench held the ladder as extracted from its layout or only schematics. The verdict was SIGNOFF OPEN: every locked row is met except the model's, which is not built yet, and the project's own power-up settling row misses at the slow corner (see `signoff/pending`). `signoff run signoff/ladder.toml` ended SIGNOFF PASS in the same run.
+All figures come from the clean-clone CI run of 2026-12-21 (`.ci/run` at commit c421455, 32 min 30 s on 8 cores), and are the worst over each row's corners and seeds. The source column says whether the bench held the ladder as extracted from its layout or only schematics. The verdict was SIGNOFF OPEN: every locked row is met, the model's at every corner, and only the project's own power-up settling row misses at the slow corner (see `signoff/pending`). Both planted circuit faults were caught. `signoff run signoff/ladder.toml` ended SIGNOFF PASS in the same run.
 
 | row | limit | result | worst at | source |
 | --- | --- | --- | --- | --- |
@@ -29,7 +29,7 @@ All figures come from the clean-clone CI run of 2026-12-21 (`.ci/run` at commit 
 | one-hot codes against their binary share, typical | at most 5 % | 0.67 % | tt | extracted ladder |
 | the same, every corner | at most 5 % | 2.02 % | fast | extracted ladder |
 | phase margin of the holder, cascode and gate buffer loops, codes 1 to 255 | at least 45 deg | 58.5 deg | slow | extracted ladder |
-| Verilog-A model against the transistors | within 3 % or 1 nA | not built | | |
+| Verilog-A model against the transistors, all 256 codes | error ratio at most 1 (3 % or 1 nA) | 0.586 | fast, code 1 | model and extracted ladder |
 | code-0 current (own row) | at most 0.5 nA | 0.174 nA | fast | extracted ladder |
 | output within 0.5 % after the supply ramp starts (own row) | at most 50 us | 70.2 us | slow | extracted ladder |
 | the same after code 0 to 255 (own row) | at most 50 us | 20.1 us | tt | extracted ladder |
