@@ -44,9 +44,9 @@ set model::v0 1.2
 set model::chunks {0 31 32 63 64 95 96 127 128 159 160 191 192 223 224 255}
 
 # Sweep step in codes. Newton follows the ramped bits in four steps a code at
-# 27 and 85 C (33 and 7 restarts in 256 codes at tt and fast); in the cold it
-# fails at most ramp steps, and whole-code steps restart less (17 against 42
-# restarts over codes 0 to 31 at slow, -40 C).
+# 27 and 85 C (33 restarts over the 256 codes at tt, 10 at fast); in the cold
+# it fails at most ramp steps, and whole-code steps restart less (17 against
+# 42 restarts over codes 0 to 31 at slow, -40 C).
 proc model::sweep_step {temperature} {
     expr {$temperature < 0 ? 1 : 0.25}
 }

@@ -90,7 +90,7 @@ the clean-clone CI run of 2026-12-21 at commit c421455.
      - 1.352
      - 2.859
      - uA
-   * - Ladder input current I_L (block runs)
+   * - Ladder input current I_L, fitted model at the corner
      - 8.014
      - 5.407
      - 11.440

@@ -369,10 +369,13 @@ more at slow, so 256 of them do not fit CI. A DC sweep of one source
 that drives the code pins carries each solution to the next code and
 costs a few Newton iterations a point, but Newton fails from the
 previous point at some codes, and ngspice then starts that point afresh
-by gmin stepping (a restart). With the code bits switched whole, codes 0
-to 255 at tt made 87 restarts. Ramping the changing bits over four
-steps a code cut this to 33 at tt and 7 at fast, nearly all where four or
-more bits change at once (7 to 8, 15 to 16, ...); finer ramps, other
+by gmin stepping (a restart). With the code bits switched whole at each
+code, the sweep at tt made 118 restarts and had not reached code 255 in
+20 minutes. Ramping the changing bits over four steps a code cut this to
+33 restarts at tt (one sweep of all codes, 250 s) and 7 at fast (four
+sweeps of 64 codes); in the windows bisected at tt (codes 0 to 16) they
+fell at 0 to 1 and where four or more bits change at once (7 to 8, 15 to
+16). Finer ramps, other
 iteration limits, tolerances, KLU, more shunt conductance and ramping the
 rising bits before the falling ones did not cut it further (runs on codes
 0 to 63 at tt, 2 to 4 and 0 to 31 at slow). A sweep of a source that
