@@ -409,4 +409,33 @@ Long sweeps
 27 and 85 C and 1.08, 1.2 and 1.32 V, so that the transistors' INL and
 DNL and the model's error stand at every temperature and supply, and
 ``make yield`` runs the ratio rows at 300 seeds at slow and fast. Neither
-has been run to its end yet; their results and dates will stand here.
+has been run to its end yet. A first part of ``make linearity`` ran on
+2026-12-21 at commit 11d12b7 (``signoff sim signoff/moibias.toml model
+--corner tt --at temp=-40,27,85 --at vdd=1.08,1.2,1.32``), and was stopped
+for time after the three supplies at -40 C; at 27 C and 1.08 V the
+ramped sweep restarted at nearly every code (35 restarts in 32 codes) and
+had not ended after 20 minutes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - tt corner
+     - Output at code 255
+     - INL
+     - DNL
+     - Model error ratio
+   * - -40 C, 1.08 V
+     - 6.063 uA
+     - 0.070 LSB
+     - 0.089 LSB
+     - 0.119 (code 6)
+   * - -40 C, 1.2 V
+     - 6.074 uA
+     - 0.064 LSB
+     - 0.089 LSB
+     - 0.111 (code 6)
+   * - -40 C, 1.32 V
+     - 6.084 uA
+     - 0.060 LSB
+     - 0.089 LSB
+     - 0.113 (code 6)

@@ -415,3 +415,16 @@ the ``startup`` bench's post stopped with an error instead of a time,
 which is no catch. At 48 um the master current reaches its band 54.1 us
 after the ramp starts at slow, 1.08 V (limit 50 us) and 27.1 us at
 1.32 V, so the row misses with a measured figure.
+
+Model bench: the sweep step chosen by temperature
+-------------------------------------------------
+
+The model bench ramps the bits in four steps a code at or above 0 C and
+steps whole codes below it, from the restart counts at tt (27 C, 1.2 V)
+and slow (-40 C, 1.08 V). The first part of ``make linearity`` showed
+that the choice follows the supply as well: at tt, 27 C and 1.08 V the
+ramped sweep restarted 35 times in 32 codes and had not ended after 20
+minutes, while at -40 C whole-code steps took about 17 restarts in 32
+codes at every supply. Not fixed yet: the step should be chosen from the
+restarts themselves, for instance by taking whole-code steps in any part
+whose ramped sweep restarts more often than once in four codes.
