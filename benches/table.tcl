@@ -20,8 +20,8 @@ proc table::rows {folder} {
     set rows {}
     foreach code [dict get $transistors code] current [dict get $transistors output_current] \
             fitted [dict get $model output_current] {
-        set allowed [expr {max(0.03 * abs($current), 1e-9)}]
-        lappend rows [list $code $current $fitted [expr {abs($fitted - $current) / $allowed}]]
+        set ratio [lindex [measure::error_ratio [list $code] [list $fitted] [list $current]] 0]
+        lappend rows [list $code $current $fitted $ratio]
     }
     return $rows
 }

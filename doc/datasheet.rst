@@ -21,6 +21,15 @@ code pins turns the output path off.
 The output is untrimmed, so I_LSB follows the master current over
 process, supply and temperature.
 
+Block diagram::
+
+    startup --kick--> reference --pgate, pcas--> feed --top (I_L)--> ladder --out_line---> output_mirror --> iout (sink)
+                                                  |  lgate (buffered), vl  ^     --dump_line-->    ^  ^
+                                                  +------------------------+-----------------------+  |
+                                                         code0..code7 -----+--------------------------+
+
+Each block is one file in ``spice/``; the ladder is drawn (Layout, below).
+
 Pins
 ----
 

@@ -371,14 +371,14 @@ costs a few Newton iterations a point, but Newton fails from the
 previous point at some codes, and ngspice then starts that point afresh
 by gmin stepping (a restart). With the code bits switched whole at each
 code, the sweep at tt made 118 restarts and had not reached code 255 in
-20 minutes. Ramping the changing bits over four steps a code cut this to
+20 minutes (with the first version of the bit drivers, below). Ramping the changing bits over four steps a code cut this to
 33 restarts at tt (one sweep of all codes, 250 s) and 7 at fast (four
 sweeps of 64 codes); in the windows bisected at tt (codes 0 to 16) they
 fell at 0 to 1 and where four or more bits change at once (7 to 8, 15 to
 16). Finer ramps, other
 iteration limits, tolerances, KLU, more shunt conductance and ramping the
 rising bits before the falling ones did not cut it further (runs on codes
-0 to 63 at tt, 2 to 4 and 0 to 31 at slow). A sweep of a source that
+0 to 31 and 0 to 63 at tt, 2 to 4 and 0 to 31 at slow). A sweep of a source that
 changes nothing restarted nowhere, so the restarts come from the circuit
 near a code change, not from the sweep itself. In the cold Newton fails
 at most ramp steps, even at 8 mV, near the point where the rising and
@@ -393,6 +393,21 @@ code k and the fraction, each a B-source. At a step across a whole code
 Newton's first iteration still saw the old k with the new fraction,
 that is the old code in full, and failed there. The bits are now each
 one expression of the swept source.
+
+Model bench: a stray state at slow
+----------------------------------
+
+In the first whole run at slow the sweep of codes 192 to 223 fell back
+twice to ngspice's transient operating point, and from code 214 on the
+lines sat about 1.1 V off their place at code 1: a wrong state, which
+the lines' guard caught, so the run gave no figure. Codes whose lines
+stray are now taken again one by one as operating points from scratch
+(gmin stepping, 400 iterations a step, gmin cut by 2 a step), as the
+ladder bench retakes a discarded step, at most 16 of them; the guard
+then runs again on all codes. The next run at slow retook code 214 alone
+and met the row (0.137). Earlier still, the bench ran ngspice from the
+project's root, so the decks wrote their records there and the bench
+found none; it now runs each deck in its run folder.
 
 Model bench: lines guard under the output fault
 -----------------------------------------------
