@@ -11,8 +11,9 @@
 #   4. transistors_N.sp: the whole circuit at codes 0 to 255, as eight DC
 #      sweeps of 32 codes run side by side. Each starts from the running state
 #      at its first code and carries each solution to the next code. Between
-#      whole codes the changing bits ramp in four steps (whole-code steps
-#      below 0 C). Where Newton fails from the previous point, ngspice starts
+#      whole codes the changing bits ramp in four steps, or the sweep takes
+#      whole codes where a probe run beside step 1 (probe.sp, codes 32 to 35
+#      ramped) restarted more than once. Where Newton fails from the previous point, ngspice starts
 #      that point afresh by gmin stepping; these restarts take most of the
 #      time: at tt mostly where four or more bits change at once (7 to 8,
 #      15 to 16, ...), at slow at most codes.
@@ -43,12 +44,22 @@ set model::v0 1.2
 # the transistor sweep's parts, each its own ngspice run, side by side
 set model::chunks {0 31 32 63 64 95 96 127 128 159 160 191 192 223 224 255}
 
-# Sweep step in codes. Newton follows the ramped bits in four steps a code at
-# 27 and 85 C (33 restarts over the 256 codes at tt, 10 at fast); in the cold
-# it fails at most ramp steps, and whole-code steps restart less (17 against
-# 42 restarts over codes 0 to 31 at slow, -40 C).
-proc model::sweep_step {temperature} {
-    expr {$temperature < 0 ? 1 : 0.25}
+# Sweep step in codes, chosen from the restarts of a probe. Newton follows the
+# changing bits ramped in four steps a code at tt and fast (27 C or 85 C at
+# 1.2 V or more: 33 restarts over the 256 codes at tt, 10 at fast), where
+# whole-code steps restart at about every other code; at the slow corner, at
+# 1.08 V and in the cold it fails at most ramp steps (35 to 42 restarts in 32
+# codes), and whole-code steps restart less (16 to 17). The probe ramps codes
+# 32 to 35 (twelve steps, no change of four bits or more) from an operating
+# point of its own; at most two gmin steppings in it, the first point's
+# included, keep the ramp.
+set model::probe {32 35}
+set model::probe_most_steppings 2
+proc model::sweep_step {steppings} {
+    if {![string is integer -strict $steppings] || $steppings < 1} {
+        error "a probe needs at least its first point's gmin stepping, not \"$steppings\""
+    }
+    expr {$steppings <= $::model::probe_most_steppings ? 0.25 : 1}
 }
 
 # guards
@@ -369,9 +380,13 @@ proc model::main {} {
         error "no top cell $top"
     }
 
-    # 1, 2: block runs and fit
+    # 1, 2: block runs and fit, with the sweep step's probe beside them
     write [file join $folder block.sp] [block_deck $header $netlist]
-    run $folder block.sp
+    lassign $::model::probe first last
+    write [file join $folder probe.sp] [transistor_deck $header $netlist $top $first $last probe 0.25]
+    set probe_log [lindex [run_side_by_side $folder {block.sp probe.sp}] 1]
+    set probe_steppings [count_restarts $probe_log]
+    set step [sweep_step $probe_steppings]
     set block [measure::read_table [file join $folder block.dat]]
     set parameters [measure::fit_input_current [measure::column $block temperature] \
         [measure::column $block supply] [measure::column $block input_current] \
@@ -396,8 +411,7 @@ proc model::main {} {
     set decks {}
     foreach {first last} $::model::chunks {
         set name transistors_$first
-        write [file join $folder $name.sp] [transistor_deck $header $netlist $top $first $last $name \
-            [sweep_step $temperature]]
+        write [file join $folder $name.sp] [transistor_deck $header $netlist $top $first $last $name $step]
         lappend decks $name.sp
     }
     set logs [run_side_by_side $folder $decks]
@@ -456,6 +470,8 @@ proc model::main {} {
         incr restarts [count_restarts $log]
         incr fallbacks [measure::count_fallbacks $log]
     }
+    figure probe_steppings $probe_steppings %d
+    figure sweep_step $step %.2f
     figure gmin_restarts $restarts %d
     figure transient_restarts $fallbacks %d
     figure worst_code $worst %d

@@ -225,3 +225,27 @@ test lines-stray-list {every stray code is listed, in order, with its reason} -b
 test lines-no-code-1 {without code 1 the lines have no place to be held against} -body {
     model::stray_lines {0 2} {1e-11 62e-9} {0.1487 0.1488} {0.1494 0.1494}
 } -returnCodes error -match glob -result "no code 1*"
+
+# The probe's gmin steppings choose the sweep step: a ramp of four steps a
+# code at two or fewer, whole codes above.
+test probe-count-two {two steppings, one inside a line that a warning broke} -body {
+    model::count_restarts [file join $cases probe_two.log]
+} -result 2
+
+test probe-count-four {four steppings, whatever the case of the first letter} -body {
+    model::count_restarts [file join $cases probe_four.log]
+} -result 4
+
+test probe-count-missing {a probe that left no log is an error} -body {
+    model::count_restarts [file join $cases no_such_probe.log]
+} -returnCodes error -match glob -result "*no_such_probe.log*"
+
+test probe-step {1 and 2 steppings keep the ramp, 3 and 9 take whole codes} -body {
+    lmap count {1 2 3 9} {model::sweep_step $count}
+} -result {0.25 0.25 1 1}
+
+foreach {name count} {none 0 empty {} garbled 2x negative -1} {
+    test probe-step-bad-$name "a probe without its first point's stepping is an error" -body {
+        model::sweep_step $count
+    } -returnCodes error -match glob -result "a probe needs*"
+}
