@@ -651,3 +651,31 @@ proc measure::linearity {codes currents} {
     }
     return [list $inl $inl_code $dnl $dnl_code]
 }
+
+# saturation margin
+#
+# The worst V_DS - V_DSsat of a set of devices over the rows of a table that
+# holds, for each device NAME, the columns NAME_vds and NAME_vdss (in volts,
+# in the device's own sense) and a column code. Returns the margin, the
+# device and the code of the worst, the first such in the table's order.
+# V_DSsat must be positive: PSP gives it so at any bias.
+
+proc measure::saturation_margin {table devices} {
+    if {[llength $devices] == 0} {
+        error "saturation_margin: no devices"
+    }
+    set codes [column $table code]
+    set worst {}
+    foreach device $devices {
+        foreach code $codes vds [column $table ${device}_vds] vdss [column $table ${device}_vdss] {
+            if {!($vdss > 0)} {
+                error "saturation_margin: $device at code $code has V_DSsat $vdss V"
+            }
+            set margin [expr {$vds - $vdss}]
+            if {$worst eq {} || $margin < [lindex $worst 0]} {
+                set worst [list $margin $device [expr {round($code)}]]
+            }
+        }
+    }
+    return $worst
+}

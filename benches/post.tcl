@@ -259,6 +259,35 @@ proc post::loop {folder} {
     figure phase_margin_deg [tcl::mathfunc::min {*}[dict values $worst]] %.2f
 }
 
+# the devices that the saturation bench reads, by set
+set post::saturation_sets {
+    feed {feed_unit feed_cascode tap_unit tap_cascode buffer_tail buffer_tail_cascode}
+    reference {reference_p1 reference_p2 reference_pc1 reference_pc2 reference_m1 reference_nc1
+        reference_m2 reference_nc2}
+    amp_cascode {amp_out_cascode amp_dump_cascode amp_casc_cascode}
+}
+
+# the worst margin of each set, and of the supply-rejecting devices (feed and
+# reference) together, in mV; the worst device and code as a note
+proc post::saturation {folder} {
+    set table [load $folder saturation.dat]
+    set codes [lmap code [measure::column $table code] {expr {round($code)}}]
+    if {$codes ne {1 255}} {
+        error "saturation.dat holds codes $codes, expected 1 and 255"
+    }
+    set supply {}
+    foreach {set devices} $::post::saturation_sets {
+        lassign [measure::saturation_margin $table $devices] margin device code
+        figure ${set}_margin_mv [expr {$margin * 1e3}] %.1f
+        if {$set in {feed reference}} {
+            lappend supply $devices
+        }
+    }
+    lassign [measure::saturation_margin $table [concat {*}$supply]] margin device code
+    figure margin_mv [expr {$margin * 1e3}] %.1f
+    puts "note: the worst supply-rejecting device is $device at code $code"
+}
+
 proc post::main {arguments} {
     lassign $arguments bench folder
     if {$folder eq ""} {
@@ -267,7 +296,7 @@ proc post::main {arguments} {
         }
         set folder $::env(SIGNOFF_DIR)
     }
-    if {$bench ni {ladder ladder_transient top compliance startup supply loop}} {
+    if {$bench ni {ladder ladder_transient top compliance startup supply loop saturation}} {
         error "unknown bench '$bench'"
     }
     $bench $folder

@@ -443,3 +443,48 @@ minutes, while at -40 C whole-code steps took about 17 restarts in 32
 codes at every supply. Not fixed yet: the step should be chosen from the
 restarts themselves, for instance by taking whole-code steps in any part
 whose ramped sweep restarts more often than once in four codes.
+
+Saturation margins of the supply-rejecting devices
+--------------------------------------------------
+
+The ``saturation`` bench reads V_DS - V_DSsat from PSP's operating point
+for one of each set of the feed's and the reference's mirror units and
+cascodes, and for the holder amplifiers' output cascodes, at codes 1 and
+255. Its first runs (``signoff sim``, schematic, commit 74b4ec1 plus the
+bench, 2026-12-21) gave, as worst margins:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Feed
+     - Reference
+     - Amplifiers' output cascodes
+   * - tt, 27 C
+     - 51.8 mV
+     - 17.3 mV
+     - -84.8 mV
+   * - slow, -40 / 27 / 85 C
+     - 32.7 / 48.4 / -54.3 mV
+     - 25.2 / 32.1 / -15.0 mV
+     - -8.3 / -56.6 / -95.7 mV
+   * - fast, -40 / 27 / 85 C
+     - 36.0 / 54.7 / 75.8 mV
+     - 31.2 / -19.1 / -84.6 mV
+     - -62.4 / -98.7 / -123.8 mV
+
+Two shortfalls are set by the supply, not by the sizes. At ss, 85 C,
+1.08 V the feed's unit and cascode share 308 mV between vdd and ``top``
+against saturation voltages of 168 and 133 mV, 301 mV together: the unit
+keeps 62 mV and the cascode is 54 mV short, and a shift of ``pcas`` that
+gave both 4 mV would leave the unit short at slow, -40 C, where it keeps
+33 mV. At fast, 85 C, M1 and XNC1 share M1's V_GS of 278 mV against 187
+and 136 mV, 323 mV together, so one of them must be short whatever the
+split. Four attempts are recorded above (feed cascodes 8 um by 0.5 um,
+``lgate`` lowered to 0.16 V, wider feed units taken back, XNC1 and R_CN
+rebalanced), so the row ``saturation`` stays open with them listed. The
+``supply`` row, which these devices serve, is met (0.33 % between 1.08
+and 1.32 V in the clean-clone CI run of commit c421455). The amplifiers' output cascodes leave saturation where the
+amplifier's output, the sink's gate, swings to within a few tens of mV of
+its low end at code 1 (out holder) or code 255 (dump holder); the
+holders still regulate there, and these margins are printed, not held.

@@ -206,7 +206,13 @@ cases are behaviours that no bench looked at then.
        ss, 85 C) and the out holder amplifier's output cascode at code 1
        at fast (-124 mV) are left, because they need more supply than
        there is; the cascode amplifier's output cascode now keeps 128 mV.
-     - the crossing runs (``make crossings``)
+       The ``saturation`` bench prints the worst margin of the feed's and
+       the reference's mirror units and cascodes, and of the amplifiers'
+       output cascodes, at codes 1 and 255; the project's row
+       ``saturation`` holds the first to 0 mV at -40, 27 and 85 C and
+       stays open with three attempts recorded (design notes, Saturation
+       margins of the supply-rejecting devices).
+     - row ``saturation`` (own, open); the crossing runs (``make crossings``)
    * - 15
      - CI took 25.7 minutes, 22 of them in the ladder row's 160
        whole-circuit transients of 360 us each.

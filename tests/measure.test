@@ -347,3 +347,34 @@ test step-unsettled {a record that ends outside the band gives the whole step} -
 test step-zero {a final value of zero is an error} -body {
     measure::step_response {0 1 2} {1 0 0} 0 2 0 0.005
 } -returnCodes error -match glob -result "final value is zero"
+
+# saturation margins: V_DS - V_DSsat, worst over devices and codes
+set saturation_table [dict create code {1 255} a_vds {0.2 0.3} a_vdss {0.1 0.1} \
+    b_vds {0.15 0.05} b_vdss {0.1 0.1}]
+
+test saturation-known {b at code 255 is 50 mV short} -body {
+    lassign [measure::saturation_margin $saturation_table {a b}] margin device code
+    list [format %.3f $margin] $device $code
+} -result {-0.050 b 255}
+
+test saturation-order {the devices' order does not change the worst} -body {
+    lrange [measure::saturation_margin $saturation_table {b a}] 1 2
+} -result {b 255}
+
+test saturation-first-row {a worst at the first code is found as well} -body {
+    set table [dict create code {1 255} a_vds {0.05 0.3} a_vdss {0.1 0.1}]
+    lassign [measure::saturation_margin $table {a}] margin device code
+    list [format %.3f $margin] $code
+} -result {-0.050 1}
+
+test saturation-missing {a device without its columns is an error} -body {
+    measure::saturation_margin $saturation_table {a c}
+} -returnCodes error -match glob -result "no column c_vds*"
+
+test saturation-no-vdsat {a V_DSsat of zero is no reading} -body {
+    measure::saturation_margin [dict create code {1} a_vds {0.2} a_vdss {0}] {a}
+} -returnCodes error -match glob -result "*V_DSsat 0 V"
+
+test saturation-none {no devices is an error} -body {
+    measure::saturation_margin $saturation_table {}
+} -returnCodes error -match glob -result "*no devices"

@@ -385,3 +385,19 @@ test unknown-bench {a bench that post does not know} -body {
 } -returnCodes error -match glob -result "*unknown bench*"
 
 cleanupTests
+
+# saturation, on the record of a signoff sim run at tt (schematic,
+# 2026-12-21), and on the same record with its second code changed to 2
+test saturation-tt {the worst of the feed and the reference at tt} -body {
+    set found [figures [post saturation [file join $cases saturation_tt]]]
+    list [dict get $found feed_margin_mv] [dict get $found reference_margin_mv] \
+        [dict get $found amp_cascode_margin_mv] [dict get $found margin_mv]
+} -result {51.8 17.3 -84.8 17.3}
+
+test saturation-codes {a record of other codes is an error} -body {
+    post saturation [file join $cases saturation_codes]
+} -returnCodes error -match glob -result "*expected 1 and 255*"
+
+test saturation-missing {no record is an error} -body {
+    post saturation [file join $cases startup_good]
+} -returnCodes error -match glob -result "*no data file*saturation.dat*"
