@@ -43,17 +43,22 @@ build/moibias.osdi: model/moibias.va
 picture: layout
 	$(PYTHON_EXE) layout/picture.py build/layout/ladder.gds doc/ladder_layout.png
 
-# only SIGNOFF PASS is signed off; OPEN means every failure stands in signoff/pending
+# only SIGNOFF PASS is signed off; OPEN means every failure stands in signoff/pending.
+# The configurations run side by side, each whole, and their logs print in turn.
 signoff: layout model
 	@mkdir -p build
-	@status=0; for config in $(CONFIGS); do \
+	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/signoff-$$name.status; \
+	  ( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.status ) & \
+	done; wait; \
+	status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
-	  signoff run $$config > build/signoff-$$name.log 2>&1; code=$$?; \
+	  code=$$(cat build/signoff-$$name.status 2>/dev/null || echo missing); \
 	  cat build/signoff-$$name.log; \
 	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
 	  echo "signoff $$name: $$verdict (exit $$code)"; \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
-	  [ $$code -eq 0 ] || status=1; \
+	  [ "$$code" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:

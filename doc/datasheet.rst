@@ -358,7 +358,11 @@ the quadratic through the three temperatures at 1.2 V, and sv and svt a
 line through the relative supply slopes at each temperature. It then runs
 the model and the whole transistor circuit at all 256 codes, each into a
 PMOS diode on its own supply, and judges the largest
-\|I_model - I_transistors\| / max(3 % of I_transistors, 1 nA).
+\|I_model - I_transistors\| / max(3 % of I_transistors, 1 nA). The
+transistors run as DC sweeps carried from code to code, with the changing
+bits ramped in four steps a code or stepped whole, as a short probe of
+codes 32 to 35 shows Newton to follow more often (design notes, Model
+bench: the sweep step chosen by a probe).
 
 Parameters fitted in the clean-clone CI run of 2026-12-21 at commit
 c421455, in which the model row was met at every corner (error ratio

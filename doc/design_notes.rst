@@ -431,18 +431,49 @@ which is no catch. At 48 um the master current reaches its band 54.1 us
 after the ramp starts at slow, 1.08 V (limit 50 us) and 27.1 us at
 1.32 V, so the row misses with a measured figure.
 
-Model bench: the sweep step chosen by temperature
--------------------------------------------------
+Model bench: the sweep step chosen by a probe
+---------------------------------------------
 
-The model bench ramps the bits in four steps a code at or above 0 C and
-steps whole codes below it, from the restart counts at tt (27 C, 1.2 V)
-and slow (-40 C, 1.08 V). The first part of ``make linearity`` showed
-that the choice follows the supply as well: at tt, 27 C and 1.08 V the
-ramped sweep restarted 35 times in 32 codes and had not ended after 20
-minutes, while at -40 C whole-code steps took about 17 restarts in 32
-codes at every supply. Not fixed yet: the step should be chosen from the
-restarts themselves, for instance by taking whole-code steps in any part
-whose ramped sweep restarts more often than once in four codes.
+The model bench first ramped the bits in four steps a code at or above
+0 C and stepped whole codes below it, from the restart counts at tt
+(27 C, 1.2 V) and slow (-40 C, 1.08 V). The first part of ``make
+linearity`` showed that the choice follows the supply and the process as
+well. Sweeps of codes 0 to 31 (or 96 to 127) on the schematic's decks,
+2026-12-21, counted in gmin steppings, the first point's included:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature, supply
+     - Ramped, four steps a code
+     - Whole codes
+   * - tt, 27 C, 1.2 V
+     - 33 over all 256 codes
+     - 10 (0 to 31), 16 (96 to 127)
+   * - fast, 85 C, 1.32 V
+     - 10 over all 256 codes
+     - 17 (0 to 31), 16 (96 to 127)
+   * - tt, 27 C, 1.08 V
+     - 35
+     - 17
+   * - slow, 27 C, 1.2 V
+     - 41
+     - 18
+   * - slow, -40 C, 1.08 V
+     - 42 (44 with two steps a code)
+     - 17
+
+Whole-code steps restart at about every other code everywhere; the ramp
+restarts rarely at tt and fast from 1.2 V up and at most steps
+elsewhere. Codes taken in Gray order, so that one bit changes a step, did
+not help at slow, -40 C (19 restarts whole, 32 ramped, codes 0 to 31),
+so the failures do not come from several bits changing together. The
+step is now chosen from the restarts themselves: a probe ramps codes 32
+to 35 beside the block runs, and the sweep keeps the ramp where the probe
+needed at most two gmin steppings, its first point's included, and takes
+whole codes otherwise. At tt the probe needed one and at slow four, which
+gave the same sweeps and error ratios as before (0.1902 and 0.1374,
+``signoff sim``, commit 74b4ec1).
 
 Saturation margins of the supply-rejecting devices
 --------------------------------------------------
