@@ -46,17 +46,32 @@ echo "step injector output_current master_current out_line dump_line" > ladder.d
 option noopiter itl1=400 gminfactor=3
 
 * Code 1 first with the start-up's injector cut to a millionth, which holds
-* the reference in its running state. Its lines are the yardstick below.
+* the reference in its running state. Its lines are the yardstick below, and
+* its row is written beside step 0, after the check there.
+set discarded = 0
 alter @n.xdut.xsu.xinj.nsg13_lv_nmos[mult] = 1e-6
 alter vstep dc = 0
 op
+let master = v(xdut.xref.s2) / @n.xdut.xref.xrs.nr1[r_dc]
+
+* With the injector cut the dead state is a solution too, and gmin stepping
+* found it in one seed of 300 at slow, -40 C; gmin cut by 2 a step found the
+* running state there.
+if master < 0.3e-6
+  let count = $discarded + 1
+  set discarded = $&count
+  option gminfactor=2
+  op
+  option gminfactor=3
+end
 let output = -vload#branch
 let master = v(xdut.xref.s2) / @n.xdut.xref.xrs.nr1[r_dc]
 let out_line = v(xdut.out_line)
 let dump_line = v(xdut.dump_line)
+set cut_output = $&output
+set cut_master = $&master
 set reference_out = $&out_line
 set reference_dump = $&dump_line
-echo "0 0 $&output $&master $&out_line $&dump_line" >> ladder.dat
 alter @n.xdut.xsu.xinj.nsg13_lv_nmos[mult] = 1
 
 * The lines move with the output current, by up to about 2.5 mV at 6 uA when
@@ -65,7 +80,6 @@ alter @n.xdut.xsu.xinj.nsg13_lv_nmos[mult] = 1
 * found both holders dead near 0.65 V. A step whose lines are further off
 * than 3 mV plus 1.5 mV per uA is discarded and taken again with gmin cut
 * by 2 a step, and post.tcl allows no more fallbacks than discarded steps.
-set discarded = 0
 foreach step 0 1 2 3 4 5 6 7
   alter vstep dc = $step
   op
@@ -82,6 +96,41 @@ foreach step 0 1 2 3 4 5 6 7
   let master = v(xdut.xref.s2) / @n.xdut.xref.xrs.nr1[r_dc]
   let out_line = v(xdut.out_line)
   let dump_line = v(xdut.dump_line)
+
+  * Step 0 repeats the cut code with the injector in place, and post.tcl
+  * wants the two within 0.1 %. In one seed of 300 at slow, -40 C the cut
+  * point stopped 0.6 mV high on the out line, and gmin cut by 2 a step gave
+  * the running point's lines, so the cut point is taken again where they
+  * part.
+  if $step = 0
+    let apart = abs(out_line / $reference_out - 1) + abs(dump_line / $reference_dump - 1)
+    if apart > 1e-3
+      set step_output = $&output
+      set step_master = $&master
+      set step_out = $&out_line
+      set step_dump = $&dump_line
+      let count = $discarded + 1
+      set discarded = $&count
+      alter @n.xdut.xsu.xinj.nsg13_lv_nmos[mult] = 1e-6
+      option gminfactor=2
+      op
+      option gminfactor=3
+      alter @n.xdut.xsu.xinj.nsg13_lv_nmos[mult] = 1
+      let cut = -vload#branch
+      set cut_output = $&cut
+      let cut = v(xdut.xref.s2) / @n.xdut.xref.xrs.nr1[r_dc]
+      set cut_master = $&cut
+      let cut = v(xdut.out_line)
+      set reference_out = $&cut
+      let cut = v(xdut.dump_line)
+      set reference_dump = $&cut
+      let output = $step_output
+      let master = $step_master
+      let out_line = $step_out
+      let dump_line = $step_dump
+    end
+    echo "0 0 $cut_output $cut_master $reference_out $reference_dump" >> ladder.dat
+  end
   echo "$step 1 $&output $&master $&out_line $&dump_line" >> ladder.dat
 end
 echo "discarded" > ladder_discarded.dat

@@ -519,3 +519,21 @@ and 1.32 V in the clean-clone CI run of commit c421455). The amplifiers' output 
 amplifier's output, the sink's gate, swings to within a few tens of mV of
 its low end at code 1 (out holder) or code 255 (dump holder); the
 holders still regulate there, and these margins are printed, not held.
+
+Ladder bench: the injector-cut point at 300 seeds
+-------------------------------------------------
+
+The first ``make yield`` run (slow corner, 300 seeds at -40 and 85 C,
+commit 74b4ec1, 2026-12-21) gave no value at two seeds, both at -40 C,
+because the ``ladder`` bench's first operating point, code 1 with the
+start-up's injector cut, had stopped short. At seed 77 gmin stepping
+found the reference dead (7.2 nA of master current), which is also a
+solution with the injector cut. At seed 265 the out line stood 0.6 mV
+above its place at the same code with the injector in (0.55 %, against
+the 0.1 % that post.tcl allows), while the output currents agreed within
+0.002 %. Taken again with gmin cut by 2 a step, both points gave the
+running state and the lines of the repeated code exactly. The bench now
+takes the cut point again in those two cases and counts it as a
+discarded step. On the decks of those seeds it then gave ratio errors of
+0.0191 (seed 77) and 0.0129 (seed 265), and seed 1 gave the same record
+as before.
