@@ -419,36 +419,226 @@ Long sweeps
 -----------
 
 ``make linearity`` runs the ``model`` bench at every corner over -40,
-27 and 85 C and 1.08, 1.2 and 1.32 V, so that the transistors' INL and
-DNL and the model's error stand at every temperature and supply, and
-``make yield`` runs the ratio rows at 300 seeds at slow and fast. Neither
-has been run to its end yet. A first part of ``make linearity`` ran on
-2026-12-21 at commit 11d12b7 (``signoff sim signoff/moibias.toml model
---corner tt --at temp=-40,27,85 --at vdd=1.08,1.2,1.32``), and was stopped
-for time after the three supplies at -40 C; at 27 C and 1.08 V the
-ramped sweep restarted at nearly every code (35 restarts in 32 codes) and
-had not ended after 20 minutes.
+27 and 85 C and 1.08, 1.2 and 1.32 V, so that the model's error and the
+transistors' INL and DNL stand at every temperature and supply. Its last
+run (2026-12-21, commit 74b4ec1, ``signoff sim signoff/moibias.toml
+model --corner tt, slow and fast --samples 0 --at temp=-40,27,85 --at
+vdd=1.08,1.2,1.32``, ladder extracted, other blocks as schematics) met the
+model row at all 27 points, with error ratios from 0.101 to 0.676 (slow,
+85 C, 1.2 V, code 1). INL stays within 0.312 LSB and DNL within 0.578
+LSB. Both are largest when hot, at the code 127 to 128 change, and follow
+the temperature rather than the process or the supply. The last column
+gives the sweep step that the probe chose and the gmin restarts of the
+sweep.
 
 .. list-table::
    :header-rows: 1
 
-   * - tt corner
+   * - Corner, temperature, supply
      - Output at code 255
      - INL
      - DNL
      - Model error ratio
-   * - -40 C, 1.08 V
+     - Sweep step, restarts
+   * - tt, -40 C, 1.08 V
      - 6.063 uA
      - 0.070 LSB
      - 0.089 LSB
      - 0.119 (code 6)
-   * - -40 C, 1.2 V
+     - whole codes, 129
+   * - tt, -40 C, 1.2 V
      - 6.074 uA
      - 0.064 LSB
      - 0.089 LSB
      - 0.111 (code 6)
-   * - -40 C, 1.32 V
+     - ramped, 34
+   * - tt, -40 C, 1.32 V
      - 6.084 uA
      - 0.060 LSB
      - 0.089 LSB
      - 0.113 (code 6)
+     - ramped, 27
+   * - tt, 27 C, 1.08 V
+     - 7.962 uA
+     - 0.171 LSB
+     - 0.318 LSB
+     - 0.184 (code 1)
+     - whole codes, 132
+   * - tt, 27 C, 1.2 V
+     - 7.979 uA
+     - 0.167 LSB
+     - 0.318 LSB
+     - 0.190 (code 1)
+     - ramped, 33
+   * - tt, 27 C, 1.32 V
+     - 7.992 uA
+     - 0.164 LSB
+     - 0.317 LSB
+     - 0.187 (code 1)
+     - ramped, 18
+   * - tt, 85 C, 1.08 V
+     - 9.879 uA
+     - 0.305 LSB
+     - 0.577 LSB
+     - 0.642 (code 1)
+     - whole codes, 129
+   * - tt, 85 C, 1.2 V
+     - 9.904 uA
+     - 0.300 LSB
+     - 0.577 LSB
+     - 0.655 (code 1)
+     - ramped, 73
+   * - tt, 85 C, 1.32 V
+     - 9.923 uA
+     - 0.299 LSB
+     - 0.578 LSB
+     - 0.648 (code 1)
+     - ramped, 19
+   * - slow, -40 C, 1.08 V
+     - 5.383 uA
+     - 0.079 LSB
+     - 0.113 LSB
+     - 0.137 (code 4)
+     - whole codes, 131
+   * - slow, -40 C, 1.2 V
+     - 5.394 uA
+     - 0.074 LSB
+     - 0.113 LSB
+     - 0.129 (code 4)
+     - whole codes, 135
+   * - slow, -40 C, 1.32 V
+     - 5.402 uA
+     - 0.071 LSB
+     - 0.113 LSB
+     - 0.131 (code 4)
+     - ramped, 52
+   * - slow, 27 C, 1.08 V
+     - 7.058 uA
+     - 0.160 LSB
+     - 0.299 LSB
+     - 0.163 (code 1)
+     - whole codes, 132
+   * - slow, 27 C, 1.2 V
+     - 7.074 uA
+     - 0.156 LSB
+     - 0.299 LSB
+     - 0.167 (code 1)
+     - whole codes, 132
+   * - slow, 27 C, 1.32 V
+     - 7.087 uA
+     - 0.154 LSB
+     - 0.299 LSB
+     - 0.160 (code 1)
+     - ramped, 70
+   * - slow, 85 C, 1.08 V
+     - 8.731 uA
+     - 0.301 LSB
+     - 0.576 LSB
+     - 0.658 (code 1)
+     - whole codes, 130
+   * - slow, 85 C, 1.2 V
+     - 8.758 uA
+     - 0.294 LSB
+     - 0.576 LSB
+     - 0.675 (code 1)
+     - whole codes, 130
+   * - slow, 85 C, 1.32 V
+     - 8.777 uA
+     - 0.292 LSB
+     - 0.576 LSB
+     - 0.662 (code 1)
+     - ramped, 75
+   * - fast, -40 C, 1.08 V
+     - 6.904 uA
+     - 0.077 LSB
+     - 0.067 LSB
+     - 0.111 (code 2)
+     - ramped, 35
+   * - fast, -40 C, 1.2 V
+     - 6.915 uA
+     - 0.072 LSB
+     - 0.067 LSB
+     - 0.102 (code 2)
+     - ramped, 18
+   * - fast, -40 C, 1.32 V
+     - 6.926 uA
+     - 0.067 LSB
+     - 0.067 LSB
+     - 0.101 (code 2)
+     - ramped, 11
+   * - fast, 27 C, 1.08 V
+     - 9.087 uA
+     - 0.176 LSB
+     - 0.318 LSB
+     - 0.163 (code 1)
+     - ramped, 33
+   * - fast, 27 C, 1.2 V
+     - 9.104 uA
+     - 0.172 LSB
+     - 0.317 LSB
+     - 0.171 (code 1)
+     - ramped, 17
+   * - fast, 27 C, 1.32 V
+     - 9.119 uA
+     - 0.169 LSB
+     - 0.317 LSB
+     - 0.174 (code 1)
+     - ramped, 10
+   * - fast, 85 C, 1.08 V
+     - 11.325 uA
+     - 0.312 LSB
+     - 0.550 LSB
+     - 0.572 (code 1)
+     - ramped, 65
+   * - fast, 85 C, 1.2 V
+     - 11.350 uA
+     - 0.307 LSB
+     - 0.550 LSB
+     - 0.584 (code 1)
+     - ramped, 17
+   * - fast, 85 C, 1.32 V
+     - 11.370 uA
+     - 0.304 LSB
+     - 0.549 LSB
+     - 0.586 (code 1)
+     - ramped, 10
+
+``make yield`` runs the ratio rows at 300 seeds on the extracted ladder,
+at 1.08 V, at -40 and 85 C, at slow and at fast. Its last run
+(2026-12-21, commit 3329829, ``signoff sim signoff/moibias.toml ladder
+--samples 300``) measured 1198 of the 1200 seeds. At slow, -40 C two
+seeds gave no value, because the bench's first operating point had
+stopped short (the reference dead at seed 77, the out line 0.6 mV off at
+seed 265). The bench has since taken such a point again (design notes,
+Ladder bench: the injector-cut point at 300 seeds), and on those two
+seeds it then gave 0.0191 and 0.0129. Every measured seed met the 0.1
+limit and the 0.04 stretch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, temperature
+     - Seeds measured
+     - Worst ratio error
+     - Mean
+     - Sigma
+   * - slow, -40 C
+     - 298 of 300
+     - 0.0305 (seed 283)
+     - 0.0144
+     - 0.0049
+   * - slow, 85 C
+     - 300
+     - 0.0312 (seed 129)
+     - 0.0173
+     - 0.0045
+   * - fast, -40 C
+     - 300
+     - 0.0279 (seed 96)
+     - 0.0135
+     - 0.0046
+   * - fast, 85 C
+     - 300
+     - 0.0304 (seed 96)
+     - 0.0159
+     - 0.0044

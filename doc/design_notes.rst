@@ -524,7 +524,7 @@ Ladder bench: the injector-cut point at 300 seeds
 -------------------------------------------------
 
 The first ``make yield`` run (slow corner, 300 seeds at -40 and 85 C,
-commit 74b4ec1, 2026-12-21) gave no value at two seeds, both at -40 C,
+commit 3329829, 2026-12-21) gave no value at two seeds, both at -40 C,
 because the ``ladder`` bench's first operating point, code 1 with the
 start-up's injector cut, had stopped short. At seed 77 gmin stepping
 found the reference dead (7.2 nA of master current), which is also a
@@ -537,3 +537,24 @@ takes the cut point again in those two cases and counts it as a
 discarded step. On the decks of those seeds it then gave ratio errors of
 0.0191 (seed 77) and 0.0129 (seed 265), and seed 1 gave the same record
 as before.
+
+Power-up settling: a slew boost in the holders
+----------------------------------------------
+
+After the power-up ramp at slow the out sink's gate has coupled up to
+only 0.37 V, while full code needs 0.557 V, and the holder lifts it with
+about 5 nA into roughly 1.2 pF, 4.5 mV/us, so it reaches its level near
+66 us. Until then the sink passes little current and the out line stands
+near 0.65 V. A fourth attempt on the row settle_powerup gave each line
+holder an up boost: a 1.25-times copy of the input device on ``vl``
+weighed against a copy of the tail, switching about 80 nA onto the
+sink's gate. On a scratch copy (``top`` bench, 2026-12-21) the output
+settled 32.7 us after the ramp at slow and 11.4 us at fast, with every
+other ``top`` figure met. The review of the plan (Design review, cases
+19 and 20) found that the boost turns on at every doubling code step at
+fast, where the out line rises 61 to 115 mV, and overshoots by up to
+162 %, and that its sense copy runs near twice its ratio at fast, 85 C,
+because the diode it copies sits at only two U_T of V_DS. The switch then
+conducts in steady state and the out holder's phase margin at code 1
+falls to 43 deg. The boost was not built. A boost gated by the start-up,
+which acts only during power-up, is the next thing to try.

@@ -275,3 +275,47 @@ with short runs at fast and slow on a copy of the first circuit.
        master current that moves when the injector is cut, a line 4.5 mV
        off, and a fallback that was kept each fail, and a fallback that
        was discarded passes
+
+Review of the holder boost
+--------------------------
+
+A slew boost in the two line holders was planned for the power-up
+settling at slow (70.2 us against 50 us): a copy of the input device on
+``vl``, at 1.25 times, weighed against a copy of the tail, switching about
+80 nA onto the sink's gate when the line stands high. On a scratch copy it
+gave 32.7 us at slow. The plan and its measured figures were reviewed
+before building by one reader who had only the specification and the
+plan, with runs of the ``top`` and ``loop`` benches at fast on scratch
+copies (2026-12-21). The change was not built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 19
+     - At fast the out line rises 61 to 115 mV above ``vl`` on every
+       doubling code step, above the boost's threshold of about 60 mV.
+       The boost turns on at each step and only pushes up, so the output
+       overshoots: 1 to 2 peaks at 236 nA against 90.3 nA (+162 %, 13.8 %
+       without the boost), 2 to 4 by 81.7 %, and 128 to 255 by 3.2 %.
+     - high
+     - Not built. A boost must act only during power-up (for example
+       gated by the start-up) or sense a threshold that code steps do not
+       reach at any corner.
+     - ``top`` settling rows; doubling steps are not a row
+   * - 20
+     - The boost is not off in steady state at fast. The vl-side diode
+       sits at 67 mV of V_DS, about two U_T, while the sense copy sees
+       1.2 V, so the copy runs near twice its ratio, ``up`` sits 0.11 V
+       below vdd, and the switch passes 1.5 to 2 nA. The out holder's
+       phase margin at code 1 falls from 62.3 to 43.0 deg, and both lines
+       move about 12 mV below ``vl``.
+     - high
+     - Not built. A sense copy at the diode's V_DS and a switch driven
+       rail to rail would be needed.
+     - row ``stability`` (``loop`` at fast)
