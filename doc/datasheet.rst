@@ -84,7 +84,10 @@ and fast (ff, bcs passives, 1.32 V, 85 C). Every figure is from ngspice
 with the kit's device models, with the ladder extracted from its layout
 and the other blocks as schematics with estimated junction areas and
 wire loads. The figures come from ``signoff run signoff/moibias.toml`` in
-the clean-clone CI run of 2026-12-21 at commit c421455.
+the clean-clone CI run of 2026-12-21 at commit b08de87. They equal those
+of the CI run of commit c421455, from whose records the curves and the
+model cards below were made, except the saturation margins, which that
+run did not have.
 
 .. list-table::
    :header-rows: 1
@@ -179,6 +182,18 @@ the clean-clone CI run of 2026-12-21 at commit c421455.
      - 58.5
      - 59.2
      - deg
+   * - Worst saturation margin, feed and reference, at -40, 27 and 85 C
+     - -53.4
+     - -54.3
+     - -84.6
+     - mV
+
+The saturation margin is V_DS - V_DSsat of the worst of the feed's and the
+reference's mirror units and cascodes at codes 1 and 255. It is short when
+hot: the feed cascode at slow, 85 C, and XNC1, which shares M1's V_GS, at
+tt, 85 C and at fast from 27 C. The ``supply`` figure, which these devices
+serve, is met, and the shortfall is out of reach in this topology (design
+notes, Saturation margins of the supply-rejecting devices).
 
 .. list-table::
    :header-rows: 1
@@ -255,9 +270,12 @@ holder's gate slews down.
 
 The master current is within 5 % of its final value within 10 us of the
 start of the supply ramp at every corner and seed. The output takes
-longer at the slow corner, because the out line rises to about 0.64 V
-during the ramp, above the range of its holder's input pair, and comes
-down only as the holder slews. Allow 70 us at the slow corner.
+longer at the slow corner, because the out sink's gate reaches its
+full-code level only as the holder slews it, at about 4.5 mV/us, while the
+out line stands near 0.65 V. Allow 70 us at the slow corner. The project's
+row of 50 us is out of reach after four recorded attempts (design notes,
+Power-up settling at the slow corner, and Power-up settling: a slew boost
+in the holders).
 
 Code 0
 ------

@@ -558,3 +558,17 @@ because the diode it copies sits at only two U_T of V_DS. The switch then
 conducts in steady state and the out holder's phase margin at code 1
 falls to 43 deg. The boost was not built. A boost gated by the start-up,
 which acts only during power-up, is the next thing to try.
+
+CI time
+-------
+
+In the clean-clone run of commit c421455 CI took 32 min 30 s, of which the
+``spec`` check of signoff/moibias.toml took 1692 s, and the ladder's own
+configuration ran after it. The two configurations now run side by side,
+and the next two clean-clone runs (commits b08de87 and 4696698, the same
+benches, 2026-12-21) took 26 min 30 s and 30 min 9 s, with 1406 and 1603 s
+in the ``spec`` check. Most of that check is the ratio row's 160 ``ladder``
+runs, nine operating points from scratch each (about 44 s a run). Gmin
+cut by 10 a step instead of 3 (two seeds at slow, -40 C, one at fast,
+85 C) and KLU instead of Sparse 1.3 (one seed at slow, -40 C) did not make
+a run shorter.

@@ -13,7 +13,7 @@ The feed's rppd string carries I_M/2 and sets `lgate` and `vl`, and a unity-gain
 
 ## Results
 
-All figures come from the clean-clone CI run of 2026-12-21 (`.ci/run` at commit c421455, 32 min 30 s on 8 cores), and are the worst over each row's corners and seeds. The source column says whether the bench held the ladder as extracted from its layout or only schematics. The verdict was SIGNOFF OPEN: every locked row is met, the model's at every corner, and only the project's own power-up settling row misses at the slow corner (see `signoff/pending`). Both planted circuit faults were caught. `signoff run signoff/ladder.toml` ended SIGNOFF PASS in the same run.
+All figures come from the clean-clone CI runs of 2026-12-21 at commits b08de87 and 4696698 (`.ci/run`, 8 cores, 26 min 30 s and 30 min 9 s), which gave the same figures, and are the worst over each row's corners and seeds. The source column says whether the bench held the ladder as extracted from its layout or only schematics. The verdict of the later run was SIGNOFF OPEN: every locked row is met, the model's at every corner, and two of the project's own rows miss, the power-up settling at the slow corner and the saturation margin of the supply-rejecting devices when hot. signoff reported both as out of reach, with four attempts' records each in doc/attempts (see `signoff/pending`). Both planted circuit faults were caught. `signoff run signoff/ladder.toml` ended SIGNOFF PASS in both runs.
 
 | row | limit | result | worst at | source |
 | --- | --- | --- | --- | --- |
@@ -31,10 +31,13 @@ All figures come from the clean-clone CI run of 2026-12-21 (`.ci/run` at commit 
 | phase margin of the holder, cascode and gate buffer loops, codes 1 to 255 | at least 45 deg | 58.5 deg | slow | extracted ladder |
 | Verilog-A model against the transistors, all 256 codes | error ratio at most 1 (3 % or 1 nA) | 0.586 | fast, code 1 | model and extracted ladder |
 | code-0 current (own row) | at most 0.5 nA | 0.174 nA | fast | extracted ladder |
-| output within 0.5 % after the supply ramp starts (own row) | at most 50 us | 70.2 us | slow | extracted ladder |
+| output within 0.5 % after the supply ramp starts (own row, out of reach after four attempts) | at most 50 us | 70.2 us | slow | extracted ladder |
 | the same after code 0 to 255 (own row) | at most 50 us | 20.1 us | tt | extracted ladder |
 | the same after code 255 to 1 (own row) | at most 50 us | 38.5 us | slow | extracted ladder |
 | the same after code 0 to 1 (own row) | at most 50 us | 21.8 us | slow | extracted ladder |
+| saturation margin of the feed's and the reference's mirror units and cascodes, -40 to 85 C (own row, out of reach after four attempts) | at least 0 mV | -84.6 mV | fast temp=85 | extracted ladder |
+
+The long sweeps ran on 2026-12-21 (datasheet, Long sweeps). `make linearity` met the model row at all 27 points of -40 to 85 C and 1.08 to 1.32 V at the three corners (error ratio at most 0.676), with INL within 0.312 LSB and DNL within 0.578 LSB. `make yield` measured 1198 of 1200 seeds of the ratio rows, worst 0.0312 (slow, 85 C), and the bench has since been made to take again the two points that stopped short.
 
 ## Layout
 
@@ -76,4 +79,4 @@ moibias needs `signoff` (the sign-off command, installed on the machine), ngspic
 | benches/ | ngspice testbenches; `model.tcl`, the model bench (block runs, fit, model and transistors at all 256 codes); `measure.tcl` and `post.tcl`, which turn records into figures; `table.tcl`, the table of `make` |
 | signoff/ | the sign-off configurations (the whole circuit, and the drawn ladder alone), their copies of the locked limits, and the list of open items |
 | tests/ | unit tests of the measurement code, with their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | design review, design notes, crossings, datasheet with its curves and the layout picture, and `plots.tcl`, which draws the curves |
+| doc/ | design review, design notes, crossings, datasheet with its curves and the layout picture, `plots.tcl`, which draws the curves, and attempts/, the records of the attempts on the rows out of reach |
