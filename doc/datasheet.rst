@@ -84,8 +84,9 @@ and fast (ff, bcs passives, 1.32 V, 85 C). Every figure is from ngspice
 with the kit's device models, with the ladder extracted from its layout
 and the other blocks as schematics with estimated junction areas and
 wire loads. The figures come from ``signoff run signoff/moibias.toml`` in
-the clean-clone CI run of 2026-12-21 at commit b08de87. They equal those
-of the CI run of commit c421455, from whose records the curves and the
+the clean-clone CI runs of 2026-12-21 at commits b08de87 and 0d02bfd,
+which gave the same figures. They equal those of the CI run of commit
+c421455, from whose records the curves and the
 model cards below were made, except the saturation margins, which that
 run did not have.
 
@@ -276,6 +277,17 @@ out line stands near 0.65 V. Allow 70 us at the slow corner. The project's
 row of 50 us is out of reach after four recorded attempts (design notes,
 Power-up settling at the slow corner, and Power-up settling: a slew boost
 in the holders).
+
+A step from code 0 to 255 lifts ``lgate`` for a few microseconds. At
+code 0 the out line's sink is off, so the line jumps by 0.55 to 0.75 V
+within 0.1 us when the output path takes up the current, and ``top`` and
+the ladder gates follow before the gate buffer can answer. In the ``top``
+bench of the clean-clone CI run of commit 0d02bfd (2026-12-21, schematic
+with the extracted ladder) ``lgate`` rose by
+170 mV (slow), 276 mV (typical) and 381 mV (fast) about 0.08 us after
+the edge, and was back within 10 mV of its level before the step after
+1.4, 3.3 and 4.0 us. The output is within 0.5 % within 20.1 us of that
+step at every corner.
 
 Code 0
 ------

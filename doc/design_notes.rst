@@ -572,3 +572,19 @@ runs, nine operating points from scratch each (about 44 s a run). Gmin
 cut by 10 a step instead of 3 (two seeds at slow, -40 C, one at fast,
 85 C) and KLU instead of Sparse 1.3 (one seed at slow, -40 C) did not make
 a run shorter.
+
+The clean-clone run of commit 0d02bfd, with the same benches and nothing
+else running on the machine, took 20 min 30 s, with 1098 s in the
+``spec`` check and 129 s in the faults. A ``signoff run`` of
+signoff/moibias.toml alone at the same commit took 19 min 22 s, and the
+file times of its runs show where it goes: the 160 ``ladder`` runs fill
+the eight cores for the first 580 s (29 s a run), the 486 ``startup``
+runs the next 110 s, and the ``top``, ``loop`` and ``model`` runs at the
+three corners, about 300 s each, the last 340 s. The check is bound by
+its cores, not by one long run. The earlier runs were slower with the same
+benches, and other simulations on the machine at the time are the likely
+cause, which the records do not show. A ladder run in one ``dc`` sweep of
+the step voltage, Newton from the previous code with 400 iterations a
+point, was tried on the nominal run at slow, -40 C: Newton failed at
+every code and each point fell back to gmin stepping, and the run took
+157 s against 26 s.

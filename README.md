@@ -13,7 +13,7 @@ The feed's rppd string carries I_M/2 and sets `lgate` and `vl`, and a unity-gain
 
 ## Results
 
-All figures come from the clean-clone CI runs of 2026-12-21 at commits b08de87 and 4696698 (`.ci/run`, 8 cores, 26 min 30 s and 30 min 9 s), which gave the same figures, and are the worst over each row's corners and seeds. The source column says whether the bench held the ladder as extracted from its layout or only schematics. The verdict of the later run was SIGNOFF OPEN: every locked row is met, the model's at every corner, and two of the project's own rows miss, the power-up settling at the slow corner and the saturation margin of the supply-rejecting devices when hot. signoff reported both as out of reach, with four attempts' records each in doc/attempts (see `signoff/pending`). Both planted circuit faults were caught. `signoff run signoff/ladder.toml` ended SIGNOFF PASS in both runs.
+All figures come from the clean-clone CI runs of 2026-12-21 at commits b08de87, 4696698 and 0d02bfd (`.ci/run`, 8 cores; the last took 20 min 30 s on an otherwise idle machine), which gave the same figures, and are the worst over each row's corners and seeds. The source column says whether the bench held the ladder as extracted from its layout or only schematics. The verdict of the later runs was SIGNOFF OPEN: every locked row is met, the model's at every corner, and two of the project's own rows miss, the power-up settling at the slow corner and the saturation margin of the supply-rejecting devices when hot. signoff reported both as out of reach, with four attempts' records each in doc/attempts (see `signoff/pending`). Both planted circuit faults were caught. `signoff run signoff/ladder.toml` ended SIGNOFF PASS in every run.
 
 | row | limit | result | worst at | source |
 | --- | --- | --- | --- | --- |
