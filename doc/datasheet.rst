@@ -635,14 +635,13 @@ sweep.
 
 ``make yield`` runs the ratio rows at 300 seeds on the extracted ladder,
 at 1.08 V, at -40 and 85 C, at slow and at fast. Its last run
-(2026-12-21, commit 3329829, ``signoff sim signoff/moibias.toml ladder
---samples 300``) measured 1198 of the 1200 seeds. At slow, -40 C two
-seeds gave no value, because the bench's first operating point had
-stopped short (the reference dead at seed 77, the out line 0.6 mV off at
-seed 265). The bench has since taken such a point again (design notes,
-Ladder bench: the injector-cut point at 300 seeds), and on those two
-seeds it then gave 0.0191 and 0.0129. Every measured seed met the 0.1
-limit and the 0.04 stretch.
+(2026-12-21, commit 0d02bfd, ``signoff sim signoff/moibias.toml ladder
+--samples 300``, 66 minutes on 8 cores) measured all 1200 seeds. Every
+seed met the 0.1 limit and the 0.04 stretch. The bench took its cut
+point or a step again in 23 runs at slow and 9 at fast (design notes,
+Ladder bench: the injector-cut point at 300 seeds). The run before it
+(commit 3329829) had no value at two seeds at slow, -40 C, and agreed
+with this one elsewhere.
 
 .. list-table::
    :header-rows: 1
@@ -653,9 +652,9 @@ limit and the 0.04 stretch.
      - Mean
      - Sigma
    * - slow, -40 C
-     - 298 of 300
+     - 300
      - 0.0305 (seed 283)
-     - 0.0144
+     - 0.0145
      - 0.0049
    * - slow, 85 C
      - 300

@@ -536,7 +536,10 @@ running state and the lines of the repeated code exactly. The bench now
 takes the cut point again in those two cases and counts it as a
 discarded step. On the decks of those seeds it then gave ratio errors of
 0.0191 (seed 77) and 0.0129 (seed 265), and seed 1 gave the same record
-as before.
+as before. The next ``make yield`` run (commit 0d02bfd, 2026-12-21)
+measured every seed, those two with the same figures, and took the cut
+point or a step again in 23 of the 600 runs at slow and 9 of the 600 at
+fast.
 
 Power-up settling: a slew boost in the holders
 ----------------------------------------------

@@ -37,7 +37,7 @@ All figures come from the clean-clone CI runs of 2026-12-21 at commits b08de87, 
 | the same after code 0 to 1 (own row) | at most 50 us | 21.8 us | slow | extracted ladder |
 | saturation margin of the feed's and the reference's mirror units and cascodes, -40 to 85 C (own row, out of reach after four attempts) | at least 0 mV | -84.6 mV | fast temp=85 | extracted ladder |
 
-The long sweeps ran on 2026-12-21 (datasheet, Long sweeps). `make linearity` met the model row at all 27 points of -40 to 85 C and 1.08 to 1.32 V at the three corners (error ratio at most 0.676), with INL within 0.312 LSB and DNL within 0.578 LSB. `make yield` measured 1198 of 1200 seeds of the ratio rows, worst 0.0312 (slow, 85 C), and the bench has since been made to take again the two points that stopped short.
+The long sweeps ran on 2026-12-21 (datasheet, Long sweeps). `make linearity` (commit 74b4ec1) met the model row at all 27 points of -40 to 85 C and 1.08 to 1.32 V at the three corners (error ratio at most 0.676), with INL within 0.312 LSB and DNL within 0.578 LSB. `make yield` (commit 0d02bfd) measured all 1200 seeds of the ratio rows, worst 0.0312 (slow, 85 C, seed 129), so every seed met the 0.1 limit and the 0.04 stretch.
 
 ## Layout
 
