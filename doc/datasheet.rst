@@ -283,11 +283,11 @@ code 0 the out line's sink is off, so the line jumps by 0.55 to 0.75 V
 within 0.1 us when the output path takes up the current, and ``top`` and
 the ladder gates follow before the gate buffer can answer. In the ``top``
 bench of the clean-clone CI run of commit 0d02bfd (2026-12-21, schematic
-with the extracted ladder) ``lgate`` rose by
-170 mV (slow), 276 mV (typical) and 381 mV (fast) about 0.08 us after
-the edge, and was back within 10 mV of its level before the step after
-1.4, 3.3 and 4.0 us. The output is within 0.5 % within 20.1 us of that
-step at every corner.
+with the extracted ladder) ``lgate`` rose by 170 mV (slow), 276 mV
+(typical) and 381 mV (fast) about 0.08 us after the edge, and was back
+within 10 mV of its level before the step after 1.4, 3.3 and 4.0 us. The
+output is within 0.5 % of its final value 20.1 us after that step at
+every corner.
 
 Code 0
 ------
@@ -640,8 +640,8 @@ at 1.08 V, at -40 and 85 C, at slow and at fast. Its last run
 seed met the 0.1 limit and the 0.04 stretch. The bench took its cut
 point or a step again in 23 runs at slow and 9 at fast (design notes,
 Ladder bench: the injector-cut point at 300 seeds). The run before it
-(commit 3329829) had no value at two seeds at slow, -40 C, and agreed
-with this one elsewhere.
+(commit 3329829) had no value at two seeds at slow, -40 C, and gave the
+same worst seeds, means and sigmas at the other three places.
 
 .. list-table::
    :header-rows: 1

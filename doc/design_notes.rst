@@ -590,4 +590,8 @@ cause, which the records do not show. A ladder run in one ``dc`` sweep of
 the step voltage, Newton from the previous code with 400 iterations a
 point, was tried on the nominal run at slow, -40 C: Newton failed at
 every code and each point fell back to gmin stepping, and the run took
-157 s against 26 s.
+157 s against 26 s. In the first two operating points of the same deck
+each took 1670 to 1690 iterations, whether gmin was cut by 3 or by 10 a
+step and whether a step was allowed 50, 100 or 400 iterations, so the
+stepping's settings do not set the count. Source stepping and ngspice's
+fixed gmin steps did not converge there.
