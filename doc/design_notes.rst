@@ -582,16 +582,17 @@ else running on the machine, took 20 min 30 s, with 1098 s in the
 signoff/moibias.toml alone at the same commit took 19 min 22 s, and the
 file times of its runs show where it goes: the 160 ``ladder`` runs fill
 the eight cores for the first 580 s (29 s a run), the 486 ``startup``
-runs the next 110 s, and the ``top``, ``loop`` and ``model`` runs at the
-three corners, about 300 s each, the last 340 s. The check is bound by
-its cores, not by one long run. The earlier runs were slower with the same
+runs the next 110 s, and the ``top`` and ``loop`` runs at the three
+corners, 240 to 340 s each, with the ``model`` and ``saturation`` runs
+beside them, the last 340 s. The check is bound by its cores, not by one
+long run. The earlier runs were slower with the same
 benches, and other simulations on the machine at the time are the likely
 cause, which the records do not show. A ladder run in one ``dc`` sweep of
 the step voltage, Newton from the previous code with 400 iterations a
 point, was tried on the nominal run at slow, -40 C: Newton failed at
 every code and each point fell back to gmin stepping, and the run took
-157 s against 26 s. In the first two operating points of the same deck
-each took 1670 to 1690 iterations, whether gmin was cut by 3 or by 10 a
-step and whether a step was allowed 50, 100 or 400 iterations, so the
-stepping's settings do not set the count. Source stepping and ngspice's
+157 s against 26 s. The first two operating points of the same deck
+took 3340 to 3380 iterations together, whether gmin was cut by 3 or by
+10 a step and whether a step was allowed 50, 100 or 400 iterations, so
+the stepping's settings do not set the count. Source stepping and ngspice's
 fixed gmin steps did not converge there.
