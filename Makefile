@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := signoff ngspice tclsh magic openvaf
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all check tools test signoff pending corners crossings ladder-transient layout picture model plots yield linearity
+.PHONY: all check tools test signoff pending corners crossings ladder-transient layout picture model plots yield linearity trim-sweep
 
 # the whole circuit at typical: output current at every code, transistors beside the model
 all: tools layout model
@@ -71,26 +71,39 @@ corners: tools layout
 	  for corner in tt slow fast; do signoff sim signoff/moibias.toml $$bench --corner $$corner; done; \
 	done
 
-# the shortest bench of each block at the crossings of the ranges, seven at a time
+# the shortest bench of each block at the crossings of the ranges, seven at a time;
+# then the trim bench, with its mismatch seeds, where process and passives pull
+# apart at the production test's 27 C and 1.2 V, one crossing at a time
 CROSSINGS := ss_hot_wcs ss_hot_bcs ss_cold_bcs ff_cold_bcs ff_cold_wcs ff_hot_wcs
 CROSSING_BENCHES := supply startup compliance loop top
+TRIM_CROSSINGS := ff_wcs_27 ss_bcs_27
+TRIM_CROSSING_SAMPLES := 40
 
 crossings: tools layout
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
 	  xargs -P 7 -n 2 sh -c 'signoff sim benches/crossings.toml $$1 --corner $$0 --samples 0 -j 1 \
 	    --out build/crossings/$$0-$$1 > build/crossings/$$0-$$1.txt 2>&1; echo "== $$0 $$1"; cat build/crossings/$$0-$$1.txt'
+	@for corner in $(TRIM_CROSSINGS); do \
+	  signoff sim benches/crossings.toml trim --corner $$corner --samples $(TRIM_CROSSING_SAMPLES) \
+	    --at temp=27 --at vdd=1.2 --out build/crossings/$$corner-trim > build/crossings/$$corner-trim.txt 2>&1; \
+	  echo "== $$corner trim"; cat build/crossings/$$corner-trim.txt; \
+	done
 
 # the ratio row's seeds at slow, -40 C, read from a transient instead of operating points
 ladder-transient: tools layout
 	signoff sim signoff/moibias.toml ladder_transient --corner slow --samples 20 --at temp=-40 --out build/ladder-transient
 
-# the datasheet's curves from the records of one signoff run of signoff/moibias.toml;
-# RUN names that run in every plot, for example RUN="CI, commit abc1234, 2026-12-21"
+# the datasheet's curves from the records of one signoff run of signoff/moibias.toml
+# and of one make trim-sweep; RUN and TRIM_RUN name those runs in the plots, for
+# example RUN="CI, commit abc1234, 2026-12-21"
 RUN_FOLDER ?= build/signoff/moibias
+TRIM_FOLDER ?= build/trim-sweep
+PLOT_FOLDER ?= doc
 plots: model
-	@test -n "$(RUN)" || { echo 'name the run: make plots RUN="..."'; exit 1; }
-	tclsh doc/plots.tcl $(RUN_FOLDER) "$(RUN)"
+	@test -n "$(RUN)" || { echo 'name the run: make plots RUN="..." TRIM_RUN="..."'; exit 1; }
+	@test -n "$(TRIM_RUN)" || { echo 'name the trim sweep: make plots RUN="..." TRIM_RUN="..."'; exit 1; }
+	tclsh doc/plots.tcl $(RUN_FOLDER) "$(RUN)" $(TRIM_FOLDER) "$(TRIM_RUN)" $(PLOT_FOLDER)
 
 # Long sweeps, too long for CI; their last results and dates go into the datasheet.
 # yield: the ratio rows at 300 seeds on the extracted ladder, slow and fast, -40 and 85 C
@@ -110,3 +123,40 @@ linearity: tools layout model
 	    --at temp=-40,27,85 --at vdd=1.08,1.2,1.32 --out build/linearity/$$corner \
 	    > build/linearity/$$corner.txt 2>&1; cat build/linearity/$$corner.txt; \
 	done
+
+# trim-sweep: the whole circuit at full code over the 64 trim codes, the model
+# bench, and top and loop at trim codes 0 and 63, at every corner. The model
+# benches run one at a time after the rest, because each runs eight decks side
+# by side. TRIM_SWEEP_PARTS=model, for example, takes one part again.
+TRIM_SWEEP_CORNERS := tt slow fast
+TRIM_SWEEP_ENDS := 0 63
+TRIM_SWEEP_JOBS ?= 4
+TRIM_SWEEP_PARTS ?= sweep top loop model
+TRIM_SWEEP_RUN := sh -c 'start=$$(date +%s); \
+  signoff sim $$0 $$1 --corner $$2 --samples 0 -j 1 --out build/trim-sweep/$$3 > build/trim-sweep/$$3.txt 2>&1; \
+  code=$$?; echo "$$code $$(( $$(date +%s) - start ))" > build/trim-sweep/$$3.status; echo "== $$3 exit $$code"'
+
+trim-sweep: tools layout model
+	@mkdir -p build/trim-sweep/decks
+	@for bench in top loop; do for trim in $(TRIM_SWEEP_ENDS); do \
+	  deck=build/trim-sweep/decks/$${bench}_trim$$trim.sp; \
+	  sed 's/^\.param trim=28$$/.param trim='$$trim'/' benches/$$bench.sp > $$deck; \
+	  [ "$$(grep -c '^\.param trim=' $$deck)" = 1 ] && grep -q "^\.param trim=$$trim$$" $$deck || \
+	    { echo "benches/$$bench.sp: no single '.param trim=28' line to set to $$trim"; exit 1; }; \
+	done; done
+	@for corner in $(TRIM_SWEEP_CORNERS); do for part in $(TRIM_SWEEP_PARTS); do case $$part in \
+	  sweep) echo signoff/moibias.toml trim_sweep $$corner $$corner-sweep ;; \
+	  model) echo signoff/moibias.toml model $$corner $$corner-model ;; \
+	  top|loop) for trim in $(TRIM_SWEEP_ENDS); do \
+	    echo benches/trim_sweep.toml $${part}_trim$$trim $$corner $$corner-$$part$$trim; done ;; \
+	  *) echo "unknown part $$part" >&2; exit 1 ;; \
+	  esac; done; done > build/trim-sweep/runs
+	@while read config bench corner name; do rm -f build/trim-sweep/$$name.status; done < build/trim-sweep/runs
+	@grep -v ' model ' build/trim-sweep/runs | xargs -r -P $(TRIM_SWEEP_JOBS) -n 4 $(TRIM_SWEEP_RUN)
+	@grep ' model ' build/trim-sweep/runs | xargs -r -P 1 -n 4 $(TRIM_SWEEP_RUN)
+	@status=0; while read config bench corner name; do \
+	  if [ -r build/trim-sweep/$$name.status ]; then read code seconds < build/trim-sweep/$$name.status; \
+	  else code=missing; seconds=-; fi; \
+	  echo "== $$name ($$bench at $$corner): exit $$code, $$seconds s"; cat build/trim-sweep/$$name.txt; \
+	  [ "$$code" = 0 ] || status=1; \
+	done < build/trim-sweep/runs; exit $$status

@@ -260,6 +260,35 @@ proc measure::step_response {times values edge stop final band} {
     return [list $settle [expr {$direction * $peak}]]
 }
 
+# largest deviation
+#
+# The sample of a waveform between t0 and t1 furthest from reference, as a
+# signed percentage of it; the first such sample wins a tie.
+
+proc measure::largest_deviation_pct {times values t0 t1 reference} {
+    if {$reference == 0} {
+        error "zero reference"
+    }
+    if {$t1 <= $t0} {
+        error "empty window $t0 .. $t1"
+    }
+    if {[llength $times] != [llength $values]} {
+        error "bad record: [llength $times] times, [llength $values] values"
+    }
+    set worst {}
+    foreach t $times v $values {
+        if {$t < $t0 || $t > $t1} continue
+        set deviation [expr {($v / $reference - 1.0) * 100.0}]
+        if {$worst eq {} || abs($deviation) > abs($worst)} {
+            set worst $deviation
+        }
+    }
+    if {$worst eq {}} {
+        error "no sample in the window $t0 .. $t1"
+    }
+    return $worst
+}
+
 # running state
 #
 # current is the master current as the circuit ran, running its value in an
@@ -606,6 +635,63 @@ proc measure::check_codes {codes {count 256}} {
         }
     }
     return 1
+}
+
+# trim steps
+#
+# Codes 0 to N-1 in order with their currents. Each step, from code k-1 to
+# code k, goes by code k, in percent of reference. Every step must be
+# positive. Returns the smallest and the largest step, each with its code;
+# the first code wins a tie.
+
+proc measure::trim_steps {codes currents reference} {
+    set count [llength $codes]
+    if {$count < 2 || [llength $currents] != $count} {
+        error "trim steps: [llength $codes] codes and [llength $currents] currents"
+    }
+    if {!($reference > 0)} {
+        error "trim steps: reference $reference is not positive"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        if {[lindex $codes $k] != $k} {
+            error "trim steps: code [lindex $codes $k] in place $k"
+        }
+    }
+    set smallest {}
+    set largest {}
+    for {set k 1} {$k < $count} {incr k} {
+        set step [expr {([lindex $currents $k] - [lindex $currents [expr {$k - 1}]]) / $reference * 100.0}]
+        if {!($step > 0)} {
+            error "trim steps: the current does not rise from code [expr {$k - 1}] to $k ([format %.4g $step] %)"
+        }
+        if {$smallest eq {} || $step < [lindex $smallest 0]} {
+            set smallest [list $step $k]
+        }
+        if {$largest eq {} || $step > [lindex $largest 0]} {
+            set largest [list $step $k]
+        }
+    }
+    return [concat $smallest $largest]
+}
+
+# largest offset
+#
+# The largest |value - reference| over paired lists, with the code where it
+# occurs; the first code wins a tie.
+
+proc measure::largest_offset {codes values references} {
+    set count [llength $codes]
+    if {$count == 0 || [llength $values] != $count || [llength $references] != $count} {
+        error "largest offset: [llength $codes] codes, [llength $values] values and [llength $references] references"
+    }
+    set worst {}
+    foreach code $codes value $values reference $references {
+        set offset [expr {abs($value - $reference)}]
+        if {$worst eq {} || $offset > [lindex $worst 0]} {
+            set worst [list $offset $code]
+        }
+    }
+    return $worst
 }
 
 # linearity

@@ -1,13 +1,18 @@
 #!/usr/bin/env tclsh
 # The model bench: fits model/moibias.va at the run's corner from runs of the
 # reference and the feed, then compares the compiled model with the whole
-# transistor circuit at all 256 codes.
+# transistor circuit at all 256 codes, and with the reference and feed over
+# the 64 trim codes.
 #
 #   1. block.sp: the reference, start-up and feed, loaded by one ladder unit
 #      as in the supply bench, at -40, 27 and 85 C and at 1.08, 1.2 and
 #      1.32 V, each an operating point; I_L is the current into the load.
+#      trim_block_N.sp run beside it: the same circuit at the run's own
+#      temperature and supply, as DC sweeps of the trim code from 0 to 63.
 #   2. measure::fit_input_current gives il0, tc1, tc2, sv and svt.
-#   3. model.sp: the compiled model with those parameters, codes 0 to 255.
+#   3. model.sp: the compiled model with those parameters, codes 0 to 255 at
+#      the untrimmed trim code 28; trim_model.sp: the same model at code 255,
+#      trim codes 0 to 63.
 #   4. transistors_N.sp: the whole circuit at codes 0 to 255, as eight DC
 #      sweeps of 32 codes run side by side. Each starts from the running state
 #      at its first code and carries each solution to the next code. Between
@@ -16,16 +21,23 @@
 #      ramped) restarted more than once. Where Newton fails from the previous point, ngspice starts
 #      that point afresh by gmin stepping; these restarts take most of the
 #      time: at tt mostly where four or more bits change at once (7 to 8,
-#      15 to 16, ...), at slow at most codes.
+#      15 to 16, ...), at slow at most codes. Codes whose lines stray (see
+#      below) are taken again one by one as operating points (retake.sp), and
+#      model::transistor_table puts those in place of the sweep's points, for
+#      this bench as for the code table and the datasheet's curve.
 #   5. error_ratio: the largest |I_model - I_transistor| / max(3 % of
 #      I_transistor, 1 nA), with its code; and the transistors' end-point INL
 #      and DNL in steps (LSB).
+#   6. trim_error_ratio: the same ratio over the trim codes 0 to 63, between
+#      the model's full-code current and I_L(t) 255/256 from trim_block_N.sp,
+#      with its trim code; both currents go to model_trim.dat.
 #
 # Guards against a state that stopped short, as in the ladder bench: at every
 # code the lines must stay within 3 mV plus 1.5 mV per uA of out-line current
 # (the larger of the model's and the transistors' output) of their place at
 # code 1, and the master current within 1 % of the block run's
-# at the corner's temperature and supply.
+# at the corner's temperature and supply. The trim sweep's I_L at the
+# untrimmed code must also agree within 1 % with the block run's there.
 #
 # Run by signoff as a command bench, from the project's root, with
 # SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_TEMP and SIGNOFF_VDD
@@ -43,6 +55,11 @@ set model::v0 1.2
 
 # the transistor sweep's parts, each its own ngspice run, side by side
 set model::chunks {0 31 32 63 64 95 96 127 128 159 160 191 192 223 224 255}
+
+# The trim sweep's parts. Newton misses most changes of the trim code, and
+# one sweep of all 64 codes took 9 s at tt in its gmin steppings, so four
+# runs of 16 codes run beside block.sp and probe.sp and end before the probe.
+set model::trim_chunks {0 15 16 31 32 47 48 63}
 
 # Sweep step in codes, chosen from the restarts of a probe. Newton follows the
 # changing bits ramped in four steps a code at tt and fast (27 C or 85 C at
@@ -142,10 +159,10 @@ proc model::run_side_by_side {folder decks} {
 }
 
 # the sweeps of several decks as one table, in the decks' order
-proc model::join_sweeps {folder decks} {
+proc model::join_sweeps {folder decks {key code}} {
     set joined {}
     foreach deck $decks {
-        set table [read_sweep [file join $folder [file rootname $deck].dat]]
+        set table [read_sweep [file join $folder [file rootname $deck].dat] $key]
         if {$joined eq {}} {
             set joined $table
             continue
@@ -177,6 +194,32 @@ proc model::code_sources {} {
     return [join $lines "\n"]
 }
 
+# trim pins held at a static word from the supply, through the drivers' resistance
+set model::untrimmed 28
+proc model::trim_sources {{word {}}} {
+    if {$word eq {}} {
+        set word $::model::untrimmed
+    }
+    set lines {}
+    for {set i 0} {$i < 6} {incr i} {
+        lappend lines "btrim$i dt$i 0 v = v(vdd) * [expr {($word >> $i) & 1}]" "rtrim$i dt$i trim$i 1k"
+    }
+    return [join $lines "\n"]
+}
+
+# trim pins driven from one swept source, whole codes only
+proc model::trim_sweep_sources {} {
+    set shifted "(v(trim) + 0.5)"
+    set lines {}
+    for {set i 0} {$i < 6} {incr i} {
+        set low [expr {1 << $i}]
+        set high [expr {2 << $i}]
+        lappend lines "btrim$i dt$i 0 v = v(vdd) * (floor($shifted / $low) - 2 * floor($shifted / $high))" \
+            "rtrim$i dt$i trim$i 1k"
+    }
+    return [join $lines "\n"]
+}
+
 proc model::block_deck {header netlist} {
     set temperatures $::model::temperatures
     set supplies $::model::supplies
@@ -186,7 +229,8 @@ proc model::block_deck {header netlist} {
 vsup vdd 0 dc {vdd}
 xref vdd 0 pgate pcas ngate ncas reference
 xsu vdd 0 pgate ngate startup
-xfeed vdd 0 pgate pcas top lgate vl feed
+xfeed vdd 0 pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top lgate vl feed
+[trim_sources]
 * one ladder unit loads the feed, as in the supply bench; vil reads I_L
 xload sink lgate top top sg13_lv_pmos w=40u l=8u ng=4
 vil sink 0 0
@@ -209,22 +253,53 @@ end
 "
 }
 
+proc model::trim_block_deck {header netlist temperature supply first last name} {
+    return "moibias model bench: the reference and feed at trim codes $first to $last
+.include $header
+.include $netlist
+vsup vdd 0 dc $supply
+xref vdd 0 pgate pcas ngate ncas reference
+xsu vdd 0 pgate ngate startup
+xfeed vdd 0 pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top lgate vl feed
+vtrim trim 0 0
+[trim_sweep_sources]
+xload sink lgate top top sg13_lv_pmos w=40u l=8u ng=4
+vil sink 0 0
+.nodeset v(ngate)=0.3 v(ncas)=0.48 v(pgate)=[format %.4g [expr {$supply - 0.45}]] v(pcas)=[format %.4g [expr {$supply - 0.55}]]
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option temp=$temperature
+dc vtrim $first $last 1
+let input_current = i(vil)
+wrdata $name.dat input_current
+.endc
+.end
+"
+}
+
 # the same load for the model and the transistors: a pmos diode on its own supply
 set model::load "vload load 0 {vdd}
 xload iout iout load load sg13_lv_pmos w=10u l=1u ng=2"
 
-proc model::model_deck {header parameters} {
+proc model::card {parameters} {
     set values {}
     foreach name {il0 t0 v0 tc1 tc2 sv svt} {
         lappend values "$name=[format %.10g [dict get $parameters $name]]"
     }
+    return ".model moibias_fitted moibias [join $values " "]"
+}
+
+proc model::model_deck {header parameters} {
     return "moibias model bench: the Verilog-A model at codes 0 to 255
 .include $header
 vdd vdd 0 {vdd}
-ndut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 iout moibias_fitted
-.model moibias_fitted moibias [join $values " "]
+ndut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias_fitted
+[card $parameters]
 vcode code 0 0
 [code_sources]
+[trim_sources]
 $::model::load
 .control
 set num_threads=1
@@ -238,6 +313,29 @@ wrdata model.dat output_current
 "
 }
 
+proc model::trim_model_deck {header parameters} {
+    return "moibias model bench: the Verilog-A model at code 255, trim codes 0 to 63
+.include $header
+vdd vdd 0 {vdd}
+ndut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias_fitted
+[card $parameters]
+vcode code 0 255
+[code_sources]
+vtrim trim 0 0
+[trim_sweep_sources]
+$::model::load
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+dc vtrim 0 63 1
+let output_current = -vload#branch
+wrdata trim_model.dat output_current
+.endc
+.end
+"
+}
+
 # the whole circuit, its code pins and its load, with guesses for the running
 # state of the reference and the lines as in the ladder bench
 proc model::circuit {header netlist top} {
@@ -245,9 +343,10 @@ proc model::circuit {header netlist top} {
 .include $netlist
 .include $top
 vdd vdd 0 {vdd}
-xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 iout moibias
+xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
 vcode code 0 0
 [code_sources]
+[trim_sources]
 $::model::load
 .nodeset v(xdut.ngate)=0.3 v(xdut.ncas)=0.48 v(xdut.pgate)={vdd-0.45} v(xdut.pcas)={vdd-0.55}
 .nodeset v(xdut.out_line)={0.11*vdd} v(xdut.dump_line)={0.11*vdd}"
@@ -277,36 +376,107 @@ wrdata $name.dat output_current master_current out_line dump_line vl
 }
 
 # whole codes of a sweep table, each column as a list by code
-proc model::whole_codes {table names {count 256}} {
-    set codes [measure::column $table code]
-    set result [dict create code {}]
+proc model::whole_codes {table names {count 256} {key code}} {
+    set codes [measure::column $table $key]
+    set result [dict create $key {}]
     foreach name $names {
         dict set result $name {}
     }
     set index 0
     foreach code $codes {
         if {abs($code - round($code)) < 1e-3} {
-            dict lappend result code [expr {round($code)}]
+            dict lappend result $key [expr {round($code)}]
             foreach name $names {
                 dict lappend result $name [lindex [measure::column $table $name] $index]
             }
         }
         incr index
     }
-    measure::check_codes [dict get $result code] $count
+    measure::check_codes [dict get $result $key] $count
     return $result
 }
 
 # ngspice's wrdata names the sweep column after the swept source's node
-proc model::read_sweep {path} {
+proc model::read_sweep {path {key code}} {
     set table [measure::read_table $path]
-    foreach name {v(code) code v-sweep} {
+    foreach name [list v($key) $key v-sweep] {
         if {[dict exists $table $name]} {
-            dict set table code [dict get $table $name]
+            dict set table $key [dict get $table $name]
             return $table
         }
     }
-    error "$path has no code column (have [dict keys $table])"
+    error "$path has no $key column (have [dict keys $table])"
+}
+
+# the transistors' record of a run folder: the sweeps at whole codes, with
+# the codes that were taken again in place of their sweep points
+set model::columns {output_current master_current out_line dump_line vl}
+
+proc model::transistor_table {folder} {
+    set decks {}
+    foreach {first last} $::model::chunks {
+        lappend decks transistors_$first.sp
+    }
+    set table [whole_codes [join_sweeps $folder $decks] $::model::columns]
+    set asked [retake_codes $folder]
+    if {$asked eq {}} {
+        return $table
+    }
+    set path [file join $folder retake.dat]
+    set again [measure::read_table $path]
+    set taken {}
+    foreach code [measure::column $again code] {
+        if {abs($code - round($code)) > 1e-3} {
+            error "$path: code $code is not a whole code"
+        }
+        lappend taken [expr {round($code)}]
+    }
+    if {$taken ne $asked} {
+        error "$path holds codes [list $taken], retake.sp asked for [list $asked]"
+    }
+    set codes [dict get $table code]
+    set row 0
+    foreach code $taken {
+        set index [lsearch -exact $codes $code]
+        if {$index < 0} {
+            error "$path: code $code is not in the sweeps"
+        }
+        foreach name $::model::columns {
+            dict set table $name [lreplace [dict get $table $name] $index $index \
+                [lindex [measure::column $again $name] $row]]
+        }
+        incr row
+    }
+    return $table
+}
+
+# the codes that retake.sp asked for, none without a retake
+proc model::retake_codes {folder} {
+    set deck [file join $folder retake.sp]
+    set record [file join $folder retake.dat]
+    if {![file exists $deck]} {
+        if {[file exists $record]} {
+            error "$record without the retake.sp that wrote it"
+        }
+        return {}
+    }
+    if {![file exists $record]} {
+        error "$deck left no retake.dat"
+    }
+    set channel [open $deck r]
+    set text [read $channel]
+    close $channel
+    set codes {}
+    foreach {line code} [regexp -all -inline -line {^alter vcode dc=(\S+)$} $text] {
+        if {![string is integer -strict $code]} {
+            error "$deck: code $code is not a whole code"
+        }
+        lappend codes $code
+    }
+    if {$codes eq {}} {
+        error "$deck asks for no code"
+    }
+    return $codes
 }
 
 # codes whose lines stray from their place at code 1 by more than the allowance
@@ -365,6 +535,24 @@ $body
 "
 }
 
+# I_L of each trim code gives the full code 255/256 of it, which the model's
+# full-code current must match
+proc model::trim_error {trims inputs models} {
+    measure::check_codes $trims 64
+    if {[llength $inputs] != [llength $trims]} {
+        error "trim error: [llength $trims] trim codes and [llength $inputs] input currents"
+    }
+    set full {}
+    foreach current $inputs {
+        if {![string is double -strict $current]} {
+            error "trim error: not a number: $current"
+        }
+        lappend full [expr {$current * 255.0 / 256.0}]
+    }
+    lassign [measure::error_ratio $trims $models $full] ratio worst
+    return [list $ratio $worst $full]
+}
+
 proc model::figure {name value {format %.6g}} {
     puts "$name = [format $format $value]"
 }
@@ -380,11 +568,17 @@ proc model::main {} {
         error "no top cell $top"
     }
 
-    # 1, 2: block runs and fit, with the sweep step's probe beside them
+    # 1, 2: block runs and fit, with the sweep step's probe and the trim sweep beside them
     write [file join $folder block.sp] [block_deck $header $netlist]
     lassign $::model::probe first last
     write [file join $folder probe.sp] [transistor_deck $header $netlist $top $first $last probe 0.25]
-    set probe_log [lindex [run_side_by_side $folder {block.sp probe.sp}] 1]
+    set trim_decks {}
+    foreach {first last} $::model::trim_chunks {
+        set name trim_block_$first
+        write [file join $folder $name.sp] [trim_block_deck $header $netlist $temperature $supply $first $last $name]
+        lappend trim_decks $name.sp
+    }
+    set probe_log [lindex [run_side_by_side $folder [list block.sp probe.sp {*}$trim_decks]] 1]
     set probe_steppings [count_restarts $probe_log]
     set step [sweep_step $probe_steppings]
     set block [measure::read_table [file join $folder block.dat]]
@@ -393,9 +587,10 @@ proc model::main {} {
         $::model::t0 $::model::v0]
     set master {}
     foreach t [measure::column $block temperature] v [measure::column $block supply] \
-            m [measure::column $block master_current] {
+            m [measure::column $block master_current] i [measure::column $block input_current] {
         if {$t == $temperature && $v == $supply} {
             set master $m
+            set input $i
         }
     }
     if {$master eq {}} {
@@ -406,8 +601,20 @@ proc model::main {} {
     write [file join $folder model.sp] [model_deck $header $parameters]
     run $folder model.sp
     set model [whole_codes [read_sweep [file join $folder model.dat]] output_current]
+    write [file join $folder trim_model.sp] [trim_model_deck $header $parameters]
+    run $folder trim_model.sp
+    set trim_model [whole_codes [read_sweep [file join $folder trim_model.dat] trim] output_current 64 trim]
+    set trim_block [whole_codes [join_sweeps $folder $trim_decks trim] input_current 64 trim]
+    set trims [dict get $trim_block trim]
+    if {$trims ne [dict get $trim_model trim]} {
+        error "the model and the trim sweep ran different trim codes"
+    }
+    set untrimmed [lindex [dict get $trim_block input_current] [lsearch -exact $trims $::model::untrimmed]]
+    measure::check_agreement "I_L at trim code $::model::untrimmed against the block run" \
+        $input $untrimmed $::model::master_match
 
     # 4: the transistors, in sweeps side by side
+    file delete [file join $folder retake.sp] [file join $folder retake.dat]
     set decks {}
     foreach {first last} $::model::chunks {
         set name transistors_$first
@@ -415,8 +622,7 @@ proc model::main {} {
         lappend decks $name.sp
     }
     set logs [run_side_by_side $folder $decks]
-    set transistors [whole_codes [join_sweeps $folder $decks] \
-        {output_current master_current out_line dump_line vl}]
+    set transistors [transistor_table $folder]
     set codes [dict get $transistors code]
     if {$codes ne [dict get $model code]} {
         error "the model and the transistors ran different codes"
@@ -433,15 +639,7 @@ proc model::main {} {
         }
         write [file join $folder retake.sp] [retake_deck $header $netlist $top $retaken]
         lappend logs [run $folder retake.sp]
-        set again [measure::read_table [file join $folder retake.dat]]
-        foreach code [measure::column $again code] {
-            set index [lsearch -exact $codes [expr {round($code)}]]
-            set row [lsearch -exact [measure::column $again code] $code]
-            foreach name {output_current master_current out_line dump_line vl} {
-                dict set transistors $name [lreplace [dict get $transistors $name] $index $index \
-                    [lindex [measure::column $again $name] $row]]
-            }
-        }
+        set transistors [transistor_table $folder]
         set line_currents [lmap t [dict get $transistors output_current] m [dict get $model output_current] \
             {expr {max(abs($t), abs($m))}}]
     }
@@ -453,8 +651,15 @@ proc model::main {} {
         }
     }
 
-    # 5: the comparison
+    # 5, 6: the comparisons
     lassign [measure::error_ratio $codes [dict get $model output_current] $currents] ratio worst
+    set trim_models [dict get $trim_model output_current]
+    lassign [trim_error $trims [dict get $trim_block input_current] $trim_models] trim_ratio trim_worst full
+    set lines [list "trim transistor_current model_current"]
+    foreach trim $trims transistor $full fitted $trim_models {
+        lappend lines [format "%d %.10g %.10g" $trim $transistor $fitted]
+    }
+    write [file join $folder model_trim.dat] "[join $lines \n]\n"
     figure il0_ua [expr {[dict get $parameters il0] * 1e6}]
     figure tc1_ppm [expr {[dict get $parameters tc1] * 1e6}]
     figure tc2_ppm [expr {[dict get $parameters tc2] * 1e6}]
@@ -464,6 +669,9 @@ proc model::main {} {
     figure full_code_transistor_ua [expr {[lindex $currents end] * 1e6}]
     figure full_code_model_ua [expr {[lindex [dict get $model output_current] end] * 1e6}]
     figure retaken_codes [llength $retaken] %d
+    if {[llength $retaken] > 0} {
+        puts "note: codes taken again as operating points: [join $retaken {, }]"
+    }
     set restarts 0
     set fallbacks 0
     foreach log $logs {
@@ -476,6 +684,8 @@ proc model::main {} {
     figure transient_restarts $fallbacks %d
     figure worst_code $worst %d
     figure error_ratio $ratio %.4f
+    figure trim_worst_code $trim_worst %d
+    figure trim_error_ratio $trim_ratio %.4f
     # INL and DNL judge no row; a circuit whose current does not rise with
     # the code has none, which is said here rather than failing the run
     if {[catch {measure::linearity $codes $currents} result]} {

@@ -186,6 +186,20 @@ proc post::top {folder} {
             error "top_steps.dat has no step $name"
         }
     }
+
+    # a trim step of one code while running at code 255
+    set trim [load $folder top_trim.dat]
+    set edge [lindex [measure::column $trim edge] 0]
+    set start [lindex [measure::column $trim start] 0]
+    set stop [lindex [measure::column $trim stop] 0]
+    set final [measure::window_mean $times $output $start $stop]
+    set settle [lindex [measure::step_response $times $output $edge $stop $final 0.005] 0]
+    set master [measure::column $wave master_voltage]
+    set master_final [measure::window_mean $times $master $start $stop]
+    figure trim_step_change_pct [expr {($final / $full - 1.0) * 100.0}] %.3f
+    figure trim_step_glitch_pct [measure::largest_deviation_pct $times $output $edge $stop $final] %.2f
+    figure trim_step_settle_us [expr {$settle * 1e6}] %.2f
+    figure trim_step_master_glitch_pct [measure::largest_deviation_pct $times $master $edge $stop $master_final] %.2f
 }
 
 proc post::compliance {folder} {
@@ -259,6 +273,57 @@ proc post::loop {folder} {
     figure phase_margin_deg [tcl::mathfunc::min {*}[dict values $worst]] %.2f
 }
 
+# trim codes of the sweep, and the untrimmed one
+set post::trim_codes 64
+set post::untrimmed 28
+
+# Largest distance of either line from vl at any trim code. The holders'
+# offsets reach 2.3 mV (the dump line at fast), and a transient operating
+# point that stopped short left the lines 5 to 35 mV off in the ladder bench.
+set post::trim_line_allowance 4e-3
+
+proc post::trim_sweep {folder} {
+    set table [load $folder trim_sweep.dat]
+    set codes [measure::column $table v-sweep]
+    measure::check_codes $codes $::post::trim_codes
+    if {[llength $codes] != $::post::trim_codes} {
+        error "trim_sweep.dat holds [llength $codes] codes, expected 0 to [expr {$::post::trim_codes - 1}] once each"
+    }
+    set codes [lmap code $codes {expr {round($code)}}]
+    set fallbacks [measure::count_fallbacks [file join $folder run.log]]
+    if {$fallbacks > 0} {
+        error "$fallbacks operating points fell back to a transient"
+    }
+
+    set output [measure::column $table output_current]
+    set vl [measure::column $table vl]
+    set offsets {}
+    foreach line {out_line dump_line} {
+        lassign [measure::largest_offset $codes [measure::column $table $line] $vl] offset code
+        if {$offset > $::post::trim_line_allowance} {
+            error "trim code $code: $line is [format %.2f [expr {$offset * 1e3}]] mV off vl, over the [format %.2f [expr {$::post::trim_line_allowance * 1e3}]] mV allowed"
+        }
+        lappend offsets $line $offset
+    }
+    set first [lindex $output [lsearch -exact $codes 0]]
+    if {$first < 1e-7} {
+        error "full-code current [format %.3g $first] A at trim code 0: the circuit is not running"
+    }
+
+    set untrimmed [lindex $output [lsearch -exact $codes $::post::untrimmed]]
+    lassign [measure::trim_steps $codes $output $untrimmed] smallest smallest_code largest largest_code
+    figure full_code_t0_ua [expr {$first * 1e6}]
+    figure full_code_t${::post::untrimmed}_ua [expr {$untrimmed * 1e6}]
+    figure full_code_t63_ua [expr {[lindex $output [lsearch -exact $codes 63]] * 1e6}]
+    figure step_min_pct $smallest %.4f
+    figure step_min_code $smallest_code %d
+    figure step_max_pct $largest %.4f
+    figure step_max_code $largest_code %d
+    foreach {line offset} $offsets {
+        figure ${line}_offset_mv [expr {$offset * 1e3}] %.3f
+    }
+}
+
 # the devices that the saturation bench reads, by set
 set post::saturation_sets {
     feed {feed_unit feed_cascode tap_unit tap_cascode buffer_tail buffer_tail_cascode}
@@ -296,7 +361,7 @@ proc post::main {arguments} {
         }
         set folder $::env(SIGNOFF_DIR)
     }
-    if {$bench ni {ladder ladder_transient top compliance startup supply loop saturation}} {
+    if {$bench ni {ladder ladder_transient top compliance startup supply loop saturation trim_sweep}} {
         error "unknown bench '$bench'"
     }
     $bench $folder

@@ -26,7 +26,7 @@ moibias saturation: saturation margins of the supply-rejecting devices at codes 
 *   amp_casc_cascode     xout.xamp_casc.xca     output cascode amplifier's output cascode
 
 vdd vdd 0 {vdd}
-xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 iout moibias
+xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
 
 * code pins through 1 kOhm; code 1 first, then 255
 vcode0 d0 0 {vdd}
@@ -45,6 +45,27 @@ rcode4 d4 c4 1k
 rcode5 d5 c5 1k
 rcode6 d6 c6 1k
 rcode7 d7 c7 1k
+
+* trim word, untrimmed at 28 (011100), each pin through its driver's resistance
+.param trim=28
+.param trim_bit0={trim - 2*floor(trim/2)}
+.param trim_bit1={floor(trim/2) - 2*floor(trim/4)}
+.param trim_bit2={floor(trim/4) - 2*floor(trim/8)}
+.param trim_bit3={floor(trim/8) - 2*floor(trim/16)}
+.param trim_bit4={floor(trim/16) - 2*floor(trim/32)}
+.param trim_bit5={floor(trim/32) - 2*floor(trim/64)}
+btrim0 dt0 0 v = v(vdd) * {trim_bit0}
+btrim1 dt1 0 v = v(vdd) * {trim_bit1}
+btrim2 dt2 0 v = v(vdd) * {trim_bit2}
+btrim3 dt3 0 v = v(vdd) * {trim_bit3}
+btrim4 dt4 0 v = v(vdd) * {trim_bit4}
+btrim5 dt5 0 v = v(vdd) * {trim_bit5}
+rtrim0 dt0 trim0 1k
+rtrim1 dt1 trim1 1k
+rtrim2 dt2 trim2 1k
+rtrim3 dt3 trim3 1k
+rtrim4 dt4 trim4 1k
+rtrim5 dt5 trim5 1k
 
 * output into a pmos diode on its own supply
 vload load 0 {vdd}

@@ -11,11 +11,7 @@ source [file join [file dirname [info script]] model.tcl]
 namespace eval table {}
 
 proc table::rows {folder} {
-    set decks {}
-    foreach {first last} $::model::chunks {
-        lappend decks transistors_$first.sp
-    }
-    set transistors [model::whole_codes [model::join_sweeps $folder $decks] {output_current}]
+    set transistors [model::transistor_table $folder]
     set model [model::whole_codes [model::read_sweep [file join $folder model.dat]] {output_current}]
     set rows {}
     foreach code [dict get $transistors code] current [dict get $transistors output_current] \
@@ -44,6 +40,10 @@ proc table::print {folder} {
                 [expr {$fitted * 1e9}] $ratio]
         }
         puts [string trimright $text]
+    }
+    set retaken [model::retake_codes $folder]
+    if {$retaken ne {}} {
+        puts "codes taken again as operating points, in place of their sweep points: [join $retaken {, }]"
     }
 }
 

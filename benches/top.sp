@@ -1,11 +1,11 @@
-moibias top: whole circuit from a supply ramp through code steps, one-hot codes and full code
+moibias top: whole circuit from a supply ramp through code steps, one-hot codes, full code and a trim step
 .include spice/moibias.sp
 
-.param ramp=10u edge=100n
+.param ramp=10u edge=100n trim_edge=681u
 
 * supply ramp
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
-xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 iout moibias
+xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
 
 * Codes from 0 us: 255 from power-up, 0 at 80, 255 at 140, 1 at 200, 0 at 260,
 * 1 at 300, then 2, 4, ..., 128 every 40 us from 360, and 255 from 640 to 680.
@@ -26,6 +26,41 @@ rcode5 d5 c5 1k
 rcode6 d6 c6 1k
 rcode7 d7 c7 1k
 
+* Trim word 28 (011100), the untrimmed state, then one code down at 681 us
+* while running at code 255; from code 0 the step is one code up.
+.param trim=28
+.param trim_next={trim > 0 ? trim - 1 : 1}
+.param trim_bit0={floor(trim/1) - 2*floor(trim/2)}
+.param trim_bit1={floor(trim/2) - 2*floor(trim/4)}
+.param trim_bit2={floor(trim/4) - 2*floor(trim/8)}
+.param trim_bit3={floor(trim/8) - 2*floor(trim/16)}
+.param trim_bit4={floor(trim/16) - 2*floor(trim/32)}
+.param trim_bit5={floor(trim/32) - 2*floor(trim/64)}
+.param next_bit0={floor(trim_next/1) - 2*floor(trim_next/2)}
+.param trim_change0={next_bit0 - trim_bit0}
+.param next_bit1={floor(trim_next/2) - 2*floor(trim_next/4)}
+.param trim_change1={next_bit1 - trim_bit1}
+.param next_bit2={floor(trim_next/4) - 2*floor(trim_next/8)}
+.param trim_change2={next_bit2 - trim_bit2}
+.param next_bit3={floor(trim_next/8) - 2*floor(trim_next/16)}
+.param trim_change3={next_bit3 - trim_bit3}
+.param next_bit4={floor(trim_next/16) - 2*floor(trim_next/32)}
+.param trim_change4={next_bit4 - trim_bit4}
+.param next_bit5={floor(trim_next/32) - 2*floor(trim_next/64)}
+.param trim_change5={next_bit5 - trim_bit5}
+btrim0 dt0 0 v = v(vdd) * ({trim_bit0} + {trim_change0} * min(max((time - {trim_edge}) / {edge}, 0), 1))
+btrim1 dt1 0 v = v(vdd) * ({trim_bit1} + {trim_change1} * min(max((time - {trim_edge}) / {edge}, 0), 1))
+btrim2 dt2 0 v = v(vdd) * ({trim_bit2} + {trim_change2} * min(max((time - {trim_edge}) / {edge}, 0), 1))
+btrim3 dt3 0 v = v(vdd) * ({trim_bit3} + {trim_change3} * min(max((time - {trim_edge}) / {edge}, 0), 1))
+btrim4 dt4 0 v = v(vdd) * ({trim_bit4} + {trim_change4} * min(max((time - {trim_edge}) / {edge}, 0), 1))
+btrim5 dt5 0 v = v(vdd) * ({trim_bit5} + {trim_change5} * min(max((time - {trim_edge}) / {edge}, 0), 1))
+rtrim0 dt0 trim0 1k
+rtrim1 dt1 trim1 1k
+rtrim2 dt2 trim2 1k
+rtrim3 dt3 trim3 1k
+rtrim4 dt4 trim4 1k
+rtrim5 dt5 trim5 1k
+
 * output into a pmos diode on its own supply
 vload load 0 {vdd}
 xload iout iout load load sg13_lv_pmos w=10u l=1u ng=2
@@ -34,7 +69,7 @@ xload iout iout load load sg13_lv_pmos w=10u l=1u ng=2
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vdd#branch vload#branch xdut.lgate xdut.vl
+save vdd#branch vload#branch xdut.lgate xdut.vl xdut.xref.s2
 
 * averaging windows, 10 us ending 1 us before each edge of the sequence above
 echo "code start stop" > top_steps.dat
@@ -54,11 +89,16 @@ echo "128 630e-6 639e-6" >> top_steps.dat
 echo "255 670e-6 679e-6" >> top_steps.dat
 
 * a 200 ns step stopped at code edges with 'timestep too small'
-tran 100n 680u 0 50n
+* the trim step, its edge and the window of its final value
+echo "edge start stop" > top_trim.dat
+echo "681e-6 711e-6 720e-6" >> top_trim.dat
+
+tran 100n 720u 0 50n
 let supply_current = -vdd#branch
 let output_current = -vload#branch
 let lgate = v(xdut.lgate)
 let vl = v(xdut.vl)
-wrdata top.dat supply_current output_current lgate vl
+let master_voltage = v(xdut.xref.s2)
+wrdata top.dat supply_current output_current lgate vl master_voltage
 .endc
 .end

@@ -140,3 +140,65 @@ excursion to about 0.64 V. That row is open in ``signoff/pending`` at the
 slow corner, so no crossing was added to the configuration for it. No
 other block stopped working or missed a row at a crossing, so no
 crossing was added as a corner.
+
+The trim at 27 C and 1.2 V
+--------------------------
+
+The trim is set at the production test's 27 C and 1.2 V, and the trim
+rows are judged at the slow and fast corners, whose process and passives
+move together. Two crossings pull them apart at that condition:
+``ff_wcs_27`` (ff process, slow passives, the lowest untrimmed current)
+and ``ss_bcs_27`` (ss process, fast passives, the highest). The ``trim``
+bench was run at each with 40 mismatch seeds beside the nominal run, by
+``make crossings`` (``signoff sim benches/crossings.toml trim --corner
+NAME --samples 40 --at temp=27 --at vdd=1.2``), on 2026-12-21 on an
+uncommitted work tree (commit to be filled in), on the schematic with the
+ladder extracted from its layout. The full code is at code 255, and the
+trim code t* is the one whose predicted full code is nearest 8.00 uA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 10 12 12 18 10 14
+
+   * - Crossing
+     - Untrimmed full code, nominal (uA)
+     - t*, nominal
+     - Error, nominal (%)
+     - Seeds within 1 %
+     - Worst error (%)
+     - t* over the seeds
+     - Untrimmed full code over the seeds (uA)
+   * - ff, wcs, 27 C
+     - 6.937
+     - 48
+     - +0.22
+     - 40 of 40
+     - 0.54 (seed 30, t* = 57)
+     - 34 to 57
+     - 6.53 to 7.65
+   * - ss, bcs, 27 C
+     - 9.318
+     - 10
+     - +0.10
+     - 40 of 40
+     - 0.60 (seed 6, t* = 1)
+     - 1 to 17
+     - 8.76 to 10.22
+
+Every seed is trimmed to within 1 % of 8.00 uA at both crossings, as in
+the rows ``trim_error`` and ``trim_error_mismatch``; no operating point
+fell back to a transient or was taken again. The trim's range is nearly
+used up at ``ss_bcs_27``: code 0 brings the full code to 0.781 of its
+untrimmed value, so an untrimmed full code above 10.24 uA (8.00 / 0.781)
+cannot reach 8.00 uA, and seed 6, at 10.22 uA, was trimmed at code 1.
+At ``ff_wcs_27`` the other end keeps more room: code 63 takes the full
+code to 1.274 times its untrimmed value, which reaches 8.00 uA from 6.28 uA,
+and the lowest seed, at 6.53 uA, took code 57.
+
+In seed 38 the step from code 31 to 32, where the two-unit leg replaces
+the five smaller ones, is 0.05 % at ``ss_bcs_27`` and -0.07 % at
+``ff_wcs_27``: there that part's current falls slightly as the code rises.
+The ``trim_step`` row (at least 0.4 %) judges the nominal run only, where
+the smallest step is 0.66 and 0.71 %. The confirming operating point at t*
+agreed with its prediction within 0.41 of a step (ff_wcs_27 seed 30),
+under the half step that the bench allows.

@@ -596,3 +596,42 @@ took 3340 to 3380 iterations together, whether gmin was cut by 3 or by
 10 a step and whether a step was allowed 50, 100 or 400 iterations, so
 the stepping's settings do not set the count. Source stepping and ngspice's
 fixed gmin steps did not converge there.
+
+Trim legs: stacks above their share
+-----------------------------------
+
+The trim legs below one unit are series stacks of the 4 um by 2 um unit
+(the sixteenth eight units of half width), each with its own cascode. With
+every cascode at the base cascodes' current density, block runs of the
+reference, start-up and feed loaded by one ladder unit (trim codes 0 to
+63, scratch decks, 2026-12-21) gave each stack more than its share: the
+half unit 0.4 to 0.7 %, the quarter 0.6 to 1.1 %, the eighth 0.8 to 1.5 %
+and the sixteenth 5.5 to 9.2 %. The untrimmed code 28 holds three
+quarters of a unit in stacks, so the untrimmed ladder current stood
+0.069 % (tt), 0.054 % (slow), 0.094 % (fast) and 0.100 % (ss, 85 C,
+1.08 V) above the feed before the change, at the edge of the 0.1 % that
+the untrimmed state may move. Full-width cascodes of 8 um on every leg
+made it worse (0.101 % at tt, 0.146 % at fast). The stacks' cascodes now
+run at about twice the base cascodes' density (1 um for a quarter, 2 um
+for a half), which gives 0.024 % (tt), -0.013 % (slow), 0.061 % (fast),
+0.059 % (ss, 85 C) and -0.007 % (ff, -40 C, 1.32 V) in the same runs. Every
+step of the trim code then lies between 0.63 and 0.85 % of the untrimmed
+current at those five conditions, and the reference's master voltage
+moves by at most 0.016 % (fast) over the 64 codes, so the leakage of the
+pass and lift devices of 0.3 um by 4 um into ``pcas`` barely reaches I_M.
+The sixteenth stays 5 to 9 % above its share, which only widens the steps
+that it adds (largest 0.85 %, at code 63).
+
+Gate buffer margin with the trim legs
+-------------------------------------
+
+With the trim legs in the feed the gate buffer's phase margin in the
+``loop`` bench at tt fell from 58.8 to 54.9 degrees, with the crossover
+moving from 2.88 to 2.94 MHz; the holders' and the cascode amplifier's
+margins did not move. On a copy of that deck at code 1, 50 fF more on
+``top`` cost another 1.1 degrees, and 60 or 150 fF more on ``pcas`` cost
+0.3 or 0.8 degrees, so the loss comes through ``top``. The stacked legs
+hang their channel capacitance on ``top`` through cascodes that carry a
+quarter of a unit or less, whose corner lies near the buffer's
+crossover by hand (2 to 5 MHz), and that is the likely path. The row's
+45 degrees holds with margin, so the legs were left as they are.

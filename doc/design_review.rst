@@ -319,3 +319,93 @@ copies (2026-12-21). The change was not built.
      - Not built. A sense copy at the diode's V_DS and a switch driven
        rail to rail would be needed.
      - row ``stability`` (``loop`` at fast)
+
+Review of the trim and power-down plan
+--------------------------------------
+
+The plan for a trim of the master current and a power-down was reviewed
+before it was built by one reader who had only the specification and the
+plan, with operating points and transients of the circuit before the
+change and a minimal reading of the trim legs and the power-down pulls on
+a scratch copy, at nominal. Case 27 came from runs made while fixing
+case 22. The trim is built; cases 21 and 26 belong to the power-down,
+which is not built yet and is listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - A restart with ``enable`` inside the ``startup`` bench took 21.8 s
+       a run against 6.4 s at slow, 1.08 V, which adds about 10.5 minutes
+       over its 326 runs and leaves only 38 us after ``enable`` rises.
+     - high
+     - The wake-up gets a short bench of its own (``wake``), from the
+       power-down operating point, 55 us after ``enable`` rises.
+     - power-down, not built (``signoff/pending``)
+   * - 22
+     - Five trim bits of 1/64 reach only 1.235 times the untrimmed
+       current, so a part at ff with wcs passives (6.930 uA at 27 C and
+       1.2 V against 7.977 uA at tt) reaches 8.00 uA only within
+       2.3 sigma of that crossing's spread.
+     - medium
+     - Six binary bits of 1/128 of the untrimmed current (0.78 %) from a
+       base of 6.25 units, 0.781 to 1.273 of the untrimmed current, with
+       the untrimmed state at code 28.
+     - rows ``trim_error`` and ``trim_error_mismatch``; ``trim`` at the
+       ff-with-wcs and ss-with-bcs crossings in ``make crossings``
+   * - 23
+     - Four whole-circuit operating points and 32 codes at each corner for
+       43 samples need 5.7 to 17 minutes on 8 cores against 4.
+     - medium
+     - The ``trim`` bench sweeps the 64 codes on the reference and feed
+       alone and takes two whole-circuit operating points a sample, one
+       at code 28 that predicts the trim code and one at that code that
+       confirms it. The whole-circuit sweep of 64 codes is ``make
+       trim-sweep``.
+     - the elapsed time of ``.ci/run``
+   * - 24
+     - A trim step while running moves four cascode gates from ``vdd``
+       to ``pcas``, which dips I_M by 19 % and the output by 13 % at tt,
+       back within 0.5 % after 2.5 us.
+     - low
+     - The trim word is loaded while the part is idle, as the datasheet
+       says, and the glitch of a step of one code while running is
+       printed.
+     - ``top`` prints ``trim_step_glitch_pct``, ``trim_step_settle_us``
+       and ``trim_step_master_glitch_pct`` at every corner
+   * - 25
+     - An off leg's minimum-length pass PMOS leaks about 0.95 nA from
+       ``vdd`` into ``pcas`` at ff, 85 C, 1.32 V, so with four legs off
+       I_M falls 0.17 % and full code 0.29 %, by an amount that depends
+       on the code.
+     - low
+     - Each leg's cascode gate is switched by two PMOS of 0.3 um by 4 um,
+       a pass device from ``pcas`` and a lift device from ``vdd``, one
+       of which is off in either state, so the leak is small and equal at
+       every code.
+     - the untrimmed figures against the run before the change at every
+       corner; ``trim_step``, whose master voltage does not move with the
+       code (design notes, Trim legs)
+   * - 26
+     - With ``enable`` low, ``pgate`` at ``vdd`` holds ``pcas`` at ``vdd``
+       through R_CP, so the reference's NMOS cascode and M2 see the whole
+       supply and leak 117 nA at fast (4.3 nA at tt).
+     - low
+     - The 10 nA limit stays at tt, the path is opened where that is
+       cheap, and the fast figure is printed.
+     - power-down, not built (``signoff/pending``)
+   * - 27
+     - A trim range down to half the current leaves the out holder at
+       43.3 degrees of phase margin at fast (feed cut to four units), with
+       one-hot weights 2.64 % off and 40 % undershoot on 255 to 1.
+     - medium
+     - The range follows the need and no further (0.781 to 1.273), so
+       every trim code keeps the rows' function.
+     - ``make trim-sweep`` at codes 0 and 63 at every corner (datasheet,
+       Trim)

@@ -1,9 +1,12 @@
 #!/usr/bin/env tclsh
-# Draws the datasheet's curves as PNG files in doc/ from the records of one
-# signoff run of signoff/moibias.toml, with gnuplot.
-# Usage: tclsh doc/plots.tcl RUN_FOLDER "LABEL"
-#   RUN_FOLDER  build/signoff/moibias of a `signoff run` (CI's or `make signoff`)
-#   LABEL       names the run in every plot, for example "CI, commit abc1234, 2026-12-21"
+# Draws the datasheet's curves as PNG files from the records of one signoff
+# run of signoff/moibias.toml and of one `make trim-sweep`, with gnuplot.
+# Usage: tclsh doc/plots.tcl RUN_FOLDER "LABEL" TRIM_FOLDER "TRIM_LABEL" [OUTPUT_FOLDER]
+#   RUN_FOLDER     build/signoff/moibias of a `signoff run` (CI's or `make signoff`)
+#   LABEL          names the run in every plot but the trim curve, for example "CI, commit abc1234, 2026-12-21"
+#   TRIM_FOLDER    build/trim-sweep of `make trim-sweep`, for the trim curve
+#   TRIM_LABEL     names that run in the trim curve
+#   OUTPUT_FOLDER  where the PNG files go, doc/ by default
 # The compliance plot also runs the compiled model (build/moibias.osdi) in
 # ngspice with the parameters that the run's model bench fitted at slow.
 # Every plot is generated; none is drawn by hand.
@@ -248,26 +251,78 @@ plot [join $plot_lines ", "]
 "
 }
 
-proc plots::main {arguments} {
-    if {[llength $arguments] != 2} {
-        error "usage: tclsh doc/plots.tcl RUN_FOLDER LABEL"
+# 6: full-code current against trim code, the whole circuit and the model,
+# and the model against the reference and feed alone (row model_trim)
+proc plots::trim_current {trim_run label work png} {
+    set current_lines {}
+    set ratio_lines {}
+    foreach corner $::plots::corners {
+        set sweep_path [file join $trim_run $corner-sweep spec trim_sweep $corner trim_sweep.dat]
+        set model_path [file join $trim_run $corner-model spec model $corner model_trim.dat]
+        set sweep [model::whole_codes [model::read_sweep $sweep_path trim] {output_current} 64 trim]
+        set model [model::whole_codes [measure::read_table $model_path] {transistor_current model_current} 64 trim]
+        set trims [dict get $sweep trim]
+        if {$trims ne [dict get $model trim]} {
+            error "$sweep_path and $model_path hold other trim codes"
+        }
+        set circuit {}
+        set fitted {}
+        set ratios {}
+        foreach trim $trims current [dict get $sweep output_current] \
+                transistor [dict get $model transistor_current] value [dict get $model model_current] {
+            lappend circuit [expr {$current * 1e6}]
+            lappend fitted [expr {$value * 1e6}]
+            lappend ratios [lindex [measure::error_ratio [list $trim] [list $value] [list $transistor]] 0]
+        }
+        data [file join $work trim_$corner.dat] [list $trims $circuit $fitted $ratios]
+        set colour [dict get $::plots::colours $corner]
+        lappend current_lines "'$work/trim_$corner.dat' using 1:2 with points pt 7 ps 0.6 lc rgb '$colour' title '$corner, transistors'"
+        lappend current_lines "'$work/trim_$corner.dat' using 1:3 with lines lw 1 lc rgb '$colour' title '$corner, model'"
+        lappend ratio_lines "'$work/trim_$corner.dat' using 1:4 with lines lw 1 lc rgb '$colour' title '$corner'"
     }
-    lassign $arguments run label
+    gnuplot "[header $png "Full-code output current against trim code, whole circuit\\n$label" 760]
+set multiplot layout 2,1
+set xlabel 'trim code'
+set ylabel 'output current (uA)'
+set xrange \[0:63\]
+set offsets 0, 0, 6, 0
+plot [join $current_lines ", "]
+set title 'Model against the reference and feed: |I_model - 255/256 I_L| / max(3 % of 255/256 I_L, 1 nA), row model_trim at most 1' noenhanced
+set ylabel 'error ratio'
+set offsets 0, 0, 0, 0
+set yrange \[0:1.1\]
+set key top right
+plot [join $ratio_lines ", "], 1 with lines lc rgb 'black' dt 3 title 'limit'
+unset multiplot
+"
+}
+
+proc plots::main {arguments} {
+    if {[llength $arguments] != 4 && [llength $arguments] != 5} {
+        error "usage: tclsh doc/plots.tcl RUN_FOLDER LABEL TRIM_FOLDER TRIM_LABEL \[OUTPUT_FOLDER\]"
+    }
+    lassign $arguments run label trim_run trim_label output
     set doc [file dirname [file normalize [info script]]]
+    if {$output eq {}} {
+        set output $doc
+    }
+    file mkdir $output
     set work [file join [file dirname $doc] build plots]
     file mkdir $work
     set osdi [file join [file dirname $doc] build moibias.osdi]
-    code_current $run $label $work [file join $doc code_current.png]
-    ratio_seeds $run $label $work [file join $doc ratio_seeds.png]
-    compliance $run $label $work [file join $doc compliance.png] $osdi
-    master_current $run $label $work [file join $doc master_current.png]
-    settling $run $label $work [file join $doc settling.png]
-    foreach png {code_current ratio_seeds compliance master_current settling} {
-        set size [file size [file join $doc $png.png]]
+    code_current $run $label $work [file join $output code_current.png]
+    ratio_seeds $run $label $work [file join $output ratio_seeds.png]
+    compliance $run $label $work [file join $output compliance.png] $osdi
+    master_current $run $label $work [file join $output master_current.png]
+    settling $run $label $work [file join $output settling.png]
+    trim_current $trim_run $trim_label $work [file join $output trim_current.png]
+    foreach png {code_current ratio_seeds compliance master_current settling trim_current} {
+        set path [file join $output $png.png]
+        set size [file size $path]
         if {$size > 200000} {
-            error "$png.png is $size bytes, over 200 kB"
+            error "$path is $size bytes, over 200 kB"
         }
-        puts "doc/$png.png: $size bytes"
+        puts "$path: $size bytes"
     }
 }
 

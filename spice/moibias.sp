@@ -1,7 +1,7 @@
-.subckt moibias vdd vss code0 code1 code2 code3 code4 code5 code6 code7 iout
+.subckt moibias vdd vss code0 code1 code2 code3 code4 code5 code6 code7 trim0 trim1 trim2 trim3 trim4 trim5 iout
 xref vdd vss pgate pcas ngate ncas reference
 xsu vdd vss pgate ngate startup
-xfeed vdd vss pgate pcas top lgate vl feed
+xfeed vdd vss pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top lgate vl feed
 xlad vdd vss top lgate code0 code1 code2 code3 code4 code5 code6 code7 out_line dump_line ladder
 xout vdd vss pgate vl out_line dump_line code0 code1 code2 code3 code4 code5 code6 code7 iout output_mirror
 

@@ -290,6 +290,36 @@ test log-missing {no log} -body {
     measure::count_fallbacks [file join $cases log_absent.log]
 } -returnCodes error -match glob -result "no simulator log*"
 
+# largest deviation
+
+test deviation-dip {a dip of a fifth below the reference} -body {
+    near [measure::largest_deviation_pct {0 1 2 3 4} {1.0 0.9 0.8 0.95 1.0} 0 4 1.0] -20.0 1e-9
+} -result 1
+
+test deviation-rise-first {the larger deviation counts when it comes first} -body {
+    near [measure::largest_deviation_pct {0 1 2 3} {2.0 2.6 1.7 2.0} 0 3 2.0] 30.0 1e-9
+} -result 1
+
+test deviation-dip-first {the larger deviation counts when it comes second} -body {
+    near [measure::largest_deviation_pct {0 1 2 3} {2.0 1.7 2.6 2.0} 0 3 2.0] 30.0 1e-9
+} -result 1
+
+test deviation-window {samples outside the window are left out} -body {
+    near [measure::largest_deviation_pct {0 1 2 3} {5.0 1.1 1.0 5.0} 1 2 1.0] 10.0 1e-9
+} -result 1
+
+test deviation-empty {a window without samples fails} -body {
+    measure::largest_deviation_pct {0 1 2 3} {1 1 1 1} 1.2 1.8 1.0
+} -returnCodes error -match glob -result "no sample*"
+
+test deviation-zero {a zero reference fails} -body {
+    measure::largest_deviation_pct {0 1} {1 1} 0 1 0.0
+} -returnCodes error -result "zero reference"
+
+test deviation-ragged {times and values of unequal length fail} -body {
+    measure::largest_deviation_pct {0 1 2} {1 1} 0 2 1.0
+} -returnCodes error -match glob -result "bad record*"
+
 # step response
 
 proc exponential {final start tau {ring 0.0}} {
@@ -378,3 +408,64 @@ test saturation-no-vdsat {a V_DSsat of zero is no reading} -body {
 test saturation-none {no devices is an error} -body {
     measure::saturation_margin $saturation_table {}
 } -returnCodes error -match glob -result "*no devices"
+
+# trim steps: each step goes by the code it steps to
+
+test trim-steps-known {the smallest after the largest} -body {
+    lassign [measure::trim_steps {0 1 2 3 4} {1.0 1.1 1.3 1.35 1.45} 1.0] smallest low largest high
+    list [near $smallest 5.0] $low [near $largest 20.0] $high
+} -result {1 3 1 2}
+
+test trim-steps-order {the smallest before the largest} -body {
+    lassign [measure::trim_steps {0 1 2 3} {2.0 2.1 2.5 2.7} 2.0] smallest low largest high
+    list [near $smallest 5.0] $low [near $largest 20.0] $high
+} -result {1 1 1 2}
+
+test trim-steps-reference {steps are shares of the reference, not of the code before} -body {
+    near [lindex [measure::trim_steps {0 1 2} {4.0 4.5 5.5} 5.0] 2] 20.0
+} -result 1
+
+test trim-steps-falling {a current that falls from one code to the next} -body {
+    measure::trim_steps {0 1 2 3} {1.0 1.1 1.05 1.2} 1.0
+} -returnCodes error -match glob -result "*does not rise from code 1 to 2*"
+
+test trim-steps-flat {a step of zero} -body {
+    measure::trim_steps {0 1 2} {1.0 1.0 1.1} 1.0
+} -returnCodes error -match glob -result "*does not rise from code 0 to 1*"
+
+test trim-steps-order-codes {codes out of order} -body {
+    measure::trim_steps {0 2 1 3} {1.0 1.2 1.1 1.3} 1.0
+} -returnCodes error -match glob -result "*code 2 in place 1"
+
+test trim-steps-ragged {fewer currents than codes} -body {
+    measure::trim_steps {0 1 2} {1.0 1.1} 1.0
+} -returnCodes error -match glob -result "*3 codes and 2 currents"
+
+test trim-steps-reference-zero {a reference of zero} -body {
+    measure::trim_steps {0 1} {1.0 1.1} 0.0
+} -returnCodes error -match glob -result "*not positive"
+
+# largest offset
+
+test offset-later {the larger offset at the later code} -body {
+    lassign [measure::largest_offset {0 1 2} {0.151 0.147 0.150} {0.150 0.150 0.150}] offset code
+    list [near $offset 3e-3] $code
+} -result {1 1}
+
+test offset-earlier {the larger offset at the earlier code} -body {
+    lassign [measure::largest_offset {0 1 2} {0.145 0.152 0.150} {0.150 0.150 0.150}] offset code
+    list [near $offset 5e-3] $code
+} -result {1 0}
+
+test offset-reference {each value against its own reference} -body {
+    lassign [measure::largest_offset {5 6} {0.20 0.30} {0.19 0.30}] offset code
+    list [near $offset 0.01] $code
+} -result {1 5}
+
+test offset-ragged {fewer references than values} -body {
+    measure::largest_offset {0 1} {0.1 0.2} {0.1}
+} -returnCodes error -match glob -result "*2 codes, 2 values and 1 references"
+
+test offset-empty {no codes} -body {
+    measure::largest_offset {} {} {}
+} -returnCodes error -match glob -result "*0 codes*"

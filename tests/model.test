@@ -175,8 +175,6 @@ test lines-dead {both holders dead near 0.6 V at code 0 is an error} -body {
     model::check_lines {0 1} {6e-8 31e-9} {0.5967 0.1488} {0.5958 0.1494}
 } -returnCodes error -match glob -result "code 0: the lines are*"
 
-cleanupTests
-
 # linearity
 
 test linearity-ideal {a straight line has no INL or DNL} -body {
@@ -249,3 +247,155 @@ foreach {name count} {none 0 empty {} garbled 2x negative -1} {
         model::sweep_step $count
     } -returnCodes error -match glob -result "a probe needs*"
 }
+
+# the transistors' record: sweeps with code 214 stray near 0.67 V, and retakes
+
+set table_cases [file join $here cases model_table]
+
+proc table_folder {case} {
+    file delete -force [file join [temporaryDirectory] model_table_$case]
+    set folder [makeDirectory model_table_$case]
+    foreach path [glob [file join $::table_cases sweeps *.dat]] {
+        file copy $path $folder
+    }
+    if {$case ne "none"} {
+        foreach path [glob [file join $::table_cases $case *]] {
+            file copy $path $folder
+        }
+    }
+    return $folder
+}
+
+proc table_at {table code name} {
+    lindex [dict get $table $name] [lsearch -exact [dict get $table code] $code]
+}
+
+test table-sweeps {without retake.dat the sweeps stand, stray code included} -body {
+    set table [model::transistor_table [table_folder none]]
+    list [llength [dict get $table code]] [table_at $table 214 output_current] [table_at $table 214 out_line] \
+        [model::retake_codes [table_folder none]]
+} -result {256 1.2e-12 0.6712 {}}
+
+test table-retaken {retaken codes replace their sweep points, the others stay} -body {
+    set table [model::transistor_table [table_folder retake_good]]
+    list [table_at $table 214 output_current] [table_at $table 214 out_line] [table_at $table 214 dump_line] \
+        [table_at $table 100 output_current] [table_at $table 101 output_current] [table_at $table 213 output_current] \
+        [llength [dict get $table code]]
+} -result {6.6875e-06 0.1501 0.1494 3.126e-06 3.156250e-06 6.656250e-06 256}
+
+test table-retaken-lines {after the retake no line strays} -body {
+    set table [model::transistor_table [table_folder retake_good]]
+    model::check_lines [dict get $table code] [dict get $table output_current] \
+        [dict get $table out_line] [dict get $table dump_line]
+} -result 1
+
+test table-retake-codes {the codes that retake.sp asked for, in its order} -body {
+    model::retake_codes [table_folder retake_good]
+} -result {100 214}
+
+foreach {case pattern} {
+    retake_garbled "*not a number: garbage"
+    retake_cut "*line 3 has 3 fields, expected 6"
+    retake_short "*holds codes 100, retake.sp asked for {100 214}"
+    retake_orphan "*retake.dat without the retake.sp*"
+} {
+    test table-bad-$case "a garbled or partial retake fails" -body {
+        model::transistor_table [table_folder $case]
+    } -returnCodes error -match glob -result $pattern
+}
+
+test table-unrun {a retake.sp that left no record fails} -body {
+    set folder [table_folder retake_good]
+    file delete [file join $folder retake.dat]
+    model::transistor_table $folder
+} -returnCodes error -match glob -result "*left no retake.dat"
+
+test table-lost-sweep {a folder without one of the eight sweeps fails} -body {
+    set folder [table_folder none]
+    file delete [file join $folder transistors_96.dat]
+    model::transistor_table $folder
+} -returnCodes error -match glob -result "no data file*transistors_96.dat"
+
+# the trim comparison: I_L(t) = I_L(28) (100 + t) / 128, full code 255/256 of it
+
+proc trim_inputs {} {
+    set trims {}
+    set inputs {}
+    for {set t 0} {$t < 64} {incr t} {
+        lappend trims $t
+        lappend inputs [expr {8e-6 * (100 + $t) / 128.0}]
+    }
+    return [list $trims $inputs]
+}
+
+proc full_codes {inputs} {
+    lmap current $inputs {expr {$current * 255.0 / 256.0}}
+}
+
+test trim-exact {a model on the full code of I_L has no error} -body {
+    lassign [trim_inputs] trims inputs
+    lassign [model::trim_error $trims $inputs [full_codes $inputs]] ratio worst full
+    list [expr {$ratio < 1e-9}] [format %.6e [lindex $full 28]]
+} -result {1 7.968750e-06}
+
+test trim-full-code {a model on I_L itself is 1/255 high: ratio 0.1307} -body {
+    lassign [trim_inputs] trims inputs
+    format %.4f [lindex [model::trim_error $trims $inputs $inputs] 0]
+} -result 0.1307
+
+test trim-share {6 % high at trim code 40 is a ratio of 2 there} -body {
+    lassign [trim_inputs] trims inputs
+    set model [full_codes $inputs]
+    lset model 40 [expr {[lindex $model 40] * 1.06}]
+    lassign [model::trim_error $trims $inputs $model] ratio worst
+    list [format %.4f $ratio] $worst
+} -result {2.0000 40}
+
+test trim-order-a {the larger error wins at the low trim code} -body {
+    lassign [trim_inputs] trims inputs
+    set model [full_codes $inputs]
+    lset model 3 [expr {[lindex $model 3] * 1.05}]
+    lset model 60 [expr {[lindex $model 60] * 0.96}]
+    lassign [model::trim_error $trims $inputs $model] ratio worst
+    list [format %.4f $ratio] $worst
+} -result {1.6667 3}
+
+test trim-order-b {the larger error wins at the high trim code} -body {
+    lassign [trim_inputs] trims inputs
+    set model [full_codes $inputs]
+    lset model 3 [expr {[lindex $model 3] * 0.96}]
+    lset model 60 [expr {[lindex $model 60] * 1.05}]
+    lindex [model::trim_error $trims $inputs $model] 1
+} -result 60
+
+test trim-sign {a model current of the wrong sign is far off} -body {
+    lassign [trim_inputs] trims inputs
+    set model [lmap current [full_codes $inputs] {expr {-$current}}]
+    expr {[lindex [model::trim_error $trims $inputs $model] 0] > 50}
+} -result 1
+
+foreach {name change pattern} {
+    missing {set trims [lrange $trims 0 62]; set inputs [lrange $inputs 0 62]} "code 63 is missing"
+    short {set inputs [lrange $inputs 0 62]} "*64 trim codes and 63 input currents"
+    garbled {lset inputs 5 abc} "*not a number: abc"
+    model {lset model 5 abc} "*not a number: abc"
+} {
+    test trim-bad-$name "bad input to the trim comparison fails" -body {
+        lassign [trim_inputs] trims inputs
+        set model [full_codes $inputs]
+        eval $change
+        model::trim_error $trims $inputs $model
+    } -returnCodes error -match glob -result $pattern
+}
+
+test trim-sweep-read {a sweep of trim codes, its column v(trim) read as trim} -body {
+    set table [model::read_sweep [file join $cases trim.dat] trim]
+    set whole [model::whole_codes $table {input_current} 4 trim]
+    list [dict get $whole trim] [lindex [dict get $whole input_current] 2]
+} -result {{0 1 2 3} 6.375e-06}
+
+test trim-sweep-no-column {a record without a trim column fails} -body {
+    model::read_sweep [file join $cases no_code.dat] trim
+} -returnCodes error -match glob -result "*has no trim column*"
+
+cleanupTests

@@ -206,12 +206,14 @@ test supply-short {a record without 1.32 V} -body {
 
 # top, on a record written here: 31.25 nA steps, bit 3 three percent high,
 # and the four settling steps as exponentials of 4 us, the 0 to 1 step with
-# 20 percent overshoot
+# 20 percent overshoot; at 681 us a trim step to 1 % less current, which
+# starts 10 % below its final value and recovers with 2 us, while the master
+# dips by 19 % and recovers with 1 us
 
 set top_schedule {0 255 80 0 140 255 200 1 260 0 300 1 360 2 400 4 440 8 480 16 520 32 560 64 600 128 640 255}
 
 proc write_top {folder args} {
-    set options [dict merge {bit3 1.03 codes {} zero {0.3e-9 0.2e-9}} $args]
+    set options [dict merge {bit3 1.03 codes {} zero {0.3e-9 0.2e-9} trim 1} $args]
     set schedule $::top_schedule
     if {[dict get $options codes] ne {}} {
         set schedule {}
@@ -236,16 +238,29 @@ proc write_top {folder args} {
         incr index
     }
     close $channel
+    if {[dict get $options trim]} {
+        set channel [open [file join $folder top_trim.dat] w]
+        puts $channel "edge start stop"
+        puts $channel "681e-6 711e-6 720e-6"
+        close $channel
+    }
 
     set tau 4.0
     set channel [open [file join $folder top.dat] w]
-    puts $channel " time supply_current output_current lgate vl"
+    puts $channel " time supply_current output_current lgate vl master_voltage"
     set value 0.0
     set zeros [dict get $options zero]
     set index 0
     set segment 0
-    for {set step 0} {$step <= 1360} {incr step} {
+    for {set step 0} {$step <= 1440} {incr step} {
         set time [expr {$step * 0.5}]
+        if {$time >= 681} {
+            set final [expr {255 * 31.25e-9 * 0.99}]
+            set value [expr {$final * (1.0 - 0.1 * exp(-($time - 681) / 2.0))}]
+            set master [expr {0.1 * (1.0 - 0.19 * exp(-($time - 681) / 1.0))}]
+            puts $channel "${time}e-6 14e-6 $value 0.2 0.155 $master"
+            continue
+        }
         while {$segment + 2 < [llength $schedule] && $time > [lindex $schedule [expr {$segment + 2}]]} {
             set start $value
             incr segment 2
@@ -268,7 +283,7 @@ proc write_top {folder args} {
             set value $final
         }
         set supply [expr {$code == 128 ? 15e-6 : 14e-6}]
-        puts $channel "[expr {$time * 1e-6}] $supply $value 0.2 0.155"
+        puts $channel "${time}e-6 $supply $value 0.2 0.155 0.1"
     }
     close $channel
 }
@@ -285,10 +300,14 @@ test top-good {full code, weights, supply current, code 0 and settling} -setup {
         [near [dict get $result settle_255_1_us] [expr {4 * log(254 / 0.005)}] 2e-3] \
         [near [dict get $result settle_0_1_us] [expr {4 * log(40)}] 2e-3] \
         [near [dict get $result peak_0_1_pct] [expr {20 * exp(-0.125)}] 1e-3] \
-        [near [dict get $result peak_255_1_pct] 0.0]
+        [near [dict get $result peak_255_1_pct] 0.0] \
+        [near [dict get $result trim_step_change_pct] -1.0 1e-3] \
+        [near [dict get $result trim_step_glitch_pct] -10.0 1e-3] \
+        [near [dict get $result trim_step_settle_us] [expr {2 * log(20)}] 2e-2] \
+        [near [dict get $result trim_step_master_glitch_pct] -19.0 1e-3]
 } -cleanup {
     removeDirectory top_good
-} -result {1 1 1 1 1 1 1 1 1 1 1}
+} -result {1 1 1 1 1 1 1 1 1 1 1 1 1 1 1}
 
 test top-code0-order {the larger code-0 current counts, in either window} -setup {
     set folder [makeDirectory top_zero]
@@ -316,6 +335,15 @@ test top-missing-step {a schedule without full code} -setup {
 } -cleanup {
     removeDirectory top_short
 } -returnCodes error -match glob -result "*no step for code 255*"
+
+test top-no-trim-step {a run without the trim step's record} -setup {
+    set folder [makeDirectory top_no_trim]
+    write_top $folder trim 0
+} -body {
+    post top $folder
+} -cleanup {
+    removeDirectory top_no_trim
+} -returnCodes error -match glob -result "*no data file*top_trim.dat*"
 
 test top-missing {no record} -body {
     post top [file join $cases absent]
@@ -379,6 +407,96 @@ test loop-missing {a loop record missing} -setup {
 } -cleanup {
     removeDirectory loop_short
 } -returnCodes error -match glob -result "*no data file*loop_254_casc.dat*"
+
+# trim sweep, on records written here: I(t) = 8 uA (100 + t)/128, with the
+# step to code 32 one and a half nominal steps and the step to code 48 half
+# of one; the out line 0.2 mV and the dump line 0.8 mV below vl
+
+proc write_trim_sweep {folder args} {
+    set options [dict merge {drop {} double {} extra 0 line {} stray 0.1455 fall {} garble {} \
+        scale v-sweep log log_clean.log untrimmed 8e-6} $args]
+    file mkdir $folder
+    if {[dict get $options log] ne ""} {
+        file copy -force [file join $::cases [dict get $options log]] [file join $folder run.log]
+    }
+    set codes {}
+    for {set code 0} {$code < 64} {incr code} {
+        if {$code ni [dict get $options drop]} {
+            lappend codes $code
+        }
+        if {$code == [dict get $options double]} {
+            lappend codes $code
+        }
+    }
+    if {[dict get $options extra]} {
+        lappend codes 64
+    }
+    set channel [open [file join $folder trim_sweep.dat] w]
+    puts $channel " [dict get $options scale] output_current master_voltage out_line dump_line vl"
+    foreach code $codes {
+        set units [expr {100.0 + $code + ($code >= 32 ? 0.5 : 0.0) - ($code >= 48 ? 0.5 : 0.0)}]
+        if {$code == [dict get $options fall]} {
+            set units [expr {$units - 1.5}]
+        }
+        set current [expr {[dict get $options untrimmed] * $units / 128.0}]
+        set dump [expr {$code == [dict get $options line] ? [dict get $options stray] : 0.1492}]
+        set master 9.33e-02
+        if {$code == [dict get $options garble]} {
+            set master nan
+        }
+        puts $channel [format "%.10e %.10e %s %.10e %.10e %.10e" $code $current $master 0.1498 $dump 0.15]
+    }
+    close $channel
+}
+
+test trim-sweep-bench-good {full code at three trim codes, the smallest and largest steps} -setup {
+    set folder [makeDirectory trim_sweep_good]
+    write_trim_sweep $folder
+} -body {
+    set result [figures [post trim_sweep $folder]]
+    list [near [dict get $result full_code_t0_ua] 6.25] [near [dict get $result full_code_t28_ua] 8.0] \
+        [near [dict get $result full_code_t63_ua] 10.1875] \
+        [near [dict get $result step_min_pct] 0.390625] [dict get $result step_min_code] \
+        [near [dict get $result step_max_pct] 1.171875] [dict get $result step_max_code] \
+        [near [dict get $result out_line_offset_mv] 0.2] [near [dict get $result dump_line_offset_mv] 0.8]
+} -cleanup {
+    removeDirectory trim_sweep_good
+} -result {1 1 1 1 48 1 32 1 1}
+
+test trim-sweep-bench-line-within {a line 3.5 mV off vl is within the allowance} -setup {
+    set folder [makeDirectory trim_sweep_within]
+    write_trim_sweep $folder line 17 stray 0.1465
+} -body {
+    near [dict get [figures [post trim_sweep $folder]] dump_line_offset_mv] 3.5
+} -cleanup {
+    removeDirectory trim_sweep_within
+} -result 1
+
+foreach {name options pattern} {
+    missing-code {drop 40} "*code 40 is missing*"
+    doubled-code {double 40} "*code 40 appears twice*"
+    extra-code {extra 1} "*65 codes, expected 0 to 63 once each*"
+    stray-line {line 17} "*trim code 17: dump_line is 4.50 mV off vl, over the 4.00 mV allowed*"
+    falling {fall 32} "*does not rise from code 31 to 32*"
+    fallback {log log_transient_op.log} "*1 operating points fell back to a transient*"
+    no-log {log {}} "*no simulator log*"
+    stopped {untrimmed 8e-12} "*at trim code 0: the circuit is not running*"
+    garbled {garble 5} "*not a number: nan*"
+    no-scale {scale v(trim)} "*no column v-sweep*"
+} {
+    test trim-sweep-bench-$name "a bad trim sweep is an error" -setup {
+        set folder [makeDirectory trim_sweep_$name]
+        write_trim_sweep $folder {*}$options
+    } -body {
+        post trim_sweep $folder
+    } -cleanup {
+        removeDirectory trim_sweep_$name
+    } -returnCodes error -match glob -result $pattern
+}
+
+test trim-sweep-bench-missing {no record} -body {
+    post trim_sweep [file join $cases absent]
+} -returnCodes error -match glob -result "*no data file*trim_sweep.dat*"
 
 test unknown-bench {a bench that post does not know} -body {
     post nosuch [file join $cases supply_good]

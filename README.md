@@ -1,15 +1,17 @@
 # moibias
 
-moibias is a programmable bias current generator for analog blocks on IHP SG13G2. A self-biased beta-multiplier sets a master current of 2 uA, a cascoded PMOS mirror feeds four times that into a MOS R-2R current splitter, and eight static code pins steer its binary branches to the output line or to a dump line. A regulated NMOS mirror sinks the summed current at `iout`: about 31.25 nA a step, 7.97 uA at code 255. It runs from 1.08 to 1.32 V on sg13_lv devices over -40 to 85 C, untrimmed.
+moibias is a programmable bias current generator for analog blocks on IHP SG13G2. A self-biased beta-multiplier sets a master current of 2 uA, a cascoded PMOS mirror feeds four times that into a MOS R-2R current splitter, and eight static code pins steer its binary branches to the output line or to a dump line. A regulated NMOS mirror sinks the summed current at `iout`: about 31.25 nA a step, 7.97 uA at code 255. Six static trim pins scale the feed in steps of 1/128 (0.78 %) from 0.781 to 1.273 times its untrimmed current, which trim code 28 gives, so a part can be trimmed to 8.00 uA at full code at test. It runs from 1.08 to 1.32 V on sg13_lv devices over -40 to 85 C.
 
 ```
+                                        trim0..trim5
+                                              v
 startup --kick--> reference --pgate, pcas--> feed --top (8 uA)--> ladder --out_line---> output_mirror --> iout (sink)
                                               |  lgate (buffered), vl  ^     --dump_line-->    ^  ^
                                               +------------------------+-----------------------+  |
                                                      code0..code7 -----+--------------------------+
 ```
 
-The feed's rppd string carries I_M/2 and sets `lgate` and `vl`, and a unity-gain buffer drives the 25 ladder gates from it. Two identical holders keep both lines at `vl`. At code 0 an all-zero detect of the code pins turns the output path off.
+The feed's rppd string carries I_M/2 and sets `lgate` and `vl`, and a unity-gain buffer drives the 25 ladder gates from it. The feed's base of 6.25 mirror units and six binary trim legs of 2 to 1/16 unit carry I_L = (6.25 + t/16) I_M/2 into the ladder; each leg is switched at its cascode's gate, so no switch stands in the path of I_L. Two identical holders keep both lines at `vl`. At code 0 an all-zero detect of the code pins turns the output path off.
 
 ## Results
 
@@ -61,6 +63,7 @@ For design work, `make corners` runs every bench at the three corners one at a t
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
 | code0 .. code7 | input | static CMOS code, code7 the most significant bit (4 uA) |
+| trim0 .. trim5 | input | static CMOS trim code t, trim5 the most significant bit; I_L scales by (100 + t)/128, and t = 28 (011100) is the untrimmed state |
 | iout | output | sinks code x I_LSB, from 0.3 V to vdd |
 
 ## Tools
