@@ -309,6 +309,23 @@ proc measure::check_running {current running injector {floor 0.3e-6} {match 0.03
     return 1
 }
 
+# start-up outcome
+#
+# 1 when the master current ended at its running value with the injector
+# off, 0 when it ended elsewhere or with the injector still carrying
+# current, so that the start did not complete, and an error when the
+# injector-cut point found no running state to compare with.
+
+proc measure::start_completed {current running injector {floor 0.3e-6} {match 0.03} {leak 0.01}} {
+    if {$running < $floor} {
+        error "no running state: [format %.3g $running] A with the injector cut"
+    }
+    if {[catch {check_running $current $running $injector $floor $match $leak}]} {
+        return 0
+    }
+    return 1
+}
+
 # simulator log
 #
 # ngspice falls back to a transient operating point when gmin and source

@@ -216,15 +216,30 @@ proc post::compliance {folder} {
     figure error_pct [measure::compliance_error_pct $volts $currents 0.3 $vdd [expr {$vdd / 2.0}]]
 }
 
+# A start that has not completed by the end of the record reads as the
+# record's length, a lower bound, so the record must run past the 50 us
+# that a start-up may take.
+set post::startup_record 55e-6
+
 proc post::startup {folder} {
     set running [lindex [measure::column [load $folder startup_final.dat] running_current] 0]
     set wave [load $folder startup.dat]
     set times [measure::column $wave time]
     set master [measure::column $wave master_current]
     set injector [measure::column $wave injector_current]
-    measure::check_running [lindex $master end] $running [lindex $injector end]
+    set completed [measure::start_completed [lindex $master end] $running [lindex $injector end]]
     figure im_ua [expr {$running * 1e6}]
-    figure settle_us [expr {[measure::settle_time $times $master $running 0.05] * 1e6}]
+    if {$completed} {
+        figure settle_us [expr {[measure::settle_time $times $master $running 0.05] * 1e6}]
+        return
+    }
+    set end [lindex $times end]
+    if {$end < $::post::startup_record} {
+        error "the start did not complete, and the record ends at [format %.3g $end] s, too early to read that as a miss"
+    }
+    puts [format "note: the master current ended at %.4g A against %.4g A running, with %.3g A in the injector, so the start did not complete and settle_us is the record's length" \
+        [lindex $master end] $running [lindex $injector end]]
+    figure settle_us [expr {$end * 1e6}]
 }
 
 proc post::supply {folder} {

@@ -320,6 +320,28 @@ test deviation-ragged {times and values of unequal length fail} -body {
     measure::largest_deviation_pct {0 1 2} {1 1} 0 2 1.0
 } -returnCodes error -match glob -result "bad record*"
 
+# start-up outcome
+
+test start-completed {the running value reached with the injector off} -body {
+    measure::start_completed 2.0e-6 2.01e-6 1e-12
+} -result 1
+
+test start-dead {a reference that stayed near zero} -body {
+    measure::start_completed 2.5e-9 1.35e-6 4e-10
+} -result 0
+
+test start-high {a master current 5 % above its running value} -body {
+    measure::start_completed 2.1e-6 2.0e-6 0
+} -result 0
+
+test start-stuck {an injector that still carries 2 %} -body {
+    measure::start_completed 2.0e-6 2.0e-6 4e-8
+} -result 0
+
+test start-no-state {no running state with the injector cut} -body {
+    measure::start_completed 1e-12 1e-12 0
+} -returnCodes error -match glob -result "no running state*"
+
 # step response
 
 proc exponential {final start tau {ring 0.0}} {

@@ -177,13 +177,23 @@ test startup-good {settling from the running state of the same sample} -body {
     list [near [dict get $result settle_us] 8.75] [near [dict get $result im_ua] 2.0]
 } -result {1 1}
 
-test startup-dead {a reference that never started} -body {
-    post startup [file join $cases startup_dead]
-} -returnCodes error -match glob -result "*off its running value*"
+test startup-dead {a reference that never started reads as the record's 60 us} -body {
+    set text [post startup [file join $cases startup_dead]]
+    list [near [dict get [figures $text] settle_us] 60.0] [string match "*note: *did not complete*" $text]
+} -result {1 1}
 
-test startup-stuck {an injector that never lets go} -body {
-    post startup [file join $cases startup_stuck]
-} -returnCodes error -match glob -result "*off its running value*"
+test startup-stuck {an injector that never lets go reads the same} -body {
+    set text [post startup [file join $cases startup_stuck]]
+    list [near [dict get [figures $text] settle_us] 60.0] [string match "*note: *did not complete*" $text]
+} -result {1 1}
+
+test startup-dead-short {a start that did not complete in a record shorter than 55 us decides nothing} -body {
+    post startup [file join $cases startup_dead_short]
+} -returnCodes error -match glob -result "*too early to read that as a miss*"
+
+test startup-no-state {an injector-cut point with no running state} -body {
+    post startup [file join $cases startup_no_state]
+} -returnCodes error -match glob -result "*no running state*"
 
 test startup-missing {no operating point} -body {
     post startup [file join $cases supply_good]
