@@ -151,9 +151,9 @@ move together. Two crossings pull them apart at that condition:
 and ``ss_bcs_27`` (ss process, fast passives, the highest). The ``trim``
 bench was run at each with 40 mismatch seeds beside the nominal run, by
 ``make crossings`` (``signoff sim benches/crossings.toml trim --corner
-NAME --samples 40 --at temp=27 --at vdd=1.2``), on 2026-12-21 on an
-uncommitted work tree (commit to be filled in), on the schematic with the
-ladder extracted from its layout. The full code is at code 255, and the
+NAME --samples 40 --at temp=27 --at vdd=1.2``), on 2026-12-21 on the
+work tree just before commit 16eb40c, with that commit's circuit, on the
+schematic with the ladder extracted from its layout. The full code is at code 255, and the
 trim code t* is the one whose predicted full code is nearest 8.00 uA.
 
 .. list-table::

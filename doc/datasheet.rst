@@ -12,17 +12,24 @@ branches either to the output line or to a dump line. Both lines are
 held at the same potential ``vl`` (about 6 U_T) by identical
 amplifier-driven NMOS sinks, and a regulated cascode mirror delivers the
 output line's current at ``iout``. At code 0 an all-zero detect of the
-code pins turns the output path off.
+code pins turns the output path off. Six static trim pins set how many of
+the feed's mirror units carry I_L, in steps of 1/128 of the untrimmed
+current.
 
 .. math::
 
-   I_{out} = \frac{code}{256} \, I_L, \qquad I_L = 4 I_M
+   I_{out} = \frac{code}{256} \, I_L, \qquad
+   I_L = \frac{100 + t}{128} \, 4 I_M
 
-The output is untrimmed, so I_LSB follows the master current over
-process, supply and temperature.
+Trim code t = 28 is the untrimmed state, and every figure of the
+electrical characteristics is untrimmed, so I_LSB follows the master
+current over process, supply and temperature unless the part is trimmed
+(Trim, below).
 
 Block diagram::
 
+                                            trim0..trim5
+                                                  v
     startup --kick--> reference --pgate, pcas--> feed --top (I_L)--> ladder --out_line---> output_mirror --> iout (sink)
                                                   |  lgate (buffered), vl  ^     --dump_line-->    ^  ^
                                                   +------------------------+-----------------------+  |
@@ -49,6 +56,11 @@ Pins
      - input
      - static CMOS code from the same supply, code7 the most significant
        bit (I_L/2)
+   * - trim0 .. trim5
+     - input
+     - static CMOS trim code t from the same supply, trim5 the most
+       significant bit; I_L is (100 + t)/128 of its untrimmed value, and
+       t = 28 (011100) is the untrimmed state
    * - iout
      - output
      - sinks code x I_L/256; compliance from 0.3 V to vdd
@@ -84,11 +96,10 @@ and fast (ff, bcs passives, 1.32 V, 85 C). Every figure is from ngspice
 with the kit's device models, with the ladder extracted from its layout
 and the other blocks as schematics with estimated junction areas and
 wire loads. The figures come from ``signoff run signoff/moibias.toml`` in
-the clean-clone CI runs of 2026-12-21 at commits b08de87 and 0d02bfd,
-which gave the same figures. They equal those of the CI run of commit
-c421455, from whose records the curves and the
-model cards below were made, except the saturation margins, which that
-run did not have.
+the clean-clone CI run of 2026-12-21 at commit 16eb40c, the first with the
+trim, with the trim at its untrimmed code 28; the figures of the circuit
+before the trim are in the design notes (Untrimmed state after the trim).
+The curves and the model cards below are from the same run.
 
 .. list-table::
    :header-rows: 1
@@ -101,27 +112,27 @@ run did not have.
    * - Master current I_M
      - 2.003
      - 1.352
-     - 2.859
+     - 2.858
      - uA
    * - Ladder input current I_L, fitted model at the corner
-     - 8.014
+     - 8.016
      - 5.407
-     - 11.440
+     - 11.447
      - uA
    * - Output at code 1 (I_LSB)
-     - 31.50
+     - 31.51
      - 21.07
-     - 45.49
+     - 45.52
      - nA
    * - Output at code 128
-     - 4.000
-     - 2.703
-     - 5.697
+     - 4.001
+     - 2.702
+     - 5.700
      - uA
    * - Output at code 255
-     - 7.979
-     - 5.383
-     - 11.370
+     - 7.981
+     - 5.382
+     - 11.377
      - uA
    * - Output at code 0
      - 0.021
@@ -155,8 +166,8 @@ run did not have.
      - 
    * - Supply current, output excluded
      - 17.41
-     - 11.75
-     - 24.87
+     - 11.74
+     - 24.88
      - uA
    * - ``lgate``
      - 0.161
@@ -170,22 +181,22 @@ run did not have.
      - V
    * - Master current shift, 1.08 to 1.32 V
      - 0.32
-     - 0.29
+     - 0.30
      - 0.33
      - %
    * - Worst loop phase margin, codes 1 to 255
-     - 58.8
-     - 58.5
-     - 59.2
+     - 54.9
+     - 54.5
+     - 55.4
      - deg
    * - Gate buffer phase margin
-     - 58.8
-     - 58.5
-     - 59.2
+     - 54.9
+     - 54.5
+     - 55.4
      - deg
    * - Worst saturation margin, feed and reference, at -40, 27 and 85 C
      - -53.4
-     - -54.3
+     - -54.4
      - -84.6
      - mV
 
@@ -204,12 +215,12 @@ notes, Saturation margins of the supply-rejecting devices).
      - Condition
      - Unit
    * - Neighbouring branch ratio error, 40 seeds each
-     - 0.0278
-     - slow, 1.08 V, 85 C, seed 40 (slow and fast, -40 and 85 C run)
+     - 0.0240
+     - slow, 1.08 V, -40 C, seed 30 (slow and fast, -40 and 85 C run)
      - 1
    * - Start-up to 95 % of I_M, 40 seeds each
-     - 9.56
-     - slow, 1.08 V, -40 C, seed 22
+     - 10.10
+     - slow, 1.08 V, -40 C, seed 24
      - us
    * - Output error from 0.3 V to vdd, full code
      - 0.0008
@@ -234,17 +245,17 @@ holder's gate slews down.
      - fast
      - Unit
    * - Power-up at code 255
-     - 46.0
-     - 70.2
-     - 25.4
+     - 46.8
+     - 79.0
+     - 25.5
      - us
    * - Code 0 to 255
      - 20.1
      - 19.4
-     - 17.1
+     - 17.2
      - us
    * - Code 255 to 1
-     - 30.4
+     - 30.5
      - 38.5
      - 27.7
      - us
@@ -269,21 +280,22 @@ holder's gate slews down.
      - +27.4
      - %
 
-The master current is within 5 % of its final value within 10 us of the
+The master current is within 5 % of its final value within 10.1 us of the
 start of the supply ramp at every corner and seed. The output takes
 longer at the slow corner, because the out sink's gate reaches its
 full-code level only as the holder slews it, at about 4.5 mV/us, while the
-out line stands near 0.65 V. Allow 70 us at the slow corner. The project's
+out line stands near 0.65 V. Allow 80 us at the slow corner. The project's
 row of 50 us is out of reach after four recorded attempts (design notes,
 Power-up settling at the slow corner, and Power-up settling: a slew boost
-in the holders).
+in the holders); the trim legs' gates on ``pgate`` lengthened it from 70.2
+to 79.0 us (design notes, Untrimmed state after the trim).
 
 A step from code 0 to 255 lifts ``lgate`` for a few microseconds. At
 code 0 the out line's sink is off, so the line jumps by 0.55 to 0.75 V
 within 0.1 us when the output path takes up the current, and ``top`` and
 the ladder gates follow before the gate buffer can answer. In the ``top``
-bench of the clean-clone CI run of commit 0d02bfd (2026-12-21, schematic
-with the extracted ladder) ``lgate`` rose by 170 mV (slow), 276 mV
+bench of the clean-clone CI run of commit 0d02bfd (2026-12-21, before
+the trim, schematic with the extracted ladder) ``lgate`` rose by 170 mV (slow), 276 mV
 (typical) and 381 mV (fast) about 0.08 us after the edge, and was back
 within 10 mV of its level before the step after 1.4, 3.3 and 4.0 us. The
 output is within 0.5 % of its final value 20.1 us after that step at
@@ -297,6 +309,184 @@ gate is pulled to vss by an all-zero detect of the code pins, and a keep
 current of about one step holds the out holder near its code-1 state. At
 every other code the keep current flows to the dump line. The output at
 code 0 is 0.012 to 0.174 nA over the three corners.
+
+Trim
+----
+
+The feed carries I_L in a base of 6.25 mirror units and six binary legs
+of 2, 1, 1/2, 1/4, 1/8 and 1/16 unit on ``trim5`` to ``trim0``, so that
+
+.. math::
+
+   I_L(t) = (6.25 + t/16) \, \frac{I_M}{2} = \frac{100 + t}{128} \, I_L(28)
+
+The untrimmed word is 28 (011100), at which I_L = 4 I_M as without the
+trim, and the range is 0.781 (t = 0) to 1.273 (t = 63) times the
+untrimmed current, in steps of 1/128 (0.78 %). The fractional legs are
+series stacks of the unit, so each follows the unit in every inversion
+region. Each leg is switched at its cascode's gate, which sits on
+``pcas`` while the leg is on and on ``vdd`` while it is off, so no switch
+stands in the path of I_L. The reference, its start-up and the string that
+sets ``lgate`` and ``vl`` see no trim code.
+
+The trim is set once, at production test, at 27 C and 1.2 V:
+
+#. Load t = 28 and read the output at code 255, I_28.
+#. Load t = round(128 x 8.00 uA / I_28 - 100), limited to 0 .. 63.
+#. Read the output again. Under mismatch the steps are not all equal, and
+   the step from 31 to 32 can be near zero, so compare the neighbouring
+   codes where the reading is more than half a step from 8.00 uA.
+
+The trim word is meant to be loaded while the blocks biased by ``iout``
+are idle, because a change of the word while running disturbs the output
+(below). The ``trim`` bench follows the same procedure on the whole
+circuit: one operating point at t = 28 predicts the code from the
+reference and feed's own trim sweep at the same condition, and a second
+at that code confirms it. The figures below are from ``signoff run
+signoff/moibias.toml`` in the CI run named in Electrical characteristics.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter, 27 C and 1.2 V
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - Untrimmed full code
+     - 7.981
+     - 7.076
+     - 9.106
+     - uA
+   * - Trim code
+     - 28
+     - 45
+     - 12
+     -
+   * - Trimmed full code
+     - 7.981
+     - 8.018
+     - 7.968
+     - uA
+   * - Error against 8.00 uA (rows trim_error, at most 1 %)
+     - -0.24
+     - +0.23
+     - -0.40
+     - %
+   * - Worst error of 20 seeds (row trim_error_mismatch)
+     -
+     - 0.37
+     - 0.53
+     - %
+   * - Full code with that trim at -40 C
+     - 6.074
+     - 6.111
+     - 6.051
+     - uA
+   * - Full code with that trim at 85 C
+     - 9.910
+     - 9.929
+     - 9.941
+     - uA
+
+I_M is proportional to absolute temperature by design, so the trimmed
+output moves by about -24 % at -40 C and +24 % at 85 C, whatever the
+corner. At the crossings of process and passives the untrimmed full code
+lies between 6.53 and 10.22 uA over 40 seeds, and every seed was trimmed
+to within 0.60 % of 8.00 uA (Crossings, The trim at 27 C and 1.2 V).
+The range reaches 8.00 uA from an untrimmed full code of 6.28 to
+10.24 uA.
+
+The steps are read from the reference and feed alone, loaded by one
+ladder unit, at every code from 0 to 63 (rows trim_step and
+trim_step_max, 0.4 to 1.2 % of the untrimmed current at -40, 27 and
+85 C). They lie between 0.63 and 0.85 % at the three corners. The
+largest are steps to an odd code, because the sixteenth leg, a stack of
+eight half-width units, carries 5 to 9 % more than its share, and the
+smallest are the steps that add the two-unit and one-unit legs (to codes
+32 and 48).
+
+.. image:: trim_current.png
+   :width: 700
+
+Full-code output current against trim code at the three corners, the
+whole circuit (points) and the model fitted at the same corner (lines),
+and below it the model's error ratio against the reference and feed
+(row model_trim), from ``make trim-sweep`` at commit 71f1eaa, whose
+circuit is that of the CI run.
+
+A change of the trim word while running moves the legs' cascode gates
+between ``vdd`` and ``pcas``, and that charge reaches the reference
+through ``pcas``. A step of one code from 28 to 27 at code 255, in the
+``top`` bench, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - Change of the output
+     - -0.73
+     - -0.74
+     - -0.72
+     - %
+   * - Largest excursion from the new value
+     - +2.74
+     - +2.34
+     - +1.90
+     - %
+   * - Settling to 0.5 %
+     - 1.43
+     - 1.60
+     - 0.97
+     - us
+   * - Largest excursion of the master current
+     - +1.25
+     - +1.47
+     - +0.61
+     - %
+
+Steps that switch more legs, or the two-unit leg, disturb more.
+
+At the two ends of the range every row's function holds. ``make
+trim-sweep`` (commit 71f1eaa, 2026-12-21) ran the whole
+circuit at every trim code at full code, and the ``top`` and ``loop``
+benches at t = 0 and 63, at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - Full code at t = 0, 28, 63
+     - 6.234, 7.981, 10.166
+     - 4.206, 5.382, 6.856
+     - 8.889, 11.377, 14.489
+     - uA
+   * - Largest one-hot error at t = 0, 63 (at most 5 %)
+     - 0.69, 0.65
+     - 0.36, 0.33
+     - 2.19, 1.88
+     - %
+   * - Worst loop phase margin at t = 0, 63 (at least 45 deg)
+     - 53.4, 57.1
+     - 53.1, 56.4
+     - 53.8, 57.7
+     - deg
+   * - Supply current at t = 0, 63
+     - 15.66, 19.61
+     - 10.56, 13.23
+     - 22.37, 28.02
+     - uA
+
+The worst margin at every corner is the gate buffer's, which falls as the
+trim code falls.
 
 Layout
 ------
@@ -318,8 +508,10 @@ Curves
 ------
 
 Each curve is drawn by ``doc/plots.tcl`` (``make plots``) from the
-records of one signoff run, which its title names; the transistor curves
-come from the schematics with the ladder extracted from its layout.
+records of one signoff run, the CI run of commit 16eb40c, which its title
+names, and the trim curve (Trim, above) from the ``make trim-sweep`` run
+that its title names; the transistor curves come from the schematics with
+the ladder extracted from its layout.
 
 .. image:: code_current.png
    :width: 700
@@ -359,8 +551,8 @@ Verilog-A model
 
 ``model/moibias.va`` is a behavioural model for chip-level simulation,
 compiled by ``make model`` with OpenVAF into ``build/moibias.osdi``. Its
-ports are those of the circuit: vdd, vss, code0 .. code7, iout. It reads
-like its equations:
+ports are those of the circuit: vdd, vss, code0 .. code7, trim0 .. trim5,
+iout. It reads like its equations:
 
 .. math::
 
@@ -369,12 +561,18 @@ like its equations:
 
 .. math::
 
-   I_{out} = I_L \, \frac{\sum_i 2^i b_i}{256} \,
+   I_{out} = I_L \, \frac{100 + \sum_j 2^j c_j}{128} \,
+             \frac{\sum_i 2^i b_i}{256} \,
              \tanh\left(\frac{V_{iout}}{vknee}\right), \qquad
    b_i = \tfrac{1}{2} \left(1 + \tanh \frac{V_{code_i} - V_{dd}/2}{vlogic}\right)
 
-with ΔT = T - t0 and ΔV = vdd - v0 (t0 = 27 C, v0 = 1.2 V). The branch
-weights are the ideal binary ones. The knee vknee = 50 mV follows the
+with ΔT = T - t0 and ΔV = vdd - v0 (t0 = 27 C, v0 = 1.2 V), and c_j the
+trim pins thresholded as the code pins are. The branch and trim weights
+are the ideal binary ones, and il0 is the untrimmed current (t = 28). To
+model a trimmed part, tie the trim pins to its word: the model then gives
+(100 + t)/128 of the corner's fitted current, which is how the ``trim``
+bench predicts the code (row model_trim checks the weights against the
+reference and feed at all 64 codes). The knee vknee = 50 mV follows the
 transistors' full-code curve at slow (46 % at 30 mV, 98 % at 120 mV,
 the compliance curve above), and vlogic = 20 mV thresholds the code pins
 smoothly at vdd/2. The model draws no supply current, has no dynamics
@@ -395,9 +593,10 @@ codes 32 to 35 shows Newton to follow more often (design notes, Model
 bench: the sweep step chosen by a probe).
 
 Parameters fitted in the clean-clone CI run of 2026-12-21 at commit
-c421455, in which the model row was met at every corner (error ratio
+16eb40c, in which the model row was met at every corner (error ratio
 0.190 at tt and 0.586 at fast, both at code 1, where the 1 nA floor
-holds, and 0.137 at slow, at code 4):
+holds, and 0.137 at slow, at code 4) and the model's trim weights met
+row model_trim (0.025, 0.016 and 0.034):
 
 .. list-table::
    :header-rows: 1
@@ -408,29 +607,29 @@ holds, and 0.137 at slow, at code 4):
      - fast
      - Unit
    * - il0
-     - 8.0139
-     - 7.1039
-     - 9.1489
+     - 8.0159
+     - 7.1060
+     - 9.1502
      - uA
    * - tc1
-     - 3887.1
-     - 3845.8
-     - 3959.3
+     - 3892.6
+     - 3851.1
+     - 3965.5
      - ppm/K
    * - tc2
-     - 4.828
-     - 4.476
-     - 5.467
+     - 4.851
+     - 4.490
+     - 5.513
      - ppm/K2
    * - sv
-     - 1.540
-     - 1.739
-     - 1.389
+     - 1.555
+     - 1.747
+     - 1.420
      - %/V
    * - svt
-     - 40.03
-     - 55.60
-     - 31.85
+     - 39.07
+     - 54.24
+     - 31.56
      - ppm/(V K)
 
 To use the model in ngspice, load the compiled file and give the
@@ -440,10 +639,10 @@ parameters of the corner, in the model's own units (A, 1/K, 1/K2, 1/V,
     .control
     pre_osdi build/moibias.osdi
     .endc
-    nbias vdd vss c0 c1 c2 c3 c4 c5 c6 c7 iout moibias_tt
-    .model moibias_tt moibias il0=8.01395e-06 t0=27 v0=1.2 tc1=0.003887077447 tc2=4.827752476e-06 sv=0.01540502695 svt=4.002830045e-05
-    .model moibias_slow moibias il0=7.10394e-06 t0=27 v0=1.2 tc1=0.003845746632 tc2=4.476284833e-06 sv=0.01739487381 svt=5.560155265e-05
-    .model moibias_fast moibias il0=9.1489e-06 t0=27 v0=1.2 tc1=0.003959309424 tc2=5.466668012e-06 sv=0.0138917833 svt=3.184646495e-05
+    nbias vdd vss c0 c1 c2 c3 c4 c5 c6 c7 t0 t1 t2 t3 t4 t5 iout moibias_tt
+    .model moibias_tt moibias il0=8.01587e-06 t0=27 v0=1.2 tc1=0.003892603606 tc2=4.850994441e-06 sv=0.01555057055 svt=3.906750744e-05
+    .model moibias_slow moibias il0=7.10596e-06 t0=27 v0=1.2 tc1=0.003851062888 tc2=4.490422075e-06 sv=0.01747069726 svt=5.423527502e-05
+    .model moibias_fast moibias il0=9.15024e-06 t0=27 v0=1.2 tc1=0.003965505079 tc2=5.513433903e-06 sv=0.01419727356 svt=3.15604458e-05
 
 Long sweeps
 -----------
@@ -451,7 +650,7 @@ Long sweeps
 ``make linearity`` runs the ``model`` bench at every corner over -40,
 27 and 85 C and 1.08, 1.2 and 1.32 V, so that the model's error and the
 transistors' INL and DNL stand at every temperature and supply. Its last
-run (2026-12-21, commit 74b4ec1, ``signoff sim signoff/moibias.toml
+run (2026-12-21, commit 74b4ec1, before the trim, ``signoff sim signoff/moibias.toml
 model --corner tt, slow and fast --samples 0 --at temp=-40,27,85 --at
 vdd=1.08,1.2,1.32``, ladder extracted, other blocks as schematics) met the
 model row at all 27 points, with error ratios from 0.101 to 0.676 (slow,
@@ -635,7 +834,7 @@ sweep.
 
 ``make yield`` runs the ratio rows at 300 seeds on the extracted ladder,
 at 1.08 V, at -40 and 85 C, at slow and at fast. Its last run
-(2026-12-21, commit 0d02bfd, ``signoff sim signoff/moibias.toml ladder
+(2026-12-21, commit 0d02bfd, before the trim, ``signoff sim signoff/moibias.toml ladder
 --samples 300``, 66 minutes on 8 cores) measured all 1200 seeds. Every
 seed met the 0.1 limit and the 0.04 stretch. The bench took its cut
 point or a step again in 23 runs at slow and 9 at fast (design notes,

@@ -635,3 +635,92 @@ hang their channel capacitance on ``top`` through cascodes that carry a
 quarter of a unit or less, whose corner lies near the buffer's
 crossover by hand (2 to 5 MHz), and that is the likely path. The row's
 45 degrees holds with margin, so the legs were left as they are.
+
+Untrimmed state after the trim
+------------------------------
+
+The trim must leave the untrimmed circuit (code 28) as it was. The
+clean-clone CI run of commit 16eb40c (2026-12-21) against a ``signoff
+run signoff/moibias.toml`` of commit bb11d08, the last before the trim,
+on the same machine the same day:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+   * - Full code (uA)
+     - 7.9806 (7.9787)
+     - 5.3823 (5.3830)
+     - 11.377 (11.371)
+   * - Master current, ``supply`` bench (uA)
+     - 2.0034 (2.0035)
+     - 1.3518 (1.3519)
+     - 2.8584 (2.8589)
+   * - Largest one-hot error (%)
+     - 0.667 (0.667)
+     - 0.346 (0.346)
+     - 2.015 (2.015)
+   * - Master current shift, 1.08 to 1.32 V (%)
+     - 0.324 (0.322)
+     - 0.295 (0.294)
+     - 0.333 (0.330)
+   * - Model error ratio
+     - 0.1903 (0.1902)
+     - 0.1373 (0.1374)
+     - 0.5859 (0.5855)
+   * - Worst loop phase margin (deg)
+     - 54.93 (58.76)
+     - 54.50 (58.49)
+     - 55.42 (59.23)
+   * - Supply current, output excluded (uA)
+     - 17.41 (17.41)
+     - 11.74 (11.75)
+     - 24.88 (24.87)
+   * - Code-0 current (nA)
+     - 0.0215 (0.0215)
+     - 0.0116 (0.0116)
+     - 0.1743 (0.1743)
+   * - Power-up settling (us)
+     - 46.78 (45.97)
+     - 79.00 (70.22)
+     - 25.52 (25.38)
+   * - Start-up, 1.08 V (us)
+     - 8.00 (7.18)
+     - 9.87 (9.32)
+     - 7.12 (7.09)
+
+The figures before the change are in parentheses. The compliance error at
+slow is 0.00077 % (0.00081 %), and the settling after code steps moved by
+0.02 us or less. Full code stays within 0.07 % and the master current within 0.02 %.
+The loss of phase margin is the gate buffer's (Gate buffer margin with the
+trim legs). The start-up and the power-up at slow are slower, because the
+25 units of the trim legs add their gates to ``pgate``, which the
+reference must charge.
+
+The worst neighbouring ratio of the 160 seeds is 0.0240 (slow, -40 C,
+seed 30) against 0.0278 (slow, 85 C, seed 40) before. The two cannot be
+compared seed by seed: the trim legs add about 60 devices to the feed,
+which comes before the ladder and the output mirror in the netlist, so
+every seed draws other mismatch values for the ladder and the output
+stacks (seed 40 at slow, 85 C gives 0.0150 now). The means of the four
+conditions moved by at most 0.0015 (0.0135 to 0.0174 before, 0.0144 to
+0.0162 now). Without mismatch the ladder bench gives the same ratio error
+before and after the change within 0.00001 at slow and fast, -40 and
+85 C, 1.08 V (``signoff sim ... ladder --samples 0`` on both commits).
+
+Start-up fault with the trim legs
+---------------------------------
+
+In the first CI run with the trim (commit 16eb40c) the planted start-up
+fault, the sense device 32 times too wide, was not caught. With the trim
+legs' gates on ``pgate`` the faulty start-up no longer starts the
+reference at slow, 1.08 V: the master current stays near 2.5 nA through
+the 60 us record. The bench then stopped with an error, which signoff
+does not count as a catch, although the run at slow, 1.32 V missed the
+row with 54.7 us. A start that has not completed by the end of the record
+is a miss, so ``post.tcl`` now reads it as the record's length (60 us),
+with a note, and stops only where the record is too short to decide it
+(under 55 us) or where the injector-cut point finds no running state.

@@ -391,7 +391,7 @@ which is not built yet and is listed in ``signoff/pending``.
        every code.
      - the untrimmed figures against the run before the change at every
        corner; ``trim_step``, whose master voltage does not move with the
-       code (design notes, Trim legs)
+       code (design notes, Trim legs: stacks above their share)
    * - 26
      - With ``enable`` low, ``pgate`` at ``vdd`` holds ``pcas`` at ``vdd``
        through R_CP, so the reference's NMOS cascode and M2 see the whole

@@ -149,7 +149,8 @@ proc plots::compliance {run label work png osdi} {
         [lmap i [measure::column $table output_current] {expr {$i * 1e6}}]]
     set supply [lindex [measure::column [measure::read_table [file join $folder compliance_supply.dat]] vdd] 0]
 
-    # the model at the same corner, with the parameters fitted by the run's model bench
+    # the model at the same corner, with the parameters fitted by the run's model
+    # bench, at full code and the untrimmed trim word 011100
     set model_folder [folder $run model slow]
     set channel [open [file join $model_folder model.sp] r]
     set text [read $channel]
@@ -164,7 +165,7 @@ proc plots::compliance {run label work png osdi} {
     write [file join $work model_compliance.sp] "moibias model: full code against output voltage
 .include $header
 vdd vdd 0 {vdd}
-ndut vdd 0 c c c c c c c c iout moibias_fitted
+ndut vdd 0 c c c c c c c c 0 0 c c c 0 iout moibias_fitted
 $card
 vcode c 0 {vdd}
 vout iout 0 0

@@ -15,31 +15,36 @@ The feed's rppd string carries I_M/2 and sets `lgate` and `vl`, and a unity-gain
 
 ## Results
 
-All figures come from the clean-clone CI runs of 2026-12-21 at commits b08de87, 4696698 and 0d02bfd (`.ci/run`, 8 cores; the last took 20 min 30 s on an otherwise idle machine), which gave the same figures, and are the worst over each row's corners and seeds. The source column says whether the bench held the ladder as extracted from its layout or only schematics. The verdict of the later runs was SIGNOFF OPEN: every locked row is met, the model's at every corner, and two of the project's own rows miss, the power-up settling at the slow corner and the saturation margin of the supply-rejecting devices when hot. signoff reported both as out of reach, with four attempts' records each in doc/attempts (see `signoff/pending`). Both planted circuit faults were caught. `signoff run signoff/ladder.toml` ended SIGNOFF PASS in every run.
+All figures come from the clean-clone CI run of 2026-12-21 at commit 16eb40c (`.ci/run`, 8 cores, 17 min 53 s on an otherwise idle machine), the first with the trim, and are the worst over each row's corners and seeds; every row but the trim's judges the untrimmed code 28. The source column says whether the bench held the ladder as extracted from its layout or only schematics. Every locked row is met, the model's at every corner, and so are the trim's rows. Two of the project's own rows miss, the power-up settling at the slow corner and the saturation margin of the supply-rejecting devices when hot; signoff reported both as out of reach, with four attempts' records each in doc/attempts (see `signoff/pending`). In that run the planted start-up fault was not caught, because the faulty start-up no longer started at slow, 1.08 V and the bench stopped instead of printing a miss; the bench now prints a start that did not complete as a miss (design notes, Start-up fault with the trim legs). `signoff run signoff/ladder.toml` ended SIGNOFF PASS.
 
 | row | limit | result | worst at | source |
 | --- | --- | --- | --- | --- |
-| neighbouring branch ratio, 40 seeds, 1.08 V, slow and fast, -40 and 85 C | 2 +/- 0.1 | 2 +/- 0.0278 | slow temp=85 vdd=1.08 sample 40 | extracted ladder |
-| the same, stretch | 2 +/- 0.04 | 2 +/- 0.0278 | slow temp=85 vdd=1.08 sample 40 | extracted ladder |
-| start-up after a 10 us ramp to 1.08 and 1.32 V | at most 50 us | 9.32 us | slow vdd=1.08 | schematic |
-| start-up, 40 seeds at 1.08 and 1.32 V, slow and fast, -40 and 85 C | at most 50 us | 9.56 us | slow temp=-40 vdd=1.08 sample 22 | schematic |
+| neighbouring branch ratio, 40 seeds, 1.08 V, slow and fast, -40 and 85 C | 2 +/- 0.1 | 2 +/- 0.0240 | slow temp=-40 vdd=1.08 sample 30 | extracted ladder |
+| the same, stretch | 2 +/- 0.04 | 2 +/- 0.0240 | slow temp=-40 vdd=1.08 sample 30 | extracted ladder |
+| start-up after a 10 us ramp to 1.08 and 1.32 V | at most 50 us | 9.87 us | slow vdd=1.08 | schematic |
+| start-up, 40 seeds at 1.08 and 1.32 V, slow and fast, -40 and 85 C | at most 50 us | 10.10 us | slow temp=-40 vdd=1.08 sample 24 | schematic |
 | master current shift, 1.08 to 1.32 V | at most 3 % | 0.33 % | fast | schematic |
 | output compliance, full code, 0.3 V to vdd | at most 2 % | 0.0008 % | slow | extracted ladder |
-| full-code current, every corner | 3.5 to 20 uA | 5.38 to 11.37 uA | slow, fast | extracted ladder |
-| full-code current, typical | 7.6 to 8.4 uA | 7.979 uA | tt | extracted ladder |
+| full-code current, every corner | 3.5 to 20 uA | 5.38 to 11.38 uA | slow, fast | extracted ladder |
+| full-code current, typical | 7.6 to 8.4 uA | 7.981 uA | tt | extracted ladder |
 | supply current, output excluded, typical | at most 40 uA | 17.41 uA | tt | extracted ladder |
 | one-hot codes against their binary share, typical | at most 5 % | 0.67 % | tt | extracted ladder |
 | the same, every corner | at most 5 % | 2.02 % | fast | extracted ladder |
-| phase margin of the holder, cascode and gate buffer loops, codes 1 to 255 | at least 45 deg | 58.5 deg | slow | extracted ladder |
+| phase margin of the holder, cascode and gate buffer loops, codes 1 to 255 | at least 45 deg | 54.5 deg | slow | extracted ladder |
 | Verilog-A model against the transistors, all 256 codes | error ratio at most 1 (3 % or 1 nA) | 0.586 | fast, code 1 | model and extracted ladder |
 | code-0 current (own row) | at most 0.5 nA | 0.174 nA | fast | extracted ladder |
-| output within 0.5 % after the supply ramp starts (own row, out of reach after four attempts) | at most 50 us | 70.2 us | slow | extracted ladder |
+| output within 0.5 % after the supply ramp starts (own row, out of reach after four attempts) | at most 50 us | 79.0 us | slow | extracted ladder |
 | the same after code 0 to 255 (own row) | at most 50 us | 20.1 us | tt | extracted ladder |
 | the same after code 255 to 1 (own row) | at most 50 us | 38.5 us | slow | extracted ladder |
 | the same after code 0 to 1 (own row) | at most 50 us | 21.8 us | slow | extracted ladder |
 | saturation margin of the feed's and the reference's mirror units and cascodes, -40 to 85 C (own row, out of reach after four attempts) | at least 0 mV | -84.6 mV | fast temp=85 | extracted ladder |
+| full code after trim against 8.00 uA at 27 C and 1.2 V, tt, slow and fast (own row) | at most 1 % | 0.40 % | fast | extracted ladder |
+| the same, 20 seeds at slow and at fast (own row) | at most 1 % | 0.53 % | fast sample 19 | extracted ladder |
+| smallest step of the trim code, 0 to 63, at -40, 27 and 85 C (own row) | at least 0.4 % | 0.63 % | fast temp=85 | schematic |
+| largest step of the trim code (own row) | at most 1.2 % | 0.85 % | fast temp=-40 | schematic |
+| the model's trim weights against the reference and feed, 64 codes (own row) | error ratio at most 1 | 0.034 | fast, trim code 15 | model and schematic |
 
-The long sweeps ran on 2026-12-21 (datasheet, Long sweeps). `make linearity` (commit 74b4ec1) met the model row at all 27 points of -40 to 85 C and 1.08 to 1.32 V at the three corners (error ratio at most 0.676), with INL within 0.312 LSB and DNL within 0.578 LSB. `make yield` (commit 0d02bfd) measured all 1200 seeds of the ratio rows, worst 0.0312 (slow, 85 C, seed 129), so every seed met the 0.1 limit and the 0.04 stretch.
+The long sweeps ran on 2026-12-21 (datasheet, Long sweeps). `make linearity` (commit 74b4ec1, before the trim) met the model row at all 27 points of -40 to 85 C and 1.08 to 1.32 V at the three corners (error ratio at most 0.676), with INL within 0.312 LSB and DNL within 0.578 LSB. `make yield` (commit 0d02bfd, before the trim) measured all 1200 seeds of the ratio rows, worst 0.0312 (slow, 85 C, seed 129), so every seed met the 0.1 limit and the 0.04 stretch.
 
 ## Layout
 
@@ -52,9 +57,9 @@ The ladder with its code switches is the drawn core: 25 units of 40 um by 8 um, 
     make          # the whole circuit at typical: output current at every code, transistors beside the model
     make check    # what CI runs: tool checks, unit tests, signoff run on every configuration, open items
 
-`make layout` draws the ladder in batch Magic into build/layout/ladder.gds, and `make picture` renders it to doc/ladder_layout.png. `make model` compiles the Verilog-A model model/moibias.va with OpenVAF into build/moibias.osdi, which signoff loads into every simulation. `make plots RUN="..."` draws the datasheet's curves from the records of a signoff run (build/signoff/moibias by default) with gnuplot, naming the run in every plot. `make yield` (the ratio rows at 300 seeds) and `make linearity` (the model bench over temperature and supply at every corner) are the long sweeps, too long for CI. CI runs `signoff run` on both configurations: signoff/moibias.toml holds every row of the specification and the project's own rows for code 0 and settling, with the ladder extracted from its layout, and signoff/ladder.toml checks the drawn ladder alone (DRC, LVS, extraction and its nominal ratio at the three corners).
+`make layout` draws the ladder in batch Magic into build/layout/ladder.gds, and `make picture` renders it to doc/ladder_layout.png. `make model` compiles the Verilog-A model model/moibias.va with OpenVAF into build/moibias.osdi, which signoff loads into every simulation. `make plots RUN="..." TRIM_RUN="..."` draws the datasheet's curves with gnuplot from the records of a signoff run (build/signoff/moibias by default) and of `make trim-sweep` (build/trim-sweep), naming the runs in the plots. `make yield` (the ratio rows at 300 seeds), `make linearity` (the model bench over temperature and supply at every corner) and `make trim-sweep` (the whole circuit at full code over the 64 trim codes, and the `top` and `loop` benches at trim codes 0 and 63, at every corner) are the long sweeps, too long for CI. CI runs `signoff run` on both configurations: signoff/moibias.toml holds every row of the specification and the project's own rows for code 0, settling and the trim, with the ladder extracted from its layout, and signoff/ladder.toml checks the drawn ladder alone (DRC, LVS, extraction and its nominal ratio at the three corners).
 
-For design work, `make corners` runs every bench at the three corners one at a time, `make crossings` runs the shortest bench of each block at the six crossings of process, temperature and passives in benches/crossings.toml (results in doc/crossings.rst), and `make ladder-transient` reads the ratio row's first 20 seeds at slow, -40 C from a transient, to compare with the operating points of the `ladder` bench.
+For design work, `make corners` runs every bench at the three corners one at a time, `make crossings` runs the shortest bench of each block at the six crossings of process, temperature and passives in benches/crossings.toml, and the `trim` bench with 40 seeds at the two crossings of process and passives at 27 C and 1.2 V (results in doc/crossings.rst), and `make ladder-transient` reads the ratio row's first 20 seeds at slow, -40 C from a transient, to compare with the operating points of the `ladder` bench.
 
 ## Pins
 
@@ -79,7 +84,7 @@ moibias needs `signoff` (the sign-off command, installed on the machine), ngspic
 | spice/ | one block a file: reference, startup, feed, ladder, output_mirror, and the top level moibias |
 | layout/ | the Magic script that draws the ladder, and the script that renders its picture |
 | model/ | the Verilog-A model of the whole generator |
-| benches/ | ngspice testbenches; `model.tcl`, the model bench (block runs, fit, model and transistors at all 256 codes); `measure.tcl` and `post.tcl`, which turn records into figures; `table.tcl`, the table of `make` |
+| benches/ | ngspice testbenches; `model.tcl`, the model bench (block runs, fit, model and transistors at all 256 codes, and the trim weights); `trim.tcl`, the trim bench (the trim code's steps from the reference and feed, and the trim of the whole circuit at 27 C and 1.2 V); `trim_sweep.sp` and `trim_sweep.toml`, the decks of `make trim-sweep`; `measure.tcl` and `post.tcl`, which turn records into figures; `table.tcl`, the table of `make` |
 | signoff/ | the sign-off configurations (the whole circuit, and the drawn ladder alone), their copies of the locked limits, and the list of open items |
 | tests/ | unit tests of the measurement code, with their inputs in tests/cases/, and planted faults in tests/faults/ |
 | doc/ | design review, design notes, crossings, datasheet with its curves and the layout picture, `plots.tcl`, which draws the curves, and attempts/, the records of the attempts on the rows out of reach |
