@@ -97,7 +97,8 @@ with the kit's device models, with the ladder extracted from its layout
 and the other blocks as schematics with estimated junction areas and
 wire loads. The figures come from ``signoff run signoff/moibias.toml`` in
 the clean-clone CI run of 2026-12-21 at commit 16eb40c, the first with the
-trim, with the trim at its untrimmed code 28; the figures of the circuit
+trim, and equal those of the CI run of commit 8065a0d, with the trim at its
+untrimmed code 28; the figures of the circuit
 before the trim are in the design notes (Untrimmed state after the trim).
 The curves and the model cards below are from the same run.
 

@@ -15,7 +15,7 @@ The feed's rppd string carries I_M/2 and sets `lgate` and `vl`, and a unity-gain
 
 ## Results
 
-All figures come from the clean-clone CI run of 2026-12-21 at commit 16eb40c (`.ci/run`, 8 cores, 17 min 53 s on an otherwise idle machine), the first with the trim, and are the worst over each row's corners and seeds; every row but the trim's judges the untrimmed code 28. The source column says whether the bench held the ladder as extracted from its layout or only schematics. Every locked row is met, the model's at every corner, and so are the trim's rows. Two of the project's own rows miss, the power-up settling at the slow corner and the saturation margin of the supply-rejecting devices when hot; signoff reported both as out of reach, with four attempts' records each in doc/attempts (see `signoff/pending`). In that run the planted start-up fault was not caught, because the faulty start-up no longer started at slow, 1.08 V and the bench stopped instead of printing a miss; the bench now prints a start that did not complete as a miss (design notes, Start-up fault with the trim legs). `signoff run signoff/ladder.toml` ended SIGNOFF PASS.
+All figures come from the clean-clone CI runs of 2026-12-21 at commits 16eb40c, the first with the trim, and 8065a0d (`.ci/run`, 8 cores, 17 min 53 s and 18 min 41 s on an otherwise idle machine), which gave the same figures, and are the worst over each row's corners and seeds; every row but the trim's judges the untrimmed code 28. The source column says whether the bench held the ladder as extracted from its layout or only schematics. Every locked row is met, the model's at every corner, and so are the trim's rows. Two of the project's own rows miss, the power-up settling at the slow corner and the saturation margin of the supply-rejecting devices when hot; signoff reported both as out of reach, with four attempts' records each in doc/attempts (see `signoff/pending`). In the run of 16eb40c the planted start-up fault was not caught, because the faulty start-up no longer started at slow, 1.08 V and the bench stopped instead of printing a miss; the bench now prints a start that did not complete as a miss (design notes, Start-up fault with the trim legs), and the run of 8065a0d caught all three planted circuit faults. `signoff run signoff/ladder.toml` ended SIGNOFF PASS in both runs.
 
 | row | limit | result | worst at | source |
 | --- | --- | --- | --- | --- |
