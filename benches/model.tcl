@@ -92,6 +92,16 @@ proc model::setting {name} {
     return $::env($name)
 }
 
+# the run's header, netlist, folder, temperature and supply, and the top cell
+proc model::run_settings {} {
+    set top [file normalize spice/moibias.sp]
+    if {![file readable $top]} {
+        error "no top cell $top"
+    }
+    return [list [setting SIGNOFF_HEADER] [setting SIGNOFF_NETLIST] [setting SIGNOFF_DIR] \
+        [setting SIGNOFF_TEMP] [setting SIGNOFF_VDD] $top]
+}
+
 proc model::write {path text} {
     set channel [open $path w]
     puts -nonewline $channel $text
@@ -291,46 +301,36 @@ proc model::card {parameters} {
     return ".model moibias_fitted moibias [join $values " "]"
 }
 
-proc model::model_deck {header parameters} {
-    return "moibias model bench: the Verilog-A model at codes 0 to 255
+# the compiled model swept over the codes at the untrimmed word, or over the
+# trim codes at full code
+proc model::model_deck {header parameters {sweep code}} {
+    if {$sweep eq "code"} {
+        set title "at codes 0 to 255"
+        set sources "vcode code 0 0\n[code_sources]\n[trim_sources]"
+        set analysis "dc vcode 0 255 1"
+        set record model.dat
+    } elseif {$sweep eq "trim"} {
+        set title "at code 255, trim codes 0 to 63"
+        set sources "vcode code 0 255\n[code_sources]\nvtrim trim 0 0\n[trim_sweep_sources]"
+        set analysis "dc vtrim 0 63 1"
+        set record trim_model.dat
+    } else {
+        error "no model sweep over \"$sweep\""
+    }
+    return "moibias model bench: the Verilog-A model $title
 .include $header
 vdd vdd 0 {vdd}
 ndut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias_fitted
 [card $parameters]
-vcode code 0 0
-[code_sources]
-[trim_sources]
+$sources
 $::model::load
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-dc vcode 0 255 1
+$analysis
 let output_current = -vload#branch
-wrdata model.dat output_current
-.endc
-.end
-"
-}
-
-proc model::trim_model_deck {header parameters} {
-    return "moibias model bench: the Verilog-A model at code 255, trim codes 0 to 63
-.include $header
-vdd vdd 0 {vdd}
-ndut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias_fitted
-[card $parameters]
-vcode code 0 255
-[code_sources]
-vtrim trim 0 0
-[trim_sweep_sources]
-$::model::load
-.control
-set num_threads=1
-set wr_singlescale
-set wr_vecnames
-dc vtrim 0 63 1
-let output_current = -vload#branch
-wrdata trim_model.dat output_current
+wrdata $record output_current
 .endc
 .end
 "
@@ -558,15 +558,7 @@ proc model::figure {name value {format %.6g}} {
 }
 
 proc model::main {} {
-    set header [setting SIGNOFF_HEADER]
-    set netlist [setting SIGNOFF_NETLIST]
-    set folder [setting SIGNOFF_DIR]
-    set temperature [setting SIGNOFF_TEMP]
-    set supply [setting SIGNOFF_VDD]
-    set top [file normalize spice/moibias.sp]
-    if {![file readable $top]} {
-        error "no top cell $top"
-    }
+    lassign [run_settings] header netlist folder temperature supply top
 
     # 1, 2: block runs and fit, with the sweep step's probe and the trim sweep beside them
     write [file join $folder block.sp] [block_deck $header $netlist]
@@ -601,7 +593,7 @@ proc model::main {} {
     write [file join $folder model.sp] [model_deck $header $parameters]
     run $folder model.sp
     set model [whole_codes [read_sweep [file join $folder model.dat]] output_current]
-    write [file join $folder trim_model.sp] [trim_model_deck $header $parameters]
+    write [file join $folder trim_model.sp] [model_deck $header $parameters trim]
     run $folder trim_model.sp
     set trim_model [whole_codes [read_sweep [file join $folder trim_model.dat] trim] output_current 64 trim]
     set trim_block [whole_codes [join_sweeps $folder $trim_decks trim] input_current 64 trim]

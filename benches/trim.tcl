@@ -96,10 +96,6 @@ set trim::line_allowance 20e-3
 # code's, so the check stops there.
 set trim::agreement 0.5
 
-proc trim::setting {name} {
-    return [model::setting $name]
-}
-
 # SIGNOFF_SEED is set but empty in a nominal run
 proc trim::nominal {} {
     return [expr {![info exists ::env(SIGNOFF_SEED)] || [string trim $::env(SIGNOFF_SEED)] eq ""}]
@@ -426,15 +422,7 @@ proc trim::write {path text} {
 }
 
 proc trim::main {} {
-    set header [setting SIGNOFF_HEADER]
-    set netlist [setting SIGNOFF_NETLIST]
-    set folder [setting SIGNOFF_DIR]
-    set temperature [setting SIGNOFF_TEMP]
-    set supply [setting SIGNOFF_VDD]
-    set top [file normalize spice/moibias.sp]
-    if {![file readable $top]} {
-        error "no top cell $top"
-    }
+    lassign [model::run_settings] header netlist folder temperature supply top
     set production [at_production $temperature $supply]
     set untrimmed $::trim::untrimmed
 

@@ -450,7 +450,8 @@ through ``pcas``. A step of one code from 28 to 27 at code 255, in the
      - +0.61
      - %
 
-Steps that switch more legs, or the two-unit leg, disturb more.
+At the ends of the range, steps from 0 to 1 and from 63 to 62 gave
+excursions of 0.7 to 1.3 % (``make trim-sweep``); other steps were not run.
 
 At the two ends of the range every row's function holds. ``make
 trim-sweep`` (commit 71f1eaa, 2026-12-21) ran the whole
