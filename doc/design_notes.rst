@@ -724,3 +724,22 @@ row with 54.7 us. A start that has not completed by the end of the record
 is a miss, so ``post.tcl`` now reads it as the record's length (60 us),
 with a note, and stops only where the record is too short to decide it
 (under 55 us) or where the injector-cut point finds no running state.
+
+Trim sweeps: Newton from the previous code
+------------------------------------------
+
+Swept over the trim code, Newton's method misses most steps from one
+code to the next, and ngspice takes the point again by gmin stepping. On
+the reference and feed alone one sweep of the 64 codes took 9 s at tt in
+its gmin steppings, so the model bench runs four sweeps of 16 codes beside
+its block runs, and the ``trim`` bench sweeps once beside its first
+whole-circuit point (6 to 10 s). On the whole circuit (``trim_sweep``
+deck of ``make trim-sweep``) the model bench's stepping options (100
+iterations a step, gmin cut by 10) fell back to a transient operating
+point at slow between codes 47 and 48, which left both lines near 0.67 V
+and the output at zero; the check on the lines in ``post.tcl`` refused
+it. With the ladder bench's options (400 iterations a step, gmin cut by
+3) no point fell back at tt, slow or fast (58, 32 and 32 gmin restarts).
+Starting the ``trim`` bench's confirming point from the first point's
+solution was no faster than a fresh start (7.4 s against 4.1 s as the
+second point of one sweep), so every whole-circuit point starts afresh.
