@@ -67,7 +67,7 @@ pending:
 
 # every bench at the three corners, one at a time, for design work
 corners: tools layout
-	@for bench in top ladder startup supply compliance loop; do \
+	@for bench in top ladder startup supply compliance loop powerdown wake; do \
 	  for corner in tt slow fast; do signoff sim signoff/moibias.toml $$bench --corner $$corner; done; \
 	done
 

@@ -2,7 +2,7 @@ moibias compliance: full-code output current against output voltage
 .include spice/moibias.sp
 
 vdd vdd 0 {vdd}
-xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
+xdut vdd 0 enable c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
 
 * code 255 through the drivers' resistance
 vcode code 0 {vdd}
@@ -14,6 +14,9 @@ rcode4 code c4 1k
 rcode5 code c5 1k
 rcode6 code c6 1k
 rcode7 code c7 1k
+
+* enable tied high through its driver's resistance
+renable vdd enable 1k
 
 * trim word, untrimmed at 28 (011100), each pin through its driver's resistance
 .param trim=28

@@ -2,7 +2,7 @@ moibias ladder: branch ratios at the output, one-hot codes as operating points
 .include spice/moibias.sp
 
 vdd vdd 0 {vdd}
-xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
+xdut vdd 0 enable c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
 
 * one-hot codes 1, 2, 4, ..., 128 as steps 0 to 7
 vstep step 0 0
@@ -22,6 +22,9 @@ rcode4 d4 c4 1k
 rcode5 d5 c5 1k
 rcode6 d6 c6 1k
 rcode7 d7 c7 1k
+
+* enable tied high through its driver's resistance
+renable vdd enable 1k
 
 * trim word, untrimmed at 28 (011100), each pin through its driver's resistance
 .param trim=28

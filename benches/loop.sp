@@ -15,43 +15,52 @@ vdd vdd 0 {vdd}
 .options rshunt=1e12
 
 * bias and ladder
-xref vdd 0 pgate pcas ngate ncas reference
-xsu vdd 0 pgate ngate startup
+xref vdd 0 enable pgate pcas ngate ncas reference
+xsu vdd 0 enable pgate ngate sleep wake_b hold_b cascode_wake_b startup
 xlad vdd 0 top gate_buffer c0 c1 c2 c3 c4 c5 c6 c7 out_line dump_line ladder
 
 * feed pieces, wired as in feed, with the gate line as the buffer's load side
-xstring vdd 0 pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top tap vl feed_string
-xbuffer vdd 0 pgate pcas tap gate_buffer drive_buffer gate_buffer
+xstring vdd 0 sleep pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top tap vl feed_string
+xbuffer vdd 0 sleep wake_b pgate pcas tap gate_buffer drive_buffer gate_buffer
 vprobe_buffer gate_buffer drive_buffer dc 0 ac 0
 iprobe_buffer 0 gate_buffer dc 0 ac 0
 
 * output mirror pieces, wired as in output_mirror
-xamp_out vdd 0 pgate out_line vl drive_out line_amp
+xamp_out vdd 0 pgate wake_b out_line vl drive_out line_amp
 vprobe_out gate_out drive_out dc 0 ac 0
 iprobe_out 0 gate_out dc 0 ac 0
 xsink_out out_line gate_out 0 line_sink
 
-xamp_dump vdd 0 pgate dump_line vl drive_dump line_amp
+xamp_dump vdd 0 pgate wake_b dump_line vl drive_dump line_amp
 vprobe_dump gate_dump drive_dump dc 0 ac 0
 iprobe_dump 0 gate_dump dc 0 ac 0
 xsink_dump dump_line gate_dump 0 line_sink
 
 xdevice drain gate_out 0 sink_stack
-xamp_casc vdd 0 pgate out_line drain drive_casc line_amp
+xamp_casc vdd 0 pgate cascode_wake_b out_line drain drive_casc line_amp
 vprobe_casc gate_casc drive_casc dc 0 ac 0
 iprobe_casc 0 gate_casc dc 0 ac 0
 xcas iout gate_casc drain 0 cascode
 
-xzero vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 zero nonzero zero_detect
-xoff gate_casc zero 0 0 sg13_lv_nmos w=0.3u l=0.13u
+xzero vdd 0 enable hold_b c0 c1 c2 c3 c4 c5 c6 c7 zero nonzero cascode_off zero_detect
+xoff gate_casc cascode_off 0 0 sg13_lv_nmos w=0.3u l=0.13u
 xkeep keep pgate vdd vdd sg13_lv_pmos w=0.3u l=8u
 xkeep_out out_line zero keep 0 sg13_lv_nmos w=0.3u l=0.13u
 xkeep_dump dump_line nonzero keep 0 sg13_lv_nmos w=0.3u l=0.13u
+xoff_gate_out gate_out sleep off_out 0 sg13_lv_nmos w=0.15u l=0.13u
+xoff_gate_out_stack off_out sleep 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xoff_gate_dump gate_dump sleep off_dump 0 sg13_lv_nmos w=0.15u l=0.13u
+xoff_gate_dump_stack off_dump sleep 0 0 sg13_lv_nmos w=0.15u l=0.13u
+xoff_dump dump_line sleep 0 0 sg13_lv_nmos w=0.15u l=0.13u
 
 * wire load estimates, as in the top level and in output_mirror
 cw_pgate pgate 0 20f
 cw_pcas pcas 0 15f
 cw_ngate ngate 0 10f
+cw_sleep sleep 0 20f
+cw_wake_b wake_b 0 20f
+cw_hold_b hold_b 0 5f
+cw_cascode_wake_b cascode_wake_b 0 5f
 cw_top top 0 10f
 cw_lgate gate_buffer 0 30f
 cw_vl vl 0 20f
@@ -63,6 +72,7 @@ cw_drain drain 0 5f
 cw_gate_casc gate_casc 0 3f
 cw_zero zero 0 3f
 cw_nonzero nonzero 0 3f
+cw_cascode_off cascode_off 0 3f
 
 * code pins, each through its driver's resistance
 vcode0 d0 0 0
@@ -81,6 +91,9 @@ rcode4 d4 c4 1k
 rcode5 d5 c5 1k
 rcode6 d6 c6 1k
 rcode7 d7 c7 1k
+
+* enable tied high through its driver's resistance
+renable vdd enable 1k
 
 * trim word, untrimmed at 28 (011100), each pin through its driver's resistance
 .param trim=28

@@ -289,6 +289,25 @@ proc measure::largest_deviation_pct {times values t0 t1 reference} {
     return $worst
 }
 
+# largest magnitude
+#
+# The value furthest from zero, with its sign dropped; leakage can flow
+# either way, and the worst of either sign counts.
+
+proc measure::largest_magnitude {values} {
+    if {[llength $values] == 0} {
+        error "no values"
+    }
+    set worst 0.0
+    foreach value $values {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "value '$value' is not a number"
+        }
+        set worst [expr {max($worst, abs($value))}]
+    }
+    return $worst
+}
+
 # running state
 #
 # current is the master current as the circuit ran, running its value in an

@@ -237,10 +237,11 @@ proc model::block_deck {header netlist} {
 .include $header
 .include $netlist
 vsup vdd 0 dc {vdd}
-xref vdd 0 pgate pcas ngate ncas reference
-xsu vdd 0 pgate ngate startup
-xfeed vdd 0 pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top lgate vl feed
+xref vdd 0 enable pgate pcas ngate ncas reference
+xsu vdd 0 enable pgate ngate sleep wake_b hold_b cascode_wake_b startup
+xfeed vdd 0 sleep wake_b pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top lgate vl feed
 [trim_sources]
+renable vdd enable 1k
 * one ladder unit loads the feed, as in the supply bench; vil reads I_L
 xload sink lgate top top sg13_lv_pmos w=40u l=8u ng=4
 vil sink 0 0
@@ -268,11 +269,12 @@ proc model::trim_block_deck {header netlist temperature supply first last name} 
 .include $header
 .include $netlist
 vsup vdd 0 dc $supply
-xref vdd 0 pgate pcas ngate ncas reference
-xsu vdd 0 pgate ngate startup
-xfeed vdd 0 pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top lgate vl feed
+xref vdd 0 enable pgate pcas ngate ncas reference
+xsu vdd 0 enable pgate ngate sleep wake_b hold_b cascode_wake_b startup
+xfeed vdd 0 sleep wake_b pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top lgate vl feed
 vtrim trim 0 0
 [trim_sweep_sources]
+renable vdd enable 1k
 xload sink lgate top top sg13_lv_pmos w=40u l=8u ng=4
 vil sink 0 0
 .nodeset v(ngate)=0.3 v(ncas)=0.48 v(pgate)=[format %.4g [expr {$supply - 0.45}]] v(pcas)=[format %.4g [expr {$supply - 0.55}]]
@@ -320,9 +322,10 @@ proc model::model_deck {header parameters {sweep code}} {
     return "moibias model bench: the Verilog-A model $title
 .include $header
 vdd vdd 0 {vdd}
-ndut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias_fitted
+ndut vdd 0 enable c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias_fitted
 [card $parameters]
 $sources
+renable vdd enable 1k
 $::model::load
 .control
 set num_threads=1
@@ -343,10 +346,11 @@ proc model::circuit {header netlist top} {
 .include $netlist
 .include $top
 vdd vdd 0 {vdd}
-xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
+xdut vdd 0 enable c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
 vcode code 0 0
 [code_sources]
 [trim_sources]
+renable vdd enable 1k
 $::model::load
 .nodeset v(xdut.ngate)=0.3 v(xdut.ncas)=0.48 v(xdut.pgate)={vdd-0.45} v(xdut.pcas)={vdd-0.55}
 .nodeset v(xdut.out_line)={0.11*vdd} v(xdut.dump_line)={0.11*vdd}"

@@ -46,6 +46,9 @@ proc post::branch_figures {codes currents} {
     figure ratio_error [measure::ratio_error $currents]
 }
 
+# least feed current of a running reference: I_L is 4 I_M, 5.4 uA or more
+set post::wake_running_floor 1e-6
+
 # agreement demanded of the repeated and the injector-cut operating points
 set post::agreement 1e-3
 
@@ -242,6 +245,80 @@ proc post::startup {folder} {
     figure settle_us [expr {$end * 1e6}]
 }
 
+# power-down: both currents asleep at full code and at code 0, the output
+# after enable rises with the supply up, and a supply ramp with enable low
+proc post::powerdown {folder} {
+    set asleep [load $folder powerdown_asleep.dat]
+    set codes [lmap code [measure::column $asleep code] {expr {round($code)}}]
+    if {$codes ne {255 0}} {
+        error "powerdown_asleep.dat holds codes $codes, expected 255 and 0"
+    }
+    figure asleep_supply_na [expr {[measure::largest_magnitude [measure::column $asleep supply_current]] * 1e9}] %.4f
+    figure asleep_output_na [expr {[measure::largest_magnitude [measure::column $asleep output_current]] * 1e9}] %.4f
+
+    set wake [load $folder powerdown_wake.dat]
+    set edge [lindex [measure::column $wake edge] 0]
+    set start [lindex [measure::column $wake start] 0]
+    set stop [lindex [measure::column $wake stop] 0]
+    foreach {name record floor} {wake powerdown.dat 1e-7 wake_code1 powerdown_code1.dat 5e-9} {
+        set wave [load $folder $record]
+        set times [measure::column $wave time]
+        set output [measure::column $wave output_current]
+        set supply [measure::column $wave supply_current]
+        set final [measure::window_mean $times $output $start $stop]
+        if {$final < $floor} {
+            error "$record ends at [format %.3g $final] A after enable rose: the circuit is not running"
+        }
+        lassign [measure::step_response $times $output $edge $stop $final 0.005] settle peak
+        # a window of the same length before the last one that differs from it
+        # by over 0.1 % had not settled, and the settling time is the record's
+        set width [expr {$stop - $start}]
+        set earlier [measure::window_mean $times $output [expr {$start - $width}] $start]
+        if {abs($earlier / $final - 1.0) > 1e-3} {
+            puts [format "note: the output of $record still moved by %.3f %% over the last two windows, so ${name}_settle_us is the record's length" \
+                [expr {($final / $earlier - 1.0) * 100.0}]]
+            set settle [expr {$stop - $edge}]
+        }
+        if {$name eq "wake"} {
+            figure wake_full_code_ua [expr {$final * 1e6}]
+        } else {
+            figure wake_code1_na [expr {$final * 1e9}]
+        }
+        figure ${name}_settle_us [expr {$settle * 1e6}] %.2f
+        figure ${name}_peak_pct $peak %.2f
+        figure ${name}_supply_peak_ua [expr {[measure::largest_magnitude [lmap t $times v $supply {expr {$t > $edge ? $v : 0.0}}]] * 1e6}] %.3f
+    }
+
+    set window [load $folder powerdown_ramp_window.dat]
+    set start [lindex [measure::column $window start] 0]
+    set stop [lindex [measure::column $window stop] 0]
+    set ramp [load $folder powerdown_ramp.dat]
+    set times [measure::column $ramp time]
+    figure ramp_supply_na [expr {[measure::window_mean $times [measure::column $ramp supply_current] $start $stop] * 1e9}] %.4f
+    figure ramp_output_na [expr {[measure::window_mean $times [measure::column $ramp output_current] $start $stop] * 1e9}] %.4f
+}
+
+# wake-up: the master after enable rises with the supply up, against the
+# running state of the same sample
+proc post::wake {folder} {
+    set final [load $folder wake_final.dat]
+    set running [lindex [measure::column $final master_voltage] 0]
+    set feed [lindex [measure::column $final feed_current] 0]
+    if {$feed < $::post::wake_running_floor} {
+        error "the running operating point feeds [format %.3g $feed] A: the reference is not running"
+    }
+    set edges [load $folder wake_edge.dat]
+    set edge [lindex [measure::column $edges edge] 0]
+    set stop [lindex [measure::column $edges stop] 0]
+    set wave [load $folder wake.dat]
+    set times [measure::column $wave time]
+    lassign [measure::step_response $times [measure::column $wave master_voltage] $edge $stop $running 0.05] settle
+    lassign [measure::step_response $times [measure::column $wave feed_current] $edge $stop $feed 0.05] feed_settle
+    figure feed_ua [expr {$feed * 1e6}]
+    figure master_settle_us [expr {$settle * 1e6}] %.2f
+    figure feed_settle_us [expr {$feed_settle * 1e6}] %.2f
+}
+
 proc post::supply {folder} {
     set table [load $folder supply.dat]
     set supplies [measure::column $table supply]
@@ -376,7 +453,7 @@ proc post::main {arguments} {
         }
         set folder $::env(SIGNOFF_DIR)
     }
-    if {$bench ni {ladder ladder_transient top compliance startup supply loop saturation trim_sweep}} {
+    if {$bench ni {ladder ladder_transient top compliance startup supply loop saturation trim_sweep powerdown wake}} {
         error "unknown bench '$bench'"
     }
     $bench $folder

@@ -26,7 +26,7 @@ moibias saturation: saturation margins of the supply-rejecting devices at codes 
 *   amp_casc_cascode     xout.xamp_casc.xca     output cascode amplifier's output cascode
 
 vdd vdd 0 {vdd}
-xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
+xdut vdd 0 enable c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
 
 * code pins through 1 kOhm; code 1 first, then 255
 vcode0 d0 0 {vdd}
@@ -45,6 +45,9 @@ rcode4 d4 c4 1k
 rcode5 d5 c5 1k
 rcode6 d6 c6 1k
 rcode7 d7 c7 1k
+
+* enable tied high through its driver's resistance
+renable vdd enable 1k
 
 * trim word, untrimmed at 28 (011100), each pin through its driver's resistance
 .param trim=28

@@ -1,9 +1,9 @@
 moibias supply: master current at 1.08 and 1.32 V
 
 vsup vdd 0 dc {vdd}
-xref vdd 0 pgate pcas ngate ncas reference
-xsu vdd 0 pgate ngate startup
-xfeed vdd 0 pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top lgate vl feed
+xref vdd 0 enable pgate pcas ngate ncas reference
+xsu vdd 0 enable pgate ngate sleep wake_b hold_b cascode_wake_b startup
+xfeed vdd 0 sleep wake_b pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top lgate vl feed
 
 * one ladder unit loads the feed
 xload 0 lgate top top sg13_lv_pmos w=40u l=8u ng=4
@@ -15,6 +15,9 @@ cw_ngate ngate 0 10f
 cw_top top 0 10f
 cw_lgate lgate 0 30f
 cw_vl vl 0 20f
+
+* enable tied high through its driver's resistance
+renable vdd enable 1k
 
 * trim word, untrimmed at 28 (011100), each pin through its driver's resistance
 .param trim=28

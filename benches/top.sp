@@ -5,7 +5,11 @@ moibias top: whole circuit from a supply ramp through code steps, one-hot codes,
 
 * supply ramp
 vdd vdd 0 pwl(0 0 {ramp} {vdd})
-xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
+xdut vdd 0 enable c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
+
+* enable tied high through its driver's resistance, so that it rises with the
+* supply
+renable vdd enable 1k
 
 * Codes from 0 us: 255 from power-up, 0 at 80, 255 at 140, 1 at 200, 0 at 260,
 * 1 at 300, then 2, 4, ..., 128 every 40 us from 360, and 255 from 640 to 680.

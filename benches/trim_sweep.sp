@@ -2,7 +2,10 @@ moibias trim sweep: full-code output current at every trim code 0 to 63
 .include spice/moibias.sp
 
 vdd vdd 0 {vdd}
-xdut vdd 0 c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
+xdut vdd 0 enable c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
+
+* enable tied high through its driver's resistance
+renable vdd enable 1k
 
 * code 255 through the drivers' resistance
 vcode code 0 {vdd}

@@ -14,7 +14,9 @@ amplifier-driven NMOS sinks, and a regulated cascode mirror delivers the
 output line's current at ``iout``. At code 0 an all-zero detect of the
 code pins turns the output path off. Six static trim pins set how many of
 the feed's mirror units carry I_L, in steps of 1/128 of the untrimmed
-current.
+current. With ``enable`` low the whole IP is powered down and draws only
+leakage; when it rises, the start-up restarts the reference and a timed
+boost of the amplifiers brings the output back within about 30 us.
 
 .. math::
 
@@ -28,8 +30,8 @@ current over process, supply and temperature unless the part is trimmed
 
 Block diagram::
 
-                                            trim0..trim5
-                                                  v
+    enable                                  trim0..trim5
+      v                                           v
     startup --kick--> reference --pgate, pcas--> feed --top (I_L)--> ladder --out_line---> output_mirror --> iout (sink)
                                                   |  lgate (buffered), vl  ^     --dump_line-->    ^  ^
                                                   +------------------------+-----------------------+  |
@@ -52,6 +54,10 @@ Pins
    * - vss
      - supply
      - ground
+   * - enable
+     - input
+     - static CMOS level from the same supply; high runs, low powers the
+       whole IP down
    * - code0 .. code7
      - input
      - static CMOS code from the same supply, code7 the most significant
@@ -246,9 +252,9 @@ holder's gate slews down.
      - fast
      - Unit
    * - Power-up at code 255
-     - 46.8
-     - 79.0
-     - 25.5
+     - 25.9
+     - 35.7
+     - 17.8
      - us
    * - Code 0 to 255
      - 20.1
@@ -282,14 +288,11 @@ holder's gate slews down.
      - %
 
 The master current is within 5 % of its final value within 10.1 us of the
-start of the supply ramp at every corner and seed. The output takes
-longer at the slow corner, because the out sink's gate reaches its
-full-code level only as the holder slews it, at about 4.5 mV/us, while the
-out line stands near 0.65 V. Allow 80 us at the slow corner. The project's
-row of 50 us is out of reach after four recorded attempts (design notes,
-Power-up settling at the slow corner, and Power-up settling: a slew boost
-in the holders); the trim legs' gates on ``pgate`` lengthened it from 70.2
-to 79.0 us (design notes, Untrimmed state after the trim).
+start of the supply ramp at every corner and seed. The output follows once
+the wake-up boost has let the lines and gates slew (Power-down and
+wake-up, below); without it the out sink's gate climbed at about
+4.5 mV/us and the output needed 79.0 us at slow (design notes, Power-up
+settling at the slow corner, and doc/attempts).
 
 A step from code 0 to 255 lifts ``lgate`` for a few microseconds. At
 code 0 the out line's sink is off, so the line jumps by 0.55 to 0.75 V
@@ -490,6 +493,120 @@ benches at t = 0 and 63, at each corner:
 The worst margin at every corner is the gate buffer's, which falls as the
 trim code falls.
 
+Power-down and wake-up
+----------------------
+
+With ``enable`` low, ``pgate`` is pulled to ``vdd`` and ``ngate`` to
+``vss``, so the reference, the feed and every tail it biases carry
+nothing. The start-up's pull-up chain is opened and its kick held low, a
+switch in the reference's NMOS cascode drain opens the path that ``r_cp``
+would otherwise keep from ``vdd`` to ``vss``, and ``lgate``, ``top``, the
+holders' outputs and the lines are pulled to ``vss``, the out line through
+the keep switches' bridge to the dump line. The code and trim pins, the
+zero detect and the inverters are static CMOS, so the currents below hold
+whatever their levels. The inverse of ``enable`` is made once, in the
+start-up block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - With ``enable`` low
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - Supply current, the larger of code 255 and code 0
+     - 2.12
+     - 0.37
+     - 58.6
+     - nA
+   * - Output current
+     - 0.008
+     - 0.003
+     - 0.161
+     - nA
+   * - Supply current 20 to 30 us after a 10 us supply ramp
+     - 2.03
+     - 0.35
+     - 58.6
+     - nA
+
+A supply ramp with ``enable`` low starts nothing. With ``enable`` tied to
+``vdd``, the circuit starts with the ramp, and when ``enable`` rises with
+the supply up, the start-up sees the state that a ramp leaves and restarts
+the reference, which is back within 95 % in 3.0 us at slow (3.23 us in 40
+mismatch seeds at slow).
+
+The wake-up is timed by three small timers in the start-up block, each a
+MIM capacitor charged from ``pgate``, so that none counts before the
+reference runs. The first boosts the three line amplifiers' tails five
+times and the gate buffer's tail by about 2 I_M, and fades the boost out
+as it charges. The output cascode is held off until the fade is well on,
+so that the output comes up after the lines and gates have slewed, and
+the cascode amplifier keeps a boost of its own for a few microseconds
+after that. In any operating point the timers stand at ``vdd``, so the
+boost is off in steady state and during later code or trim steps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - After ``enable`` rises, supply up
+     - tt
+     - slow
+     - fast
+     - Unit
+   * - Output within 0.5 %, code 255
+     - 20.8
+     - 29.6
+     - 15.1
+     - us
+   * - Overshoot, code 255
+     - +0.8
+     - +0.1
+     - +0.8
+     - %
+   * - Output within 0.5 %, code 1
+     - 27.6
+     - 37.8
+     - 22.5
+     - us
+   * - Peak above the final value, code 1
+     - +109
+     - +83
+     - +184
+     - %
+   * - Largest supply current during the wake-up
+     - 25.8
+     - 14.1
+     - 52.8
+     - uA
+   * - Master current within 95 %
+     - 2.05
+     - 2.99
+     - 1.64
+     - us
+
+At code 1 the output carries a short peak of up to 2.8 times its final
+value for about 1 us when it comes on, as the output device's drain
+charges. Set the code and trim words before ``enable`` rises: a code step
+made while the boost is still on can overshoot by about 100 % (design
+review, the wake-up boost's case 3). After 40 us at slow every timer has
+run, and the settling of the electrical characteristics applies.
+
+.. image:: wake_output.png
+   :width: 700
+
+Output current at code 255 after ``enable`` rises at 0 us with the supply
+up, at the three corners (``powerdown`` bench).
+
+The figures come from the ``powerdown`` bench (the whole circuit from its
+operating point with ``enable`` low at code 255 and code 0, then
+``enable`` rising at 2 us with the supply up at code 255 and again at
+code 1, each recorded for 100 us, then a supply ramp with ``enable`` low)
+and the ``wake`` bench (the reference, start-up and feed, 55 us after
+``enable`` rises), ``signoff sim signoff/moibias.toml`` on the work tree
+of 2026-12-22 with the ladder extracted.
+
 Layout
 ------
 
@@ -553,8 +670,8 @@ Verilog-A model
 
 ``model/moibias.va`` is a behavioural model for chip-level simulation,
 compiled by ``make model`` with OpenVAF into ``build/moibias.osdi``. Its
-ports are those of the circuit: vdd, vss, code0 .. code7, trim0 .. trim5,
-iout. It reads like its equations:
+ports are those of the circuit: vdd, vss, enable, code0 .. code7,
+trim0 .. trim5, iout. It reads like its equations:
 
 .. math::
 
@@ -564,12 +681,15 @@ iout. It reads like its equations:
 .. math::
 
    I_{out} = I_L \, \frac{100 + \sum_j 2^j c_j}{128} \,
-             \frac{\sum_i 2^i b_i}{256} \,
+             \frac{\sum_i 2^i b_i}{256} \, b_{enable} \,
              \tanh\left(\frac{V_{iout}}{vknee}\right), \qquad
    b_i = \tfrac{1}{2} \left(1 + \tanh \frac{V_{code_i} - V_{dd}/2}{vlogic}\right)
 
 with ΔT = T - t0 and ΔV = vdd - v0 (t0 = 27 C, v0 = 1.2 V), and c_j the
-trim pins thresholded as the code pins are. The branch and trim weights
+trim pins and b_enable the ``enable`` pin thresholded as the code pins
+are. The model's output follows ``enable`` at once; the transistors need
+the wake-up above, so a chip-level simulation that powers the part up and
+down should allow for it. The branch and trim weights
 are the ideal binary ones, and il0 is the untrimmed current (t = 28). To
 model a trimmed part, tie the trim pins to its word: the model then gives
 (100 + t)/128 of the corner's fitted current, which is how the ``trim``
@@ -641,7 +761,7 @@ parameters of the corner, in the model's own units (A, 1/K, 1/K2, 1/V,
     .control
     pre_osdi build/moibias.osdi
     .endc
-    nbias vdd vss c0 c1 c2 c3 c4 c5 c6 c7 t0 t1 t2 t3 t4 t5 iout moibias_tt
+    nbias vdd vss en c0 c1 c2 c3 c4 c5 c6 c7 t0 t1 t2 t3 t4 t5 iout moibias_tt
     .model moibias_tt moibias il0=8.01587e-06 t0=27 v0=1.2 tc1=0.003892603606 tc2=4.850994441e-06 sv=0.01555057055 svt=3.906750744e-05
     .model moibias_slow moibias il0=7.10596e-06 t0=27 v0=1.2 tc1=0.003851062888 tc2=4.490422075e-06 sv=0.01747069726 svt=5.423527502e-05
     .model moibias_fast moibias il0=9.15024e-06 t0=27 v0=1.2 tc1=0.003965505079 tc2=5.513433903e-06 sv=0.01419727356 svt=3.15604458e-05

@@ -743,3 +743,85 @@ it. With the ladder bench's options (400 iterations a step, gmin cut by
 Starting the ``trim`` bench's confirming point from the first point's
 solution was no faster than a fresh start (7.4 s against 4.1 s as the
 second point of one sweep), so every whole-circuit point starts afresh.
+
+Power-down: the r_cp path and the pull-downs
+--------------------------------------------
+
+A switch of 2 um by 0.13 um in series with ``r_cp`` at its ``pgate`` end,
+its well on its source, dropped 7 mV at tt, 1.08 V and moved ``pcas`` and
+every cascode with it (1 mV with 16 um). The switch now sits in the drain
+of the reference's NMOS cascode, where its drop of about 7 mV at slow
+comes out of that device's 0.29 V of V_DS and leaves ``pcas`` where it was.
+With ``enable`` low at fast the reference then draws 0.73 nA, against
+84 nA with the path closed (scratch operating points, 2026-12-22).
+
+The first pull-downs were 0.3 um by 2 um, long to leak little when
+running. Asleep at fast their gates, on ``sleep`` at 1.32 V, tunnelled about
+22 nA together. At 0.15 um by 0.5 um they tunnelled little, but each
+leaked about 4 nA at fast, 85 C while running, because the short devices'
+halo raises the threshold and a 0.5 um device has less of it. On the
+holders' outputs, which source only about 10 nA, that moved the out line
+26 mV above ``vl`` and full code by -0.22 % at fast. The pull-downs are
+now minimum devices (0.13 nA each at fast with the holders' outputs on a
+stack of two), and the out line sits within 1 mV of its place before the
+change (full-circuit operating points at fast, 2026-12-22).
+
+Wake bench: a time step too small while asleep
+----------------------------------------------
+
+The first ``wake`` deck, with a largest step of 0.2 us, stopped with
+'timestep too small' at 0.86 us at tt and slow, before ``enable`` rose, on
+the node between the reference's first mirror unit and its cascode, which
+both stand off while asleep. The whole-circuit ``powerdown`` deck, with
+50 ns, ran, and so does ``wake`` with 50 ns.
+
+Wake-up without a boost
+-----------------------
+
+Once the pulls were in, a wake-up at code 255 had not settled 100 us after
+``enable`` at slow and overshot by 25.6 % (41.3 us and 11.5 % at tt,
+25.4 us and 7.9 % at fast; ``powerdown`` bench, 2026-12-22). The feed
+lifts ``top`` to about 1 V while the lines stand at ``vss`` with their
+sinks off, the ladder gates couple up to 0.8 V with it, and the gate
+buffer's 2 I_M brings ``lgate`` back in about 20 us. The lines rise to
+0.6 to 0.7 V, and each holder brings its line down only as fast as its
+output current of about 10 nA slews the 430 fF Miller capacitor, about
+13 mV/us, while the out sink's gate climbs at 4.5 mV/us.
+
+Wake-up boost: overshoot and ringing
+------------------------------------
+
+A tail boost of ten times in the three line amplifiers and four more
+units in the gate buffer, switched by an ideal control for 28 us, settled
+the wake-up at slow in 16 us, but the output overshot by 52 % (95 % with
+a boost of five times), because the output device shares the out sink's
+gate, which overshoots while the out line's charge is taken away. Holding
+the output cascode off until the lines had slewed removed the overshoot.
+A first timer on an NMOS gate capacitor let the hold go 9 us after
+``enable`` at slow, too early (54 % overshoot), and at fast its gate
+tunnelled so that the timer stood at 1.04 V and the boost switches stayed
+partly on; MIM capacitors of 0.45 and 0.21 pF fixed both (scratch copies,
+2026-12-22).
+
+The review of that plan (Design review, Review of the wake-up boost)
+found the boosted out holder nearly without phase margin at code 1, so
+that a wake-up at code 1 rang after the hold let go, and a DC shift of
+-0.125 % at fast from the hold device and the buffer's boost units. The
+boost is now five times the tail, the hold lets go late in the fade and
+shares the code-0 pull-down through a NAND, and the boost tails are single
+short devices. The wake-up at code 1 settles in 37.8 us at slow with a
+peak of +83 % for about 1 us when the output comes on, and +184 % at fast.
+
+Power-down and wake-up against the trim's figures
+-------------------------------------------------
+
+With ``enable`` high and the timers run, the circuit gives the figures of
+the last CI run before the change (commit 9387883) within 0.04 %:
+``signoff sim`` of ``top``, ``loop``, ``supply``, ``compliance``,
+``saturation``, ``startup``, ``trim``, ``ladder`` and ``model`` on the
+work tree of 2026-12-22 gave full code 7.9801, 5.3818 and 11.373 uA
+(-0.007, -0.009 and -0.039 %), the same quiescent current, code-0
+current, one-hot errors and code-step settling, loop margins of 55.0,
+54.6 and 55.5 deg (54.9, 54.5 and 55.4 before), start-up 9.79 us at slow,
+1.08 V (9.87 us) and the same saturation margins at tt. The power-up
+settling fell from 46.8, 79.0 and 25.5 us to 25.9, 35.7 and 17.8 us.

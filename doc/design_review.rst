@@ -328,8 +328,7 @@ before it was built by one reader who had only the specification and the
 plan, with operating points and transients of the circuit before the
 change and a minimal reading of the trim legs and the power-down pulls on
 a scratch copy, at nominal. Case 27 came from runs made while fixing
-case 22. The trim is built; cases 21 and 26 belong to the power-down,
-which is not built yet and is listed in ``signoff/pending``.
+case 22. The trim and the power-down are built.
 
 .. list-table::
    :header-rows: 1
@@ -347,7 +346,8 @@ which is not built yet and is listed in ``signoff/pending``.
      - high
      - The wake-up gets a short bench of its own (``wake``), from the
        power-down operating point, 55 us after ``enable`` rises.
-     - power-down, not built (``signoff/pending``)
+     - rows ``wake_master`` and ``wake_master_mismatch`` (``wake``, 43
+       runs); the elapsed time of ``.ci/run``
    * - 22
      - Five trim bits of 1/64 reach only 1.235 times the untrimmed
        current, so a part at ff with wcs passives (6.930 uA at 27 C and
@@ -398,8 +398,13 @@ which is not built yet and is listed in ``signoff/pending``.
        supply and leak 117 nA at fast (4.3 nA at tt).
      - low
      - The 10 nA limit stays at tt, the path is opened where that is
-       cheap, and the fast figure is printed.
-     - power-down, not built (``signoff/pending``)
+       cheap, and the fast figure is printed. The switch sits in the
+       NMOS cascode's drain, where its drop of a few mV leaves ``pcas``
+       and every cascode where they were; in ``r_cp`` it moved ``pcas``
+       by 7 mV at 1.08 V (design notes, Power-down: the r_cp path and the
+       pull-downs).
+     - rows ``powerdown_supply`` (tt) and ``powerdown_supply_corners``
+       (printed at every corner)
    * - 27
      - A trim range down to half the current leaves the out holder at
        43.3 degrees of phase margin at fast (feed cut to four units), with
@@ -409,3 +414,105 @@ which is not built yet and is listed in ``signoff/pending``.
        every trim code keeps the rows' function.
      - ``make trim-sweep`` at codes 0 and 63 at every corner (datasheet,
        Trim)
+
+Review of the wake-up boost
+---------------------------
+
+The wake-up boost of the plan's section "Trim and power-down" was reviewed
+before it was built by one reader who had only the specification and the
+plan, with the boost added as the plan then described it to a scratch
+copy of the power-down circuit: two timers, the output cascode held off
+by its own pull-down until the first ran out, then the amplifiers' tails
+boosted ten times fading out on the second. The reader ran the
+``powerdown``, ``loop`` and ``wake`` benches and operating points at the
+three corners, four mismatch seeds at slow and two crossings, and not
+``top``. The circuit as built carries the fixes below, and its figures
+come from the runs named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - With the boost on, the out holder keeps -0.4 deg of phase margin
+       at code 1 at slow and 4.5 deg at fast (33 deg at code 2, the dump
+       holder 34.5 deg at code 255). A wake-up at code 1 rang between 10.7
+       and 43 nA after the hold let go, settling 39.4 us after ``enable``
+       at slow with a peak of +104 %, and +149 % and +180 % at tt and
+       fast; four seeds at slow took 37.9 to 42.2 us.
+     - high
+     - The boost is five times the tail, not ten, and the output is held
+       off until an inverter with a strong PMOS on the first timer trips
+       late in the fade, plus a second timer of 0.1 pF. The cascode
+       amplifier keeps a boost of its own on a third timer after the
+       hold. The wake-up at code 1 gets a row of its own. The short peak
+       when the output comes on at code 1 remains and is printed.
+     - rows ``wake_output`` and ``wake_output_code1`` (``powerdown`` at
+       every corner), and ``wake_code1_peak_pct``
+   * - 2
+     - The boost moved full code at fast, 85 C by -0.125 % and code 1 by
+       -0.10 %: the hold device's leakage on the output cascode's gate
+       0.07 %, the gate buffer's boost units 0.035 %, the timers 0.016 %.
+     - medium
+     - The hold takes the code-0 pull-down through a NAND with the zero
+       detect and ``enable``, so no second device sits on that gate; the
+       boost tails are single short devices (0.28 um by 1 um, and 4 um
+       by 0.5 um for the buffer) with little gate on ``pgate``; the
+       holders' power-down pull-downs are stacks of two minimum devices.
+     - every DC figure against the last CI run before the change
+       (design notes, Power-down and wake-up against the trim's figures)
+   * - 3
+     - A code step from 0 to 255 made 20 us after ``enable``, as the hold
+       lets go at slow, overshoots by 108.6 % (11.23 uA against 5.38 uA);
+       at 25 us by 25.5 %, and after the timers by 0.46 %.
+     - medium
+     - The datasheet asks for the code and trim to be set before
+       ``enable`` rises, or the wake-up to be waited out.
+     - datasheet, Power-down and wake-up
+   * - 4
+     - The hold inverter on the slow timer node, 0.3 um by 0.13 um, drew
+       up to 14.5 uA of shoot-through at fast, so the wake-up's supply
+       peak reached 46.9 uA at fast.
+     - low
+     - The inverters on timer nodes are 4 um long. The wake-up's supply
+       peak is printed.
+     - ``wake_supply_peak_ua`` of ``powerdown`` at every corner
+   * - 5
+     - Asleep, the second timer is held at ``vss``, so the boost switches
+       are on and the boost tails leak: 2.14 to 2.24 nA at tt and 52.19 to
+       54.96 nA at fast.
+     - low
+     - Left as it is: the tails sit on ``pgate`` at ``vdd`` and carry only
+       leakage, within the 10 nA row at tt.
+     - row ``powerdown_supply``
+   * - 6
+     - The switched-off boost took the gate buffer's margin at fast from
+       55.5 to 56.2 deg down to 52.9 to 53.7 deg, and the out holder's at
+       code 1 from 63.4 to 62.3 deg.
+     - low
+     - The buffer's boost is one short device behind one switch instead
+       of four units with cascodes.
+     - row ``stability`` (``loop`` at every corner)
+
+The reader also found that the ``loop`` bench at fast stopped at its own
+check that the lines sit within 40 mV of ``vl``, with the lines 46 mV off.
+That copy held the first power-down pull-downs, 0.15 um by 0.5 um devices
+that leak about 4 nA each at fast, 85 C into the holders' outputs (design
+notes, Power-down: the r_cp path and the pull-downs); with the stacked
+minimum devices the lines sit within 1 mV of where they were, and
+``loop`` at fast gives 55.5 deg.
+
+Found sound in the same review: the supply ramp settles within 37.2 us at
+slow, 26.7 us at tt and 18.6 us at fast; the crossings of ss with bcs
+passives at -40 C and ff at 85 C, both at 1.08 V, settle at code 255 in
+20.2 and 13.4 us; four seeds at slow settle in 29.6 to 33.3 us with the
+hold falling within about 10 % of nominal; a 0.3 us low pulse on
+``enable`` resets both timers and the output returns within 29.9 us; in an
+operating point at fast, 85 C the timers stand within 1 mV of ``vdd``;
+the master current reaches 95 % within 3.53 us in 40 seeds at slow.
+

@@ -165,7 +165,7 @@ proc plots::compliance {run label work png osdi} {
     write [file join $work model_compliance.sp] "moibias model: full code against output voltage
 .include $header
 vdd vdd 0 {vdd}
-ndut vdd 0 c c c c c c c c 0 0 c c c 0 iout moibias_fitted
+ndut vdd 0 c c c c c c c c c 0 0 c c c 0 iout moibias_fitted
 $card
 vcode c 0 {vdd}
 vout iout 0 0
@@ -298,6 +298,35 @@ unset multiplot
 "
 }
 
+# 7: the whole circuit's output after enable rises with the supply up
+proc plots::wake {run label work png} {
+    set plot_lines {}
+    foreach corner $::plots::corners {
+        set folder [folder $run powerdown $corner]
+        set edge [lindex [measure::column [measure::read_table [file join $folder powerdown_wake.dat]] edge] 0]
+        set table [measure::read_table [file join $folder powerdown.dat]]
+        set times {}
+        set currents {}
+        foreach t [measure::column $table time] i [measure::column $table output_current] {
+            set after [expr {($t - $edge) * 1e6}]
+            if {$after >= -2.0 && $after <= 60.0} {
+                lappend times $after
+                lappend currents [expr {$i * 1e6}]
+            }
+        }
+        data [file join $work wake_$corner.dat] [list $times $currents]
+        set colour [dict get $::plots::colours $corner]
+        lappend plot_lines "'$work/wake_$corner.dat' using 1:2 with lines lc rgb '$colour' title '$corner'"
+    }
+    gnuplot "[header $png "Whole circuit at code 255: output after enable rises with the supply up\\n$label"]
+set xlabel 'time after enable rises (us)'
+set ylabel 'output current (uA)'
+set xrange \[-2:60\]
+set key bottom right
+plot [join $plot_lines ", "]
+"
+}
+
 proc plots::main {arguments} {
     if {[llength $arguments] != 4 && [llength $arguments] != 5} {
         error "usage: tclsh doc/plots.tcl RUN_FOLDER LABEL TRIM_FOLDER TRIM_LABEL \[OUTPUT_FOLDER\]"
@@ -317,7 +346,8 @@ proc plots::main {arguments} {
     master_current $run $label $work [file join $output master_current.png]
     settling $run $label $work [file join $output settling.png]
     trim_current $trim_run $trim_label $work [file join $output trim_current.png]
-    foreach png {code_current ratio_seeds compliance master_current settling trim_current} {
+    wake $run $label $work [file join $output wake_output.png]
+    foreach png {code_current ratio_seeds compliance master_current settling trim_current wake_output} {
         set path [file join $output $png.png]
         set size [file size $path]
         if {$size > 200000} {

@@ -1,14 +1,15 @@
 // moibias: behavioural model of the programmable bias current generator.
 //
 // The output sinks code / 256 of the ladder's input current I_L into iout,
-// and the trim word t scales I_L in steps of 1/128 about t = 28, so the model
-// is four equations:
+// and the trim word t scales I_L in steps of 1/128 about t = 28; enable gates
+// the whole output, so the model is five equations:
 //
 //   I_L(T, vdd) = il0 * (1 + tc1 dT + tc2 dT^2) * (1 + (sv + svt dT) dV)
 //                 with dT = T - t0 and dV = vdd - v0
 //   code        = sum over i of 2^i * b_i, b_i = 0.5 (1 + tanh((V(code_i) - vdd/2) / vlogic))
 //   t           = the same sum over the six trim pins
-//   I(iout)     = I_L * (100 + t) / 128 * code / 256 * tanh(V(iout) / vknee)
+//   b_enable    = the same threshold on the enable pin
+//   I(iout)     = I_L * (100 + t) / 128 * code / 256 * b_enable * tanh(V(iout) / vknee)
 //
 // il0 to svt are fitted at each process corner from runs of the reference and
 // the feed over temperature and supply at t = 28 (benches/model.tcl). The
@@ -22,12 +23,13 @@
 `include "disciplines.vams"
 `include "constants.vams"
 
-module moibias(vdd, vss, code0, code1, code2, code3, code4, code5, code6, code7,
+module moibias(vdd, vss, enable, code0, code1, code2, code3, code4, code5, code6, code7,
                trim0, trim1, trim2, trim3, trim4, trim5, iout);
     inout vdd, vss, iout;
+    input enable;
     input code0, code1, code2, code3, code4, code5, code6, code7;
     input trim0, trim1, trim2, trim3, trim4, trim5;
-    electrical vdd, vss, code0, code1, code2, code3, code4, code5, code6, code7;
+    electrical vdd, vss, enable, code0, code1, code2, code3, code4, code5, code6, code7;
     electrical trim0, trim1, trim2, trim3, trim4, trim5, iout;
 
     parameter real il0 = 8.0e-6 from (0:inf);     // A: I_L at t0 and v0
@@ -40,7 +42,7 @@ module moibias(vdd, vss, code0, code1, code2, code3, code4, code5, code6, code7,
     parameter real vknee = 0.05 from (0:inf);      // V: output knee above vss
     parameter real vlogic = 0.02 from (0:inf);     // V: width of the pins' threshold at vdd/2
 
-    real supply, dt, dv, il, half, code, trim;
+    real supply, dt, dv, il, half, code, trim, on;
 
     analog begin
         supply = V(vdd, vss);
@@ -65,6 +67,8 @@ module moibias(vdd, vss, code0, code1, code2, code3, code4, code5, code6, code7,
              + 16.0 * 0.5 * (1.0 + tanh((V(trim4, vss) - half) / vlogic))
              + 32.0 * 0.5 * (1.0 + tanh((V(trim5, vss) - half) / vlogic));
 
-        I(iout, vss) <+ il * (100.0 + trim) / 128.0 * code / 256.0 * tanh(V(iout, vss) / vknee);
+        on = 0.5 * (1.0 + tanh((V(enable, vss) - half) / vlogic));
+
+        I(iout, vss) <+ il * (100.0 + trim) / 128.0 * code / 256.0 * on * tanh(V(iout, vss) / vknee);
     end
 endmodule

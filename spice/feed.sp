@@ -1,4 +1,4 @@
-.subckt gate_buffer vdd vss pgate pcas inp inn out
+.subckt gate_buffer vdd vss sleep wake_b pgate pcas inp inn out
 
 * tail, 2 i_m
 * The tail sets the slew of lgate. The ladder gates couple to top through
@@ -13,6 +13,10 @@ xtailc2 tail pcas t2 vdd sg13_lv_pmos w=8u l=0.5u
 xtailc3 tail pcas t3 vdd sg13_lv_pmos w=8u l=0.5u
 xtailc4 tail pcas t4 vdd sg13_lv_pmos w=8u l=0.5u
 
+* wake-up boost, about 2 i_m more while wake_b is low
+xboost_switch boost wake_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xboost tail pgate boost vdd sg13_lv_pmos w=4u l=0.5u     ; short, little gate on pgate
+
 * input pair, unity gain
 xina mirror inp tail tail sg13_lv_pmos w=16u l=4u     ; 64 um2 each for low offset
 xinb out inn tail tail sg13_lv_pmos w=16u l=4u
@@ -22,6 +26,9 @@ xinb out inn tail tail sg13_lv_pmos w=16u l=4u
 * weak inversion, and long to hold the systematic offset to about 3 mV.
 xla mirror mirror vss vss sg13_lv_nmos w=32u l=16u
 xlb out mirror vss vss sg13_lv_nmos w=32u l=16u
+
+* asleep, the ladder gates go to vss with top and the lines
+xoff_out out sleep vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * wire load estimates
 cw_tail tail vss 3f
@@ -40,7 +47,7 @@ xpass gate inverse pcas vdd sg13_lv_pmos w=0.3u l=4u
 xlift gate bit vdd vdd sg13_lv_pmos w=0.3u l=4u
 .ends trim_switch
 
-.subckt feed_string vdd vss pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top tap vl
+.subckt feed_string vdd vss sleep pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top tap vl
 
 * ladder feed: i_l = (6.25 + t/16) i_m/2, 4 i_m at the untrimmed t = 28
 * base, six units and a quarter
@@ -141,6 +148,10 @@ xr14 s13 s14 vss rppd w=1u l=38.46u b=0
 xr15 s14 s15 vss rppd w=1u l=38.46u b=0
 xr16 s15 vss vss rppd w=1u l=38.46u b=0
 
+* Asleep, nothing feeds top, and the ladder would leave it near a threshold
+* above the lines.
+xoff_top top sleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+
 * wire load estimates
 cw_tap tap vss 3f
 cw_pcas pcas vss 5f
@@ -154,7 +165,7 @@ cw_gate0 gate0 vss 2f
 
 * The buffer's inverting input is a port of its own so that the loop bench
 * can break the loop at its output.
-.subckt feed vdd vss pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top lgate vl
-xstring vdd vss pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top tap vl feed_string
-xbuffer vdd vss pgate pcas tap lgate lgate gate_buffer
+.subckt feed vdd vss sleep wake_b pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top lgate vl
+xstring vdd vss sleep pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top tap vl feed_string
+xbuffer vdd vss sleep wake_b pgate pcas tap lgate lgate gate_buffer
 .ends feed

@@ -1,7 +1,11 @@
-.subckt line_amp vdd vss pgate inp inn out
+.subckt line_amp vdd vss pgate wake_b inp inn out
 
 * input pair
 xtail tail pgate vdd vdd sg13_lv_pmos w=0.45u l=8u      ; 37 nA at tt, low g_m for the miller loop
+
+* wake-up boost, five times the tail while wake_b is low
+xboost_switch boost wake_b vdd vdd sg13_lv_pmos w=1u l=0.13u
+xboost tail pgate boost vdd sg13_lv_pmos w=0.28u l=1u    ; short, little gate on pgate
 xina da inp tail vdd sg13_lv_pmos w=2u l=4u             ; low offset
 xinb db inn tail vdd sg13_lv_pmos w=2u l=4u
 xda da da vss vss sg13_lv_nmos w=2u l=8u ng=4           ; four units, outputs run at a quarter
@@ -57,7 +61,10 @@ x8 n7 gate source vss sg13_lv_nmos w=2u l=0.13u
 xcomp gate vss cap_cmim w=8u l=8u                       ; 100 fF, dominant pole
 .ends cascode
 
-.subckt zero_detect vdd vss code0 code1 code2 code3 code4 code5 code6 code7 zero nonzero
+* Asleep, zero and nonzero are both high, so both keep switches bridge the
+* out line to the dump line. cascode_off also holds the output off while
+* hold_b is low in a wake-up.
+.subckt zero_detect vdd vss enable hold_b code0 code1 code2 code3 code4 code5 code6 code7 zero nonzero cascode_off
 
 * low and high nibbles
 xpl1 pl1 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -77,28 +84,38 @@ xnh5 high_zero code5 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xnh6 high_zero code6 vss vss sg13_lv_nmos w=0.3u l=0.13u
 xnh7 high_zero code7 vss vss sg13_lv_nmos w=0.3u l=0.13u
 
-* combine
+* combine, each with enable
 xpa nonzero low_zero vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xpb nonzero high_zero vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpe nonzero enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xna nonzero low_zero na vss sg13_lv_nmos w=0.3u l=0.13u
-xnb na high_zero vss vss sg13_lv_nmos w=0.3u l=0.13u
+xnb na high_zero nb vss sg13_lv_nmos w=0.3u l=0.13u
+xne nb enable vss vss sg13_lv_nmos w=0.3u l=0.13u
 xpi zero nonzero vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xni zero nonzero vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpz zero enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xni zero nonzero nz vss sg13_lv_nmos w=0.3u l=0.13u
+xnz nz enable vss vss sg13_lv_nmos w=0.3u l=0.13u
+xpc cascode_off nonzero vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpch cascode_off hold_b vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xpce cascode_off enable vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnc cascode_off nonzero nc1 vss sg13_lv_nmos w=0.3u l=0.13u
+xnch nc1 hold_b nc2 vss sg13_lv_nmos w=0.3u l=0.13u
+xnce nc2 enable vss vss sg13_lv_nmos w=0.3u l=0.13u
 .ends zero_detect
 
-.subckt output_mirror vdd vss pgate vl out_line dump_line code0 code1 code2 code3 code4 code5 code6 code7 iout
+.subckt output_mirror vdd vss enable sleep wake_b hold_b cascode_wake_b pgate vl out_line dump_line code0 code1 code2 code3 code4 code5 code6 code7 iout
 
 * line holders
-xamp_out vdd vss pgate out_line vl gate_out line_amp
+xamp_out vdd vss pgate wake_b out_line vl gate_out line_amp
 xsink_out out_line gate_out vss line_sink
-xamp_dump vdd vss pgate dump_line vl gate_dump line_amp
+xamp_dump vdd vss pgate wake_b dump_line vl gate_dump line_amp
 xsink_dump dump_line gate_dump vss line_sink
 
 * Output device and regulated cascode. The cascode amplifier compares the
 * drain with out_line rather than with vl, so the holder's own offset does
 * not reach the output current.
 xdevice drain gate_out vss sink_stack
-xamp_casc vdd vss pgate out_line drain gate_casc line_amp
+xamp_casc vdd vss pgate cascode_wake_b out_line drain gate_casc line_amp
 xcas iout gate_casc drain vss cascode
 
 * code 0
@@ -106,11 +123,25 @@ xcas iout gate_casc drain vss cascode
 * off there. A keep current near one step then holds the out holder near its
 * code-1 state. It is steered to the dump line at every other code, so that
 * its off switch sees no drain voltage and leaks nothing into the out line.
-xzero vdd vss code0 code1 code2 code3 code4 code5 code6 code7 zero nonzero zero_detect
-xoff gate_casc zero vss vss sg13_lv_nmos w=0.3u l=0.13u
+xzero vdd vss enable hold_b code0 code1 code2 code3 code4 code5 code6 code7 zero nonzero cascode_off zero_detect
+xoff gate_casc cascode_off vss vss sg13_lv_nmos w=0.3u l=0.13u
 xkeep keep pgate vdd vdd sg13_lv_pmos w=0.3u l=8u        ; about 25 nA at tt, near one step
 xkeep_out out_line zero keep vss sg13_lv_nmos w=0.3u l=0.13u
 xkeep_dump dump_line nonzero keep vss sg13_lv_nmos w=0.3u l=0.13u
+
+* power-down
+* Asleep, the sinks and the output device are off and the lines go to vss:
+* the dump line through its pull-down, the out line through the keep switches'
+* bridge. A pull-down on the out line itself would leak into it when running
+* (0.21 nA at fast, code 1); the dump line's carries the dump current.
+* The holders' outputs source only about 10 nA, and a leak of 1 nA there
+* moves a line by some 10 mV at fast, 85 C, so their pull-downs are stacks of
+* two minimum devices, whose halo leaks least.
+xoff_gate_out gate_out sleep off_out vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_gate_out_stack off_out sleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_gate_dump gate_dump sleep off_dump vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_gate_dump_stack off_dump sleep vss vss sg13_lv_nmos w=0.15u l=0.13u
+xoff_dump dump_line sleep vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * wire load estimates
 cw_gate_out gate_out vss 10f
@@ -119,4 +150,5 @@ cw_drain drain vss 5f
 cw_gate_casc gate_casc vss 3f
 cw_zero zero vss 3f
 cw_nonzero nonzero vss 3f
+cw_cascode_off cascode_off vss 3f
 .ends output_mirror

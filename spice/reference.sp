@@ -1,4 +1,4 @@
-.subckt reference vdd vss pgate pcas ngate ncas
+.subckt reference vdd vss enable pgate pcas ngate ncas
 
 * pmos mirror, two units a side
 * Every unit on pgate, here and in the feed, is the same 4 um by 2 um device.
@@ -25,7 +25,11 @@ xnc1 ngate ncas n1 vss sg13_lv_nmos w=16u l=1u
 xm1 n1 ngate vss vss sg13_lv_nmos w=3u l=3u       ; moderate inversion, 9 um2 for the i_m spread
 
 * nmos output side
-xnc2 pcas ncas n2 vss sg13_lv_nmos w=128u l=1u ng=8 ; 8 x xnc1
+* asleep, pgate sits on vdd and r_cp holds pcas there, so xnc2 and m2 would
+* see the whole supply (84 nA at fast). the switch opens that path in xnc2's
+* drain, where its drop leaves pcas, and every cascode, where they were.
+xswitch pcas enable nd vss sg13_lv_nmos w=4u l=0.13u  ; 7 mV of xnc2's 0.29 v of v_ds at slow
+xnc2 nd ncas n2 vss sg13_lv_nmos w=128u l=1u ng=8   ; 8 x xnc1
 xm2a n2 ngate s2 vss sg13_lv_nmos w=3u l=3u       ; m2, 8 x m1 as separate draws
 xm2b n2 ngate s2 vss sg13_lv_nmos w=3u l=3u
 xm2c n2 ngate s2 vss sg13_lv_nmos w=3u l=3u
@@ -38,6 +42,7 @@ xrs s2 vss vss rppd w=1u l=181u b=0               ; r_s 46.8k, sets i_m = 2.0 uA
 
 * wire load estimates
 cw_n2 n2 vss 3f
+cw_nd nd vss 2f
 cw_s2 s2 vss 3f
 cw_ncas ncas vss 5f
 .ends

@@ -491,3 +491,21 @@ test offset-ragged {fewer references than values} -body {
 test offset-empty {no codes} -body {
     measure::largest_offset {} {} {}
 } -returnCodes error -match glob -result "*0 codes*"
+
+# largest magnitude
+
+test magnitude-negative-first {the larger leak counts when it flows out and comes first} -body {
+    near [measure::largest_magnitude {-3e-9 2e-9}] 3e-9 1e-9
+} -result 1
+
+test magnitude-positive-second {the larger leak counts when it comes second} -body {
+    near [measure::largest_magnitude {2e-9 3e-9}] 3e-9 1e-9
+} -result 1
+
+test magnitude-empty {no values fail} -body {
+    measure::largest_magnitude {}
+} -returnCodes error -result "no values"
+
+test magnitude-garbled {a value that is not a number fails} -body {
+    measure::largest_magnitude {1e-9 nan}
+} -returnCodes error -match glob -result "*not a number"

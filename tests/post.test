@@ -529,3 +529,170 @@ test saturation-codes {a record of other codes is an error} -body {
 test saturation-missing {no record is an error} -body {
     post saturation [file join $cases startup_good]
 } -returnCodes error -match glob -result "*no data file*saturation.dat*"
+
+# powerdown, on records written here: the asleep points, the wake-up after
+# enable rises at 2 us, and the supply ramp with enable low
+
+proc write_powerdown {folder args} {
+    set options [dict merge {codes {255 0} final 8e-6 overshoot 0 drift 0 ramp 1} $args]
+    file mkdir $folder
+    set channel [open [file join $folder powerdown_asleep.dat] w]
+    puts $channel "code supply_current output_current"
+    foreach code [dict get $options codes] supply {4e-9 -6e-9} output {1e-11 2e-11} {
+        puts $channel "$code $supply $output"
+    }
+    close $channel
+    set channel [open [file join $folder powerdown_wake.dat] w]
+    puts $channel "edge start stop\n2e-6 92e-6 102e-6"
+    close $channel
+
+    # a rise of 4 us, or a ramp to 10 % above final at 5 us after the edge
+    # and a decay of 4 us back; drift moves the last 20 us. Code 1 rises with
+    # 2 us to 30 nA.
+    foreach record {powerdown.dat powerdown_code1.dat} final [list [dict get $options final] 30e-9] \
+            tau {4.0 2.0} peak {20e-6 16e-6} {
+        set channel [open [file join $folder $record] w]
+        puts $channel " time supply_current output_current"
+        for {set step 0} {$step <= 1020} {incr step} {
+            set time [expr {$step * 0.1}]
+            set x [expr {$time - 2.0}]
+            if {$x <= 0} {
+                set value 1e-11
+            } elseif {[dict get $options overshoot]} {
+                set value [expr {$x < 5.0 ? $final * 1.1 * $x / 5.0 : $final * (1.0 + 0.1 * exp(-($x - 5.0) / $tau))}]
+            } else {
+                set value [expr {$final * (1.0 - exp(-$x / $tau))}]
+            }
+            if {$time > 82.0} {
+                set value [expr {$value * (1.0 + [dict get $options drift] * ($time - 82.0) / 20.0)}]
+            }
+            set supply [expr {$x <= 0 ? 4e-9 : ($step == 100 ? $peak : 14e-6)}]
+            puts $channel "${time}e-6 $supply $value"
+        }
+        close $channel
+    }
+
+    if {[dict get $options ramp]} {
+        set channel [open [file join $folder powerdown_ramp_window.dat] w]
+        puts $channel "start stop\n30e-6 40e-6"
+        close $channel
+        set channel [open [file join $folder powerdown_ramp.dat] w]
+        puts $channel " time supply_current output_current"
+        for {set step 0} {$step <= 40} {incr step} {
+            puts $channel "${step}e-6 5e-9 1.5e-11"
+        }
+        close $channel
+    }
+}
+
+test powerdown-good {asleep currents, wake-up settling and supply ramp} -setup {
+    set folder [makeDirectory powerdown_good]
+    write_powerdown $folder
+} -body {
+    set result [figures [post powerdown $folder]]
+    list [near [dict get $result asleep_supply_na] 6.0] [near [dict get $result asleep_output_na] 0.02] \
+        [near [dict get $result wake_full_code_ua] 8.0 1e-6] \
+        [near [dict get $result wake_settle_us] [expr {4 * log(200)}] 2e-3] \
+        [near [dict get $result wake_peak_pct] 0.0] [near [dict get $result wake_supply_peak_ua] 20.0] \
+        [near [dict get $result ramp_supply_na] 5.0] [near [dict get $result ramp_output_na] 0.015] \
+        [near [dict get $result wake_code1_na] 30.0 1e-6] \
+        [near [dict get $result wake_code1_settle_us] [expr {2 * log(200)}] 2e-3] \
+        [near [dict get $result wake_code1_supply_peak_ua] 16.0]
+} -cleanup {
+    removeDirectory powerdown_good
+} -result {1 1 1 1 1 1 1 1 1 1 1}
+
+test powerdown-overshoot {overshoot and the settling after it} -setup {
+    set folder [makeDirectory powerdown_overshoot]
+    write_powerdown $folder overshoot 1
+} -body {
+    set result [figures [post powerdown $folder]]
+    list [near [dict get $result wake_peak_pct] 10.0 1e-3] \
+        [near [dict get $result wake_settle_us] [expr {5 + 4 * log(20)}] 2e-3] \
+        [near [dict get $result wake_code1_peak_pct] 10.0 1e-3] \
+        [near [dict get $result wake_code1_settle_us] [expr {5 + 2 * log(20)}] 2e-3]
+} -cleanup {
+    removeDirectory powerdown_overshoot
+} -result {1 1 1 1}
+
+test powerdown-drift {an output still moving at the end reads as the record's length} -setup {
+    set folder [makeDirectory powerdown_drift]
+    write_powerdown $folder drift 0.004
+} -body {
+    set text [post powerdown $folder]
+    list [near [dict get [figures $text] wake_settle_us] 100.0] [string match "*note: the output of powerdown.dat still moved*" $text]
+} -cleanup {
+    removeDirectory powerdown_drift
+} -result {1 1}
+
+test powerdown-dead {no output after enable is an error} -setup {
+    set folder [makeDirectory powerdown_dead]
+    write_powerdown $folder final 1e-9
+} -body {
+    post powerdown $folder
+} -cleanup {
+    removeDirectory powerdown_dead
+} -returnCodes error -match glob -result "*not running*"
+
+test powerdown-codes {asleep points at other codes are an error} -setup {
+    set folder [makeDirectory powerdown_codes]
+    write_powerdown $folder codes {255 1}
+} -body {
+    post powerdown $folder
+} -cleanup {
+    removeDirectory powerdown_codes
+} -returnCodes error -match glob -result "*expected 255 and 0*"
+
+test powerdown-no-ramp {a run without the supply ramp's record} -setup {
+    set folder [makeDirectory powerdown_no_ramp]
+    write_powerdown $folder ramp 0
+} -body {
+    post powerdown $folder
+} -cleanup {
+    removeDirectory powerdown_no_ramp
+} -returnCodes error -match glob -result "*no data file*powerdown_ramp_window.dat*"
+
+# wake, on records written here: the running point, then the master rising
+# with 0.5 us and the feed with 1 us after enable rises at 1 us
+
+proc write_wake {folder {feed 8e-6}} {
+    file mkdir $folder
+    set channel [open [file join $folder wake_final.dat] w]
+    puts $channel "master_voltage feed_current\n0.1 $feed"
+    close $channel
+    set channel [open [file join $folder wake_edge.dat] w]
+    puts $channel "edge stop\n1e-6 56e-6"
+    close $channel
+    set channel [open [file join $folder wake.dat] w]
+    puts $channel " time master_voltage feed_current"
+    for {set step 0} {$step <= 5600} {incr step} {
+        set time [expr {$step * 0.01}]
+        set x [expr {max(0.0, $time - 1.0)}]
+        puts $channel "${time}e-6 [expr {0.1 * (1.0 - exp(-$x / 0.5))}] [expr {$feed * (1.0 - exp(-$x))}]"
+    }
+    close $channel
+}
+
+test wake-good {master and feed within 95 % after enable} -setup {
+    set folder [makeDirectory wake_good]
+    write_wake $folder
+} -body {
+    set result [figures [post wake $folder]]
+    list [near [dict get $result master_settle_us] [expr {0.5 * log(20)}] 1e-2] \
+        [near [dict get $result feed_settle_us] [expr {log(20)}] 1e-2] [near [dict get $result feed_ua] 8.0]
+} -cleanup {
+    removeDirectory wake_good
+} -result {1 1 1}
+
+test wake-dead {a running point without feed current is an error} -setup {
+    set folder [makeDirectory wake_dead]
+    write_wake $folder 1e-9
+} -body {
+    post wake $folder
+} -cleanup {
+    removeDirectory wake_dead
+} -returnCodes error -match glob -result "*not running*"
+
+test wake-missing {no record} -body {
+    post wake [file join $cases absent]
+} -returnCodes error -match glob -result "*no data file*"

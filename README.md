@@ -1,17 +1,17 @@
 # moibias
 
-moibias is a programmable bias current generator for analog blocks on IHP SG13G2. A self-biased beta-multiplier sets a master current of 2 uA, a cascoded PMOS mirror feeds four times that into a MOS R-2R current splitter, and eight static code pins steer its binary branches to the output line or to a dump line. A regulated NMOS mirror sinks the summed current at `iout`: about 31.25 nA a step, 7.97 uA at code 255. Six static trim pins scale the feed in steps of 1/128 (0.78 %) from 0.781 to 1.273 times its untrimmed current, which trim code 28 gives, so a part can be trimmed to 8.00 uA at full code at test. It runs from 1.08 to 1.32 V on sg13_lv devices over -40 to 85 C.
+moibias is a programmable bias current generator for analog blocks on IHP SG13G2. A self-biased beta-multiplier sets a master current of 2 uA, a cascoded PMOS mirror feeds four times that into a MOS R-2R current splitter, and eight static code pins steer its binary branches to the output line or to a dump line. A regulated NMOS mirror sinks the summed current at `iout`: about 31.25 nA a step, 7.97 uA at code 255. Six static trim pins scale the feed in steps of 1/128 (0.78 %) from 0.781 to 1.273 times its untrimmed current, which trim code 28 gives, so a part can be trimmed to 8.00 uA at full code at test. With `enable` low it draws about 2 nA at typical, and when `enable` rises it is back within 0.5 % in about 30 us. It runs from 1.08 to 1.32 V on sg13_lv devices over -40 to 85 C.
 
 ```
-                                        trim0..trim5
-                                              v
+enable                                  trim0..trim5
+  v                                           v
 startup --kick--> reference --pgate, pcas--> feed --top (8 uA)--> ladder --out_line---> output_mirror --> iout (sink)
                                               |  lgate (buffered), vl  ^     --dump_line-->    ^  ^
                                               +------------------------+-----------------------+  |
                                                      code0..code7 -----+--------------------------+
 ```
 
-The feed's rppd string carries I_M/2 and sets `lgate` and `vl`, and a unity-gain buffer drives the 25 ladder gates from it. The feed's base of 6.25 mirror units and six binary trim legs of 2 to 1/16 unit carry I_L = (6.25 + t/16) I_M/2 into the ladder; each leg is switched at its cascode's gate, so no switch stands in the path of I_L. Two identical holders keep both lines at `vl`. At code 0 an all-zero detect of the code pins turns the output path off.
+The feed's rppd string carries I_M/2 and sets `lgate` and `vl`, and a unity-gain buffer drives the 25 ladder gates from it. The feed's base of 6.25 mirror units and six binary trim legs of 2 to 1/16 unit carry I_L = (6.25 + t/16) I_M/2 into the ladder; each leg is switched at its cascode's gate, so no switch stands in the path of I_L. Two identical holders keep both lines at `vl`. At code 0 an all-zero detect of the code pins turns the output path off. The start-up block owns the power state: with `enable` low it pulls every bias node to a rail, and after a supply ramp or a rising `enable` three small timers boost the holders and the gate buffer and hold the output off until the lines have slewed.
 
 ## Results
 
@@ -57,7 +57,7 @@ The ladder with its code switches is the drawn core: 25 units of 40 um by 8 um, 
     make          # the whole circuit at typical: output current at every code, transistors beside the model
     make check    # what CI runs: tool checks, unit tests, signoff run on every configuration, open items
 
-`make layout` draws the ladder in batch Magic into build/layout/ladder.gds, and `make picture` renders it to doc/ladder_layout.png. `make model` compiles the Verilog-A model model/moibias.va with OpenVAF into build/moibias.osdi, which signoff loads into every simulation. `make plots RUN="..." TRIM_RUN="..."` draws the datasheet's curves with gnuplot from the records of a signoff run (build/signoff/moibias by default) and of `make trim-sweep` (build/trim-sweep), naming the runs in the plots. `make yield` (the ratio rows at 300 seeds), `make linearity` (the model bench over temperature and supply at every corner) and `make trim-sweep` (the whole circuit at full code over the 64 trim codes, and the `top` and `loop` benches at trim codes 0 and 63, at every corner) are the long sweeps, too long for CI. CI runs `signoff run` on both configurations: signoff/moibias.toml holds every row of the specification and the project's own rows for code 0, settling and the trim, with the ladder extracted from its layout, and signoff/ladder.toml checks the drawn ladder alone (DRC, LVS, extraction and its nominal ratio at the three corners).
+`make layout` draws the ladder in batch Magic into build/layout/ladder.gds, and `make picture` renders it to doc/ladder_layout.png. `make model` compiles the Verilog-A model model/moibias.va with OpenVAF into build/moibias.osdi, which signoff loads into every simulation. `make plots RUN="..." TRIM_RUN="..."` draws the datasheet's curves with gnuplot from the records of a signoff run (build/signoff/moibias by default) and of `make trim-sweep` (build/trim-sweep), naming the runs in the plots. `make yield` (the ratio rows at 300 seeds), `make linearity` (the model bench over temperature and supply at every corner) and `make trim-sweep` (the whole circuit at full code over the 64 trim codes, and the `top` and `loop` benches at trim codes 0 and 63, at every corner) are the long sweeps, too long for CI. CI runs `signoff run` on both configurations: signoff/moibias.toml holds every row of the specification and the project's own rows for code 0, settling, the trim, the power-down and the wake-up, with the ladder extracted from its layout, and signoff/ladder.toml checks the drawn ladder alone (DRC, LVS, extraction and its nominal ratio at the three corners).
 
 For design work, `make corners` runs every bench at the three corners one at a time, `make crossings` runs the shortest bench of each block at the six crossings of process, temperature and passives in benches/crossings.toml, and the `trim` bench with 40 seeds at the two crossings of process and passives at 27 C and 1.2 V (results in doc/crossings.rst), and `make ladder-transient` reads the ratio row's first 20 seeds at slow, -40 C from a transient, to compare with the operating points of the `ladder` bench.
 
@@ -67,6 +67,7 @@ For design work, `make corners` runs every bench at the three corners one at a t
 | --- | --- | --- |
 | vdd | supply | 1.08 to 1.32 V |
 | vss | supply | ground |
+| enable | input | static CMOS level; high runs, low powers the whole IP down |
 | code0 .. code7 | input | static CMOS code, code7 the most significant bit (4 uA) |
 | trim0 .. trim5 | input | static CMOS trim code t, trim5 the most significant bit; I_L scales by (100 + t)/128, and t = 28 (011100) is the untrimmed state |
 | iout | output | sinks code x I_LSB, from 0.3 V to vdd |
@@ -84,7 +85,7 @@ moibias needs `signoff` (the sign-off command, installed on the machine), ngspic
 | spice/ | one block a file: reference, startup, feed, ladder, output_mirror, and the top level moibias |
 | layout/ | the Magic script that draws the ladder, and the script that renders its picture |
 | model/ | the Verilog-A model of the whole generator |
-| benches/ | ngspice testbenches; `model.tcl`, the model bench (block runs, fit, model and transistors at all 256 codes, and the trim weights); `trim.tcl`, the trim bench (the trim code's steps from the reference and feed, and the trim of the whole circuit at 27 C and 1.2 V); `trim_sweep.sp` and `trim_sweep.toml`, the decks of `make trim-sweep`; `measure.tcl` and `post.tcl`, which turn records into figures; `table.tcl`, the table of `make` |
+| benches/ | ngspice testbenches; `model.tcl`, the model bench (block runs, fit, model and transistors at all 256 codes, and the trim weights); `trim.tcl`, the trim bench (the trim code's steps from the reference and feed, and the trim of the whole circuit at 27 C and 1.2 V); `trim_sweep.sp` and `trim_sweep.toml`, the decks of `make trim-sweep`; `powerdown.sp` and `wake.sp`, the power-down and wake-up; `measure.tcl` and `post.tcl`, which turn records into figures; `table.tcl`, the table of `make` |
 | signoff/ | the sign-off configurations (the whole circuit, and the drawn ladder alone), their copies of the locked limits, and the list of open items |
 | tests/ | unit tests of the measurement code, with their inputs in tests/cases/, and planted faults in tests/faults/ |
 | doc/ | design review, design notes, crossings, datasheet with its curves and the layout picture, `plots.tcl`, which draws the curves, and attempts/, the records of the attempts on the rows out of reach |
