@@ -538,14 +538,14 @@ the reference, which is back within 95 % in 3.0 us at slow (3.23 us in 40
 mismatch seeds at slow).
 
 The wake-up is timed by three small timers in the start-up block, each a
-MIM capacitor charged from ``pgate``, so that none counts before the
-reference runs. The first boosts the three line amplifiers' tails five
-times and the gate buffer's tail by about 2 I_M, and fades the boost out
-as it charges. The output cascode is held off until the fade is well on,
-so that the output comes up after the lines and gates have slewed, and
-the cascode amplifier keeps a boost of its own for a few microseconds
-after that. In any operating point the timers stand at ``vdd``, so the
-boost is off in steady state and during later code or trim steps.
+MIM capacitor that a copy of M1 discharges from ``vdd``, so that none counts
+before the reference runs. Until the first has run down, the three line
+amplifiers' tails are boosted five times and the gate buffer's tail by
+about 2 I_M. The output cascode is held off until the second has run down
+after that, so that the output comes up after the lines and gates have
+slewed, and the cascode amplifier keeps a boost of its own until the third
+has run down too. In any operating point the timers rest at ``vss``, so
+the boost is off in steady state and during later code or trim steps.
 
 .. list-table::
    :header-rows: 1
@@ -590,8 +590,9 @@ At code 1 the output carries a short peak of up to 2.8 times its final
 value for about 1 us when it comes on, as the output device's drain
 charges. Set the code and trim words before ``enable`` rises: a code step
 made while the boost is still on can overshoot by about 100 % (design
-review, the wake-up boost's case 3). After 40 us at slow every timer has
-run, and the settling of the electrical characteristics applies.
+review, the wake-up boost's case 3). About 35 us after ``enable`` rises
+at slow every timer has run, and the settling of the electrical
+characteristics applies.
 
 .. image:: wake_output.png
    :width: 700

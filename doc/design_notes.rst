@@ -800,17 +800,37 @@ the output cascode off until the lines had slewed removed the overshoot.
 A first timer on an NMOS gate capacitor let the hold go 9 us after
 ``enable`` at slow, too early (54 % overshoot), and at fast its gate
 tunnelled so that the timer stood at 1.04 V and the boost switches stayed
-partly on; MIM capacitors of 0.45 and 0.21 pF fixed both (scratch copies,
-2026-12-22).
+partly on; MIM capacitors fixed both (scratch copies, 2026-12-22).
 
 The review of that plan (Design review, Review of the wake-up boost)
 found the boosted out holder nearly without phase margin at code 1, so
 that a wake-up at code 1 rang after the hold let go, and a DC shift of
 -0.125 % at fast from the hold device and the buffer's boost units. The
-boost is now five times the tail, the hold lets go late in the fade and
-shares the code-0 pull-down through a NAND, and the boost tails are single
-short devices. The wake-up at code 1 settles in 37.8 us at slow with a
-peak of +83 % for about 1 us when the output comes on, and +184 % at fast.
+boost is now five times the tail, the hold lets go after the boost has
+ended and shares the code-0 pull-down through a NAND, and the boost tails
+are single short devices.
+
+Ladder bench: gmin stepping through the boost switches
+-------------------------------------------------------
+
+In the clean-clone CI run of commit a186fb7 the ``ladder`` bench's
+operating points at fast, 85 C fell back to transients in 9 of 13 points of
+the nominal run and in most seeds at 85 C, so ``post.tcl`` refused the runs
+(more fallbacks than discarded steps) and the ratio rows failed. Those
+timers were charged from ``pgate`` and rested at ``vdd``, and their node
+itself drove the boost switches. Gmin stepping holds a node driven by
+25 nA near ``vss`` until gmin falls to about 1e-8 S, so every boost switch
+went from on to off late in the stepping, together with the holders'
+weakly driven outputs, and the stepping failed. With the timers removed, or
+with the boost devices removed, the same deck fell back in none of its
+points; moving the switch to the boost device's drain did not help (2 of
+4 points). The timers now rest at ``vss``, discharged by copies of M1 from
+``vdd``, where gmin stepping also puts them, and drive the switches
+through inverters, so no boost switch moves during the stepping: the deck
+fell back in none of 9 points (scratch copies of that run's deck,
+2026-12-22). The timers' new sizes were set again on the ``powerdown``
+bench, with timer 1 at 0.63 pF, because at 0.45 pF the boost ended 17 us
+after ``enable`` at slow while the lines were still slewing.
 
 Power-down and wake-up against the trim's figures
 -------------------------------------------------

@@ -427,7 +427,9 @@ boosted ten times fading out on the second. The reader ran the
 ``powerdown``, ``loop`` and ``wake`` benches and operating points at the
 three corners, four mismatch seeds at slow and two crossings, and not
 ``top``. The circuit as built carries the fixes below, and its figures
-come from the runs named in the last column.
+come from the runs named in the last column. The fixes were not reviewed
+again, and the boosted loops' phase margins were not measured with the
+boost of five times that was built.
 
 .. list-table::
    :header-rows: 1
@@ -447,11 +449,11 @@ come from the runs named in the last column.
        fast; four seeds at slow took 37.9 to 42.2 us.
      - high
      - The boost is five times the tail, not ten, and the output is held
-       off until an inverter with a strong PMOS on the first timer trips
-       late in the fade, plus a second timer of 0.1 pF. The cascode
-       amplifier keeps a boost of its own on a third timer after the
-       hold. The wake-up at code 1 gets a row of its own. The short peak
-       when the output comes on at code 1 remains and is printed.
+       off until a second timer of 0.07 pF has run after the boost has
+       ended. The cascode amplifier keeps a boost of its own on a third
+       timer after the hold. The wake-up at code 1 gets a row of its own.
+       The short peak when the output comes on at code 1 remains and is
+       printed.
      - rows ``wake_output`` and ``wake_output_code1`` (``powerdown`` at
        every corner), and ``wake_code1_peak_pct``
    * - 2
@@ -479,13 +481,12 @@ come from the runs named in the last column.
        up to 14.5 uA of shoot-through at fast, so the wake-up's supply
        peak reached 46.9 uA at fast.
      - low
-     - The inverters on timer nodes are 4 um long. The wake-up's supply
-       peak is printed.
+     - The inverters on the timer nodes conduct through 4 um long
+       devices. The wake-up's supply peak is printed.
      - ``wake_supply_peak_ua`` of ``powerdown`` at every corner
    * - 5
-     - Asleep, the second timer is held at ``vss``, so the boost switches
-       are on and the boost tails leak: 2.14 to 2.24 nA at tt and 52.19 to
-       54.96 nA at fast.
+     - Asleep, the boost switches are on and the boost tails leak: 2.14
+       to 2.24 nA at tt and 52.19 to 54.96 nA at fast.
      - low
      - Left as it is: the tails sit on ``pgate`` at ``vdd`` and carry only
        leakage, within the 10 nA row at tt.
@@ -498,6 +499,11 @@ come from the runs named in the last column.
      - The buffer's boost is one short device behind one switch instead
        of four units with cascodes.
      - row ``stability`` (``loop`` at every corner)
+
+The timers were later turned over, to rest at ``vss`` in an operating
+point and to drive the switches through inverters, because in the CI run
+of the first build the ``ladder`` bench's gmin stepping failed at fast
+(design notes, Ladder bench: gmin stepping through the boost switches).
 
 The reader also found that the ``loop`` bench at fast stopped at its own
 check that the lines sit within 40 mV of ``vl``, with the lines 46 mV off.

@@ -25,32 +25,33 @@ xsense kick ngate vss vss sg13_lv_nmos w=1.5u l=3u ; half of m1, leaks little wh
 xinj vdd kick ngate vss sg13_lv_nmos w=0.5u l=0.13u ; short, halo keeps off leakage in pA
 
 * wake state
-* three timers, each a mim capacitor charged from pgate, so that none counts
-* before the reference runs. wake_b boosts the holders and the gate buffer
-* while low and fades the boost as it rises. the output stays off (hold_b
-* low) until the fade is well on, because the boosted out holder rings at
-* low codes, and the cascode amplifier keeps a boost of its own for a few us
-* more to lift its gate. in an operating point every timer stands at vdd, so
-* no boost is on in any dc or ac analysis.
-xcharge1 wake_b pgate vdd vdd sg13_lv_pmos w=0.3u l=8u     ; about 25 nA at tt, a copy of i_m
-xtimer1 wake_b vss cap_cmim w=17.4u l=17.4u               ; 0.45 pF, mim because a mos gate tunnels
-xreset1 wake_b sleep vss vss sg13_lv_nmos w=0.15u l=0.13u
-xboosting_p boosting wake_b vdd vdd sg13_lv_pmos w=1u l=1u    ; strong pmos, trips late in the fade
-xboosting_n boosting wake_b vss vss sg13_lv_nmos w=0.15u l=4u ; long, little current while wake_b passes
-xcharge2 timer2 pgate vdd vdd sg13_lv_pmos w=0.3u l=8u
-xtimer2 timer2 vss cap_cmim w=8u l=8u                     ; 0.1 pF, hold lasts about 4 us more at slow
-xreset2 timer2 boosting vss vss sg13_lv_nmos w=0.15u l=0.13u
-xhold_p hold timer2 vdd vdd sg13_lv_pmos w=0.15u l=4u
-xhold_n hold timer2 vss vss sg13_lv_nmos w=0.15u l=4u
-xhold_b_p hold_b hold vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xhold_b_n hold_b hold vss vss sg13_lv_nmos w=0.15u l=0.13u
-xcharge3 cascode_wake_b pgate vdd vdd sg13_lv_pmos w=0.3u l=8u
-xtimer3 cascode_wake_b vss cap_cmim w=8u l=8u
-xreset3 cascode_wake_b hold vss vss sg13_lv_nmos w=0.15u l=0.13u
+* three timers, each a mim capacitor from vdd that a copy of m1 discharges,
+* so that none counts before the reference runs. a timer starts at vdd after
+* a supply ramp, because its capacitor follows the ramp, and is held there
+* while asleep. each rests at vss in an operating point, as gmin stepping
+* also finds it, and its inverter then holds a boost off: a timer resting at
+* vdd took gmin stepping through every boost switch and failed it at fast.
+* wake_b boosts the holders and the gate buffer until timer 1 has run down.
+* the output stays off (hold_b low) until timer 2 has run down after that,
+* because the boosted out holder rings at low codes, and the cascode
+* amplifier keeps a boost of its own until timer 3 has run down too.
+xset1 wake enable vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xtimer1 vdd wake cap_cmim w=20.6u l=20.6u                 ; 0.63 pF, mim because a mos gate tunnels
+xsink1 wake ngate vss vss sg13_lv_nmos w=0.15u l=12u      ; about 25 nA at tt, 1/80 of m1
+xwake_p wake_b wake vdd vdd sg13_lv_pmos w=0.15u l=4u      ; long, little current while wake passes
+xwake_n wake_b wake vss vss sg13_lv_nmos w=0.15u l=4u
+xset2 late wake_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xtimer2 vdd late cap_cmim w=6.8u l=6.8u                   ; 0.07 pF
+xsink2 late ngate vss vss sg13_lv_nmos w=0.15u l=12u
+xhold_p hold_b late vdd vdd sg13_lv_pmos w=0.15u l=4u
+xhold_n hold_b late vss vss sg13_lv_nmos w=0.15u l=4u
+xset3 last hold_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xtimer3 vdd last cap_cmim w=11.6u l=11.6u                 ; 0.2 pF
+xsink3 last ngate vss vss sg13_lv_nmos w=0.15u l=12u
+xlast_p cascode_wake_b last vdd vdd sg13_lv_pmos w=0.15u l=4u
+xlast_n cascode_wake_b last vss vss sg13_lv_nmos w=0.15u l=4u
 
 * wire load estimates
 cw_kick kick vss 2f
 cw_sleep sleep vss 5f
-cw_boosting boosting vss 3f
-cw_hold hold vss 3f
 .ends

@@ -2,13 +2,13 @@ Power-up settling, attempt 5: a wake-up boost gated by timers
 =============================================================
 
 Circuit: the start-up block's wake state (datasheet, Power-down and
-wake-up). After a supply ramp, as after a rising ``enable``, a first timer
-boosts the three line amplifiers' tails five times and the gate buffer's
-tail by about 2 I_M, and fades the boost out as it charges; the output
-cascode is held off until the fade is well on, and the cascode amplifier
-keeps a boost of its own for a few microseconds after that. Every timer
-rests at ``vdd`` in an operating point, so no boost is on in any DC or AC
-analysis or during code steps.
+wake-up). After a supply ramp, as after a rising ``enable``, the three line
+amplifiers' tails are boosted five times and the gate buffer's tail by
+about 2 I_M until a first timer has run down; the output cascode is held
+off until a second timer has run down after that, and the cascode
+amplifier keeps a boost of its own until a third has. Every timer rests at
+``vss`` in an operating point and holds its boost off through an inverter,
+so no boost is on in any DC or AC analysis or during code steps.
 
 Runs: ``signoff sim signoff/moibias.toml top`` at tt, slow and fast, with
 the extracted ladder, on the work tree of the power-down issue
