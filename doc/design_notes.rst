@@ -828,7 +828,20 @@ points; moving the switch to the boost device's drain did not help (2 of
 ``vdd``, where gmin stepping also puts them, and drive the switches
 through inverters, so no boost switch moves during the stepping: the deck
 fell back in none of 9 points (scratch copies of that run's deck,
-2026-12-22). The timers' new sizes were set again on the ``powerdown``
+2026-12-22). In the CI run of commit 921331b one seed of 160 (fast, -40 C,
+seed 4) still fell back in one point, with its lines within the bench's
+allowance, so nothing was retaken and the row failed. The boost switches
+then sat between ``vdd`` and their boost devices, and the node between
+the two floated on leakage while the switch was off. With the switch on
+the drain side that node stays on ``vdd``, and the seed's deck fell back
+in none of its 9 points, in 26 s against 94 s.
+
+The inverters on the timers were first 0.15 um by 4 um, to keep their
+shoot-through small while a timer passes their threshold slowly. The
+``startup`` bench then took 11.3 s a run at slow, 1.08 V, against 6 s
+before the change and 7.1 s with the timers tied off, and the CI run of
+commit 921331b took 29 min 57 s, with 2555 s of its CPU time in the 326
+``startup`` runs. At 0.5 um a run took 9.5 s. The timers' new sizes were set again on the ``powerdown``
 bench, with timer 1 at 0.63 pF, because at 0.45 pF the boost ended 17 us
 after ``enable`` at slow while the lines were still slewing.
 

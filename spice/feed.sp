@@ -14,8 +14,8 @@ xtailc3 tail pcas t3 vdd sg13_lv_pmos w=8u l=0.5u
 xtailc4 tail pcas t4 vdd sg13_lv_pmos w=8u l=0.5u
 
 * wake-up boost, about 2 i_m more while wake_b is low
-xboost_switch boost wake_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xboost tail pgate boost vdd sg13_lv_pmos w=4u l=0.5u     ; short, little gate on pgate
+xboost boost pgate vdd vdd sg13_lv_pmos w=4u l=0.5u      ; short, little gate on pgate
+xboost_switch tail wake_b boost vdd sg13_lv_pmos w=1u l=0.13u
 
 * input pair, unity gain
 xina mirror inp tail tail sg13_lv_pmos w=16u l=4u     ; 64 um2 each for low offset

@@ -4,8 +4,10 @@
 xtail tail pgate vdd vdd sg13_lv_pmos w=0.45u l=8u      ; 37 nA at tt, low g_m for the miller loop
 
 * wake-up boost, five times the tail while wake_b is low
-xboost_switch boost wake_b vdd vdd sg13_lv_pmos w=1u l=0.13u
-xboost tail pgate boost vdd sg13_lv_pmos w=0.28u l=1u    ; short, little gate on pgate
+* the switch is on the drain side, so that the node between the two stays on
+* vdd when off instead of floating on leakage, which failed gmin stepping
+xboost boost pgate vdd vdd sg13_lv_pmos w=0.28u l=1u     ; short, little gate on pgate
+xboost_switch tail wake_b boost vdd sg13_lv_pmos w=1u l=0.13u
 xina da inp tail vdd sg13_lv_pmos w=2u l=4u             ; low offset
 xinb db inn tail vdd sg13_lv_pmos w=2u l=4u
 xda da da vss vss sg13_lv_nmos w=2u l=8u ng=4           ; four units, outputs run at a quarter

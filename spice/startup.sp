@@ -38,18 +38,18 @@ xinj vdd kick ngate vss sg13_lv_nmos w=0.5u l=0.13u ; short, halo keeps off leak
 xset1 wake enable vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xtimer1 vdd wake cap_cmim w=20.6u l=20.6u                 ; 0.63 pF, mim because a mos gate tunnels
 xsink1 wake ngate vss vss sg13_lv_nmos w=0.15u l=12u      ; about 25 nA at tt, 1/80 of m1
-xwake_p wake_b wake vdd vdd sg13_lv_pmos w=0.15u l=4u      ; long, little current while wake passes
-xwake_n wake_b wake vss vss sg13_lv_nmos w=0.15u l=4u
+xwake_p wake_b wake vdd vdd sg13_lv_pmos w=0.15u l=0.5u      ; long enough to draw little while wake passes
+xwake_n wake_b wake vss vss sg13_lv_nmos w=0.15u l=0.5u
 xset2 late wake_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xtimer2 vdd late cap_cmim w=6.8u l=6.8u                   ; 0.07 pF
 xsink2 late ngate vss vss sg13_lv_nmos w=0.15u l=12u
-xhold_p hold_b late vdd vdd sg13_lv_pmos w=0.15u l=4u
-xhold_n hold_b late vss vss sg13_lv_nmos w=0.15u l=4u
+xhold_p hold_b late vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+xhold_n hold_b late vss vss sg13_lv_nmos w=0.15u l=0.5u
 xset3 last hold_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xtimer3 vdd last cap_cmim w=11.6u l=11.6u                 ; 0.2 pF
 xsink3 last ngate vss vss sg13_lv_nmos w=0.15u l=12u
-xlast_p cascode_wake_b last vdd vdd sg13_lv_pmos w=0.15u l=4u
-xlast_n cascode_wake_b last vss vss sg13_lv_nmos w=0.15u l=4u
+xlast_p cascode_wake_b last vdd vdd sg13_lv_pmos w=0.15u l=0.5u
+xlast_n cascode_wake_b last vss vss sg13_lv_nmos w=0.15u l=0.5u
 
 * wire load estimates
 cw_kick kick vss 2f
