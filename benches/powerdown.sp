@@ -84,12 +84,12 @@ let output = -vload#branch
 echo "0 $&supply $&output" >> powerdown_asleep.dat
 
 * 2. enable rises at 2 us with the supply up, at full code; the record runs
-* 70 us past the edge, and its last 10 us give the final value
+* 60 us past the edge, and its last 10 us give the final value
 alterparam code=255
 reset
 echo "edge start stop" > powerdown_wake.dat
-echo "2e-6 62e-6 72e-6" >> powerdown_wake.dat
-tran 100n 72u 0 100n
+echo "2e-6 52e-6 62e-6" >> powerdown_wake.dat
+tran 100n 62u 0 100n
 let supply_current = -vdd#branch
 let output_current = -vload#branch
 wrdata powerdown.dat supply_current output_current
@@ -97,7 +97,7 @@ wrdata powerdown.dat supply_current output_current
 * 3. the same at code 1, where the out holder carries one step
 alterparam code=1
 reset
-tran 100n 72u 0 100n
+tran 100n 62u 0 100n
 let supply_current = -vdd#branch
 let output_current = -vload#branch
 wrdata powerdown_code1.dat supply_current output_current
@@ -108,8 +108,8 @@ alterparam supply_start=0
 alterparam enable_edge=1
 reset
 echo "start stop" > powerdown_ramp_window.dat
-echo "30e-6 40e-6" >> powerdown_ramp_window.dat
-tran 100n 40u 0 50n
+echo "20e-6 30e-6" >> powerdown_ramp_window.dat
+tran 100n 30u 0 50n
 let supply_current = -vdd#branch
 let output_current = -vload#branch
 wrdata powerdown_ramp.dat supply_current output_current

@@ -525,7 +525,7 @@ start-up block.
      - 0.003
      - 0.161
      - nA
-   * - Supply current 20 to 30 us after a 10 us supply ramp
+   * - Supply current 10 to 20 us after a 10 us supply ramp
      - 2.03
      - 0.35
      - 58.6
@@ -603,7 +603,7 @@ up, at the three corners (``powerdown`` bench).
 The figures come from the ``powerdown`` bench (the whole circuit from its
 operating point with ``enable`` low at code 255 and code 0, then
 ``enable`` rising at 2 us with the supply up at code 255 and again at
-code 1, each recorded for 70 us, then a supply ramp with ``enable`` low)
+code 1, each recorded for 60 us, then a supply ramp with ``enable`` low)
 and the ``wake`` bench (the reference, start-up and feed, 55 us after
 ``enable`` rises), ``signoff sim signoff/moibias.toml`` on the work tree
 of 2026-12-22 with the ladder extracted.
