@@ -106,7 +106,12 @@ the clean-clone CI run of 2026-12-21 at commit 16eb40c, the first with the
 trim, and equal those of the CI run of commit 8065a0d, with the trim at its
 untrimmed code 28; the figures of the circuit
 before the trim are in the design notes (Untrimmed state after the trim).
-The curves and the model cards below are from the same run.
+The model cards below are from the same run. The clean-clone CI run of commit 53951e3
+(2026-12-22, 26 min 50 s), the first with the power-down and wake-up,
+gave the same figures within 0.04 % with ``enable`` high (full code
+7.980, 5.382 and 11.373 uA, supply current 17.41, 11.74 and 24.91 uA),
+loop margins of 54.8, 54.4 and 55.3 deg, and the settling, power-down and
+wake-up figures below and the curves, which come from it.
 
 .. list-table::
    :header-rows: 1
@@ -252,39 +257,39 @@ holder's gate slews down.
      - fast
      - Unit
    * - Power-up at code 255
-     - 25.9
-     - 35.7
-     - 17.8
+     - 22.5
+     - 39.1
+     - 14.1
      - us
    * - Code 0 to 255
      - 20.1
      - 19.4
-     - 17.2
+     - 16.6
      - us
    * - Code 255 to 1
-     - 30.5
+     - 30.4
      - 38.5
-     - 27.7
+     - 26.7
      - us
    * - Code 0 to 1
      - 14.3
      - 21.8
-     - 9.9
+     - 9.6
      - us
    * - Overshoot, code 0 to 255
      - +0.5
      - +0.5
-     - +11.6
+     - +12.0
      - %
    * - Undershoot, code 255 to 1
      - -25.4
      - -26.0
-     - -23.3
+     - -24.5
      - %
    * - Overshoot, code 0 to 1
      - +26.7
      - +21.0
-     - +27.4
+     - +29.2
      - %
 
 The master current is within 5 % of its final value within 10.1 us of the
@@ -516,9 +521,9 @@ start-up block.
      - fast
      - Unit
    * - Supply current, the larger of code 255 and code 0
-     - 2.12
-     - 0.37
-     - 58.6
+     - 2.10
+     - 0.35
+     - 57.0
      - nA
    * - Output current
      - 0.008
@@ -526,15 +531,15 @@ start-up block.
      - 0.161
      - nA
    * - Supply current 10 to 20 us after a 10 us supply ramp
-     - 2.03
+     - 2.07
      - 0.35
-     - 58.6
+     - 57.0
      - nA
 
 A supply ramp with ``enable`` low starts nothing. With ``enable`` tied to
 ``vdd``, the circuit starts with the ramp, and when ``enable`` rises with
 the supply up, the start-up sees the state that a ramp leaves and restarts
-the reference, which is back within 95 % in 3.0 us at slow (3.23 us in 40
+the reference, which is back within 95 % in 2.97 us at slow (3.21 us in 40
 mismatch seeds at slow).
 
 The wake-up is timed by three small timers in the start-up block, each a
@@ -556,37 +561,37 @@ the boost is off in steady state and during later code or trim steps.
      - fast
      - Unit
    * - Output within 0.5 %, code 255
-     - 20.8
-     - 29.6
-     - 15.1
+     - 16.7
+     - 31.9
+     - 11.0
      - us
    * - Overshoot, code 255
-     - +0.8
-     - +0.1
-     - +0.8
+     - +1.3
+     - +1.1
+     - +1.2
      - %
    * - Output within 0.5 %, code 1
-     - 27.6
-     - 37.8
-     - 22.5
+     - 21.5
+     - 36.8
+     - 19.2
      - us
    * - Peak above the final value, code 1
-     - +109
-     - +83
-     - +184
+     - +73
+     - +86
+     - +137
      - %
    * - Largest supply current during the wake-up
-     - 25.8
-     - 14.1
-     - 52.8
+     - 24.1
+     - 14.5
+     - 43.9
      - uA
    * - Master current within 95 %
-     - 2.05
-     - 2.99
+     - 2.04
+     - 2.97
      - 1.64
      - us
 
-At code 1 the output carries a short peak of up to 2.8 times its final
+At code 1 the output carries a short peak of up to 2.4 times its final
 value for about 1 us when it comes on, as the output device's drain
 charges. Set the code and trim words before ``enable`` rises: a code step
 made while the boost is still on can overshoot by about 100 % (design
@@ -605,8 +610,8 @@ operating point with ``enable`` low at code 255 and code 0, then
 ``enable`` rising at 2 us with the supply up at code 255 and again at
 code 1, each recorded for 60 us, then a supply ramp with ``enable`` low)
 and the ``wake`` bench (the reference, start-up and feed, 55 us after
-``enable`` rises), ``signoff sim signoff/moibias.toml`` on the work tree
-of 2026-12-22 with the ladder extracted.
+``enable`` rises) in the CI run of commit 53951e3, with the ladder
+extracted.
 
 Layout
 ------
@@ -628,7 +633,7 @@ Curves
 ------
 
 Each curve is drawn by ``doc/plots.tcl`` (``make plots``) from the
-records of one signoff run, the CI run of commit 16eb40c, which its title
+records of one signoff run, the CI run of commit 53951e3, which its title
 names, and the trim curve (Trim, above) from the ``make trim-sweep`` run
 that its title names; the transistor curves come from the schematics with
 the ladder extracted from its layout.

@@ -848,13 +848,19 @@ after ``enable`` at slow while the lines were still slewing.
 Power-down and wake-up against the trim's figures
 -------------------------------------------------
 
-With ``enable`` high and the timers run, the circuit gives the figures of
-the last CI run before the change (commit 9387883) within 0.04 %:
-``signoff sim`` of ``top``, ``loop``, ``supply``, ``compliance``,
-``saturation``, ``startup``, ``trim``, ``ladder`` and ``model`` on the
-work tree of 2026-12-22 gave full code 7.9801, 5.3818 and 11.373 uA
-(-0.007, -0.009 and -0.039 %), the same quiescent current, code-0
-current, one-hot errors and code-step settling, loop margins of 55.0,
-54.6 and 55.5 deg (54.9, 54.5 and 55.4 before), start-up 9.79 us at slow,
-1.08 V (9.87 us) and the same saturation margins at tt. The power-up
-settling fell from 46.8, 79.0 and 25.5 us to 25.9, 35.7 and 17.8 us.
+With ``enable`` high and the timers run down, the clean-clone CI run of
+commit 53951e3 (2026-12-22) gave the figures of the last CI run before the
+change (commit 9387883) within 0.04 %: full code 7.9800, 5.3818 and
+11.3728 uA (7.9806, 5.3823 and 11.3774 before), quiescent current
+17.409 uA at tt (17.410), the same code-0 current, one-hot errors within
+0.0006 points, code-step settling within 1 us, loop margins of 54.8, 54.4
+and 55.3 deg (54.9, 54.5 and 55.4), start-up 9.78 us at slow, 1.08 V
+(9.87 us), the same supply shift and saturation margins, and the same
+model and trim error ratios within 0.0001. The ratio's worst seed moved
+to 0.0266 (slow, 85 C, seed 22) from 0.0240, because the new devices come
+before the ladder in the netlist and every seed draws other mismatch. The
+power-up settling fell from 46.8, 79.0 and 25.5 us to 22.5, 39.1 and
+14.1 us. That run took 26 min 50 s; the runs of commits a186fb7 and 921331b
+were stopped by hand at 38 min 42 s, after the ladder's configuration had
+failed and while other simulations shared the machine, and took 29 min
+57 s.

@@ -10,11 +10,10 @@ amplifier keeps a boost of its own until a third has. Every timer rests at
 ``vss`` in an operating point and holds its boost off through an inverter,
 so no boost is on in any DC or AC analysis or during code steps.
 
-Runs: ``signoff sim signoff/moibias.toml top`` at tt, slow and fast, with
-the extracted ladder, on the work tree of the power-down issue
-(2026-12-22); the figures of the CI run are in the README.
+Runs: the clean-clone CI run of commit 53951e3 (2026-12-22), ``top``
+bench at tt, slow and fast, with the extracted ladder.
 
-Result: met. The output is within 0.5 % of its final value 35.7 us after
-the start of the ramp at slow (79.0 us before), 25.9 us at tt and 17.8 us
+Result: met. The output is within 0.5 % of its final value 39.1 us after
+the start of the ramp at slow (79.0 us before), 22.5 us at tt and 14.1 us
 at fast. The code-step settling times and every DC figure of ``top`` are
-those of the CI run before the change within 0.04 %.
+those of the CI run before the change within 1 us and 0.04 %.

@@ -15,34 +15,42 @@ The feed's rppd string carries I_M/2 and sets `lgate` and `vl`, and a unity-gain
 
 ## Results
 
-All figures come from the clean-clone CI runs of 2026-12-21 at commits 16eb40c, the first with the trim, and 8065a0d (`.ci/run`, 8 cores, 17 min 53 s and 18 min 41 s on an otherwise idle machine), which gave the same figures, and are the worst over each row's corners and seeds; every row but the trim's judges the untrimmed code 28. The source column says whether the bench held the ladder as extracted from its layout or only schematics. Every locked row is met, the model's at every corner, and so are the trim's rows. Two of the project's own rows miss, the power-up settling at the slow corner and the saturation margin of the supply-rejecting devices when hot; signoff reported both as out of reach, with four attempts' records each in doc/attempts (see `signoff/pending`). In the run of 16eb40c the planted start-up fault was not caught, because the faulty start-up no longer started at slow, 1.08 V and the bench stopped instead of printing a miss; the bench now prints a start that did not complete as a miss (design notes, Start-up fault with the trim legs), and the run of 8065a0d caught all three planted circuit faults. `signoff run signoff/ladder.toml` ended SIGNOFF PASS in both runs.
+All figures come from the clean-clone CI run of 2026-12-22 at commit 53951e3 (`.ci/run`, 8 cores, 26 min 50 s on an otherwise idle machine), the first with the power-down and wake-up, and are the worst over each row's corners and seeds; every row but the trim's judges the untrimmed code 28 with `enable` high. The source column says whether the bench held the ladder as extracted from its layout or only schematics. Every locked row is met, the model's at every corner, and so are the trim's, the power-down's and the wake-up's rows; the power-up settling at the slow corner, out of reach after four attempts, is met with the wake-up boost (doc/attempts/settle_powerup_5.rst). One of the project's own rows misses, the saturation margin of the supply-rejecting devices when hot; signoff reported it as out of reach, with four attempts' records in doc/attempts (see `signoff/pending`). All four planted circuit faults were caught, and `signoff run signoff/ladder.toml` ended SIGNOFF PASS.
 
 | row | limit | result | worst at | source |
 | --- | --- | --- | --- | --- |
-| neighbouring branch ratio, 40 seeds, 1.08 V, slow and fast, -40 and 85 C | 2 +/- 0.1 | 2 +/- 0.0240 | slow temp=-40 vdd=1.08 sample 30 | extracted ladder |
-| the same, stretch | 2 +/- 0.04 | 2 +/- 0.0240 | slow temp=-40 vdd=1.08 sample 30 | extracted ladder |
-| start-up after a 10 us ramp to 1.08 and 1.32 V | at most 50 us | 9.87 us | slow vdd=1.08 | schematic |
-| start-up, 40 seeds at 1.08 and 1.32 V, slow and fast, -40 and 85 C | at most 50 us | 10.10 us | slow temp=-40 vdd=1.08 sample 24 | schematic |
+| neighbouring branch ratio, 40 seeds, 1.08 V, slow and fast, -40 and 85 C | 2 +/- 0.1 | 2 +/- 0.0266 | slow temp=85 vdd=1.08 sample 22 | extracted ladder |
+| the same, stretch | 2 +/- 0.04 | 2 +/- 0.0266 | slow temp=85 vdd=1.08 sample 22 | extracted ladder |
+| start-up after a 10 us ramp to 1.08 and 1.32 V | at most 50 us | 9.78 us | slow vdd=1.08 | schematic |
+| start-up, 40 seeds at 1.08 and 1.32 V, slow and fast, -40 and 85 C | at most 50 us | 10.14 us | slow temp=-40 vdd=1.08 sample 4 | schematic |
 | master current shift, 1.08 to 1.32 V | at most 3 % | 0.33 % | fast | schematic |
 | output compliance, full code, 0.3 V to vdd | at most 2 % | 0.0008 % | slow | extracted ladder |
-| full-code current, every corner | 3.5 to 20 uA | 5.38 to 11.38 uA | slow, fast | extracted ladder |
-| full-code current, typical | 7.6 to 8.4 uA | 7.981 uA | tt | extracted ladder |
+| full-code current, every corner | 3.5 to 20 uA | 5.38 to 11.37 uA | slow, fast | extracted ladder |
+| full-code current, typical | 7.6 to 8.4 uA | 7.980 uA | tt | extracted ladder |
 | supply current, output excluded, typical | at most 40 uA | 17.41 uA | tt | extracted ladder |
 | one-hot codes against their binary share, typical | at most 5 % | 0.67 % | tt | extracted ladder |
-| the same, every corner | at most 5 % | 2.02 % | fast | extracted ladder |
-| phase margin of the holder, cascode and gate buffer loops, codes 1 to 255 | at least 45 deg | 54.5 deg | slow | extracted ladder |
-| Verilog-A model against the transistors, all 256 codes | error ratio at most 1 (3 % or 1 nA) | 0.586 | fast, code 1 | model and extracted ladder |
+| the same, every corner | at most 5 % | 2.01 % | fast | extracted ladder |
+| phase margin of the holder, cascode and gate buffer loops, codes 1 to 255 | at least 45 deg | 54.4 deg | slow | extracted ladder |
+| Verilog-A model against the transistors, all 256 codes | error ratio at most 1 (3 % or 1 nA) | 0.587 | fast, code 1 | model and extracted ladder |
 | code-0 current (own row) | at most 0.5 nA | 0.174 nA | fast | extracted ladder |
-| output within 0.5 % after the supply ramp starts (own row, out of reach after four attempts) | at most 50 us | 79.0 us | slow | extracted ladder |
+| output within 0.5 % after the supply ramp starts (own row; 79.0 us before the wake-up boost) | at most 50 us | 39.1 us | slow | extracted ladder |
 | the same after code 0 to 255 (own row) | at most 50 us | 20.1 us | tt | extracted ladder |
 | the same after code 255 to 1 (own row) | at most 50 us | 38.5 us | slow | extracted ladder |
 | the same after code 0 to 1 (own row) | at most 50 us | 21.8 us | slow | extracted ladder |
 | saturation margin of the feed's and the reference's mirror units and cascodes, -40 to 85 C (own row, out of reach after four attempts) | at least 0 mV | -84.6 mV | fast temp=85 | extracted ladder |
-| full code after trim against 8.00 uA at 27 C and 1.2 V, tt, slow and fast (own row) | at most 1 % | 0.40 % | fast | extracted ladder |
-| the same, 20 seeds at slow and at fast (own row) | at most 1 % | 0.53 % | fast sample 19 | extracted ladder |
+| full code after trim against 8.00 uA at 27 C and 1.2 V, tt, slow and fast (own row) | at most 1 % | 0.41 % | fast | extracted ladder |
+| the same, 20 seeds at slow and at fast (own row) | at most 1 % | 0.52 % | fast sample 16 | extracted ladder |
 | smallest step of the trim code, 0 to 63, at -40, 27 and 85 C (own row) | at least 0.4 % | 0.63 % | fast temp=85 | schematic |
 | largest step of the trim code (own row) | at most 1.2 % | 0.85 % | fast temp=-40 | schematic |
 | the model's trim weights against the reference and feed, 64 codes (own row) | error ratio at most 1 | 0.034 | fast, trim code 15 | model and schematic |
+| supply current with `enable` low, codes 255 and 0, typical (own row) | at most 10 nA | 2.10 nA | tt | extracted ladder |
+| the same at every corner (own row, stretch, printed) | at most 10 nA | 56.96 nA, missed | fast | extracted ladder |
+| output current with `enable` low (own row) | at most 0.5 nA | 0.161 nA | fast | extracted ladder |
+| supply current after a 10 us supply ramp with `enable` low (own row) | at most 1000 nA | 56.97 nA | fast | extracted ladder |
+| output within 0.5 % after `enable` rises, code 255 (own row) | at most 50 us | 31.9 us | slow | extracted ladder |
+| the same at code 1 (own row) | at most 50 us | 36.8 us | slow | extracted ladder |
+| master current within 95 % after `enable` rises, reference, start-up and feed (own row) | at most 50 us | 2.97 us | slow | schematic |
+| the same, 40 seeds at slow, -40 C, 1.08 V (own row) | at most 50 us | 3.21 us | slow temp=-40 vdd=1.08 sample 3 | schematic |
 
 The long sweeps ran on 2026-12-21 (datasheet, Long sweeps). `make linearity` (commit 74b4ec1, before the trim) met the model row at all 27 points of -40 to 85 C and 1.08 to 1.32 V at the three corners (error ratio at most 0.676), with INL within 0.312 LSB and DNL within 0.578 LSB. `make yield` (commit 0d02bfd, before the trim) measured all 1200 seeds of the ratio rows, worst 0.0312 (slow, 85 C, seed 129), so every seed met the 0.1 limit and the 0.04 stretch.
 
