@@ -596,7 +596,8 @@ value for about 1 us when it comes on, as the output device's drain
 charges. Set the code and trim words before ``enable`` rises: a code step
 made while the boost is still on can overshoot by about 100 % (design
 review, the wake-up boost's case 3). About 35 us after ``enable`` rises
-at slow every timer has run, and the settling of the electrical
+at slow every timer has run (read on a scratch run with the timers'
+inverters 4 um long), and the settling of the electrical
 characteristics applies.
 
 .. image:: wake_output.png

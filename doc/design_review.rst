@@ -481,9 +481,10 @@ boost of five times that was built.
        up to 14.5 uA of shoot-through at fast, so the wake-up's supply
        peak reached 46.9 uA at fast.
      - low
-     - The inverters on the timer nodes are 0.15 um by 0.5 um, a
-       tenth of the drive of that inverter. The wake-up's supply peak is
-       printed.
+     - The inverters on the timer nodes are 0.15 um by 0.5 um, about an
+       eighth of the W/L of that inverter; their shoot-through alone was
+       not measured. The wake-up's supply peak is printed (43.9 uA at
+       fast in the CI run of commit 53951e3).
      - ``wake_supply_peak_ua`` of ``powerdown`` at every corner
    * - 5
      - Asleep, the boost switches are on and the boost tails leak: 2.14

@@ -37,7 +37,7 @@ xinj vdd kick ngate vss sg13_lv_nmos w=0.5u l=0.13u ; short, halo keeps off leak
 * amplifier keeps a boost of its own until timer 3 has run down too.
 xset1 wake enable vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 xtimer1 vdd wake cap_cmim w=20.6u l=20.6u                 ; 0.63 pF, mim because a mos gate tunnels
-xsink1 wake ngate vss vss sg13_lv_nmos w=0.15u l=12u      ; about 25 nA at tt, 1/80 of m1
+xsink1 wake ngate vss vss sg13_lv_nmos w=0.15u l=12u      ; w/l 1/80 of m1, some 25 nA at tt
 xwake_p wake_b wake vdd vdd sg13_lv_pmos w=0.15u l=0.5u      ; long enough to draw little while wake passes
 xwake_n wake_b wake vss vss sg13_lv_nmos w=0.15u l=0.5u
 xset2 late wake_b vdd vdd sg13_lv_pmos w=0.15u l=0.13u
