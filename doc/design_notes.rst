@@ -773,7 +773,10 @@ The first ``wake`` deck, with a largest step of 0.2 us, stopped with
 'timestep too small' at 0.86 us at tt and slow, before ``enable`` rose, on
 the node between the reference's first mirror unit and its cascode, which
 both stand off while asleep. The whole-circuit ``powerdown`` deck, with
-50 ns, ran, and so does ``wake`` with 50 ns.
+50 ns, ran, and so does ``wake`` with 50 ns. A largest step of 200 ns in
+the ``powerdown`` deck, tried to shorten CI, stopped the same way at tt
+and slow just before ``enable`` rose, so it keeps 100 ns for its wake-ups
+and 50 ns for its supply ramp.
 
 Wake-up without a boost
 -----------------------
