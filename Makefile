@@ -5,6 +5,8 @@ export PDK_ROOT
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TOOLS := signoff ngspice tclsh magic openvaf
+BLOCKS := ladder reference startup
+RPPD_BLOCKS := reference
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
 .PHONY: all check tools test signoff pending corners crossings ladder-transient layout picture model plots yield linearity trim-sweep
@@ -26,12 +28,20 @@ tools:
 test:
 	tclsh tests/all.tcl
 
-# magic writes its cells into the current folder, and a stale generated cell comes back empty
-layout:
-	@mkdir -p build/layout
-	cd build/layout && rm -f *.mag *.gds && \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ladder.tcl > magic.log 2>&1 && \
-	  test -s ladder.gds || { cat magic.log; exit 1; }
+# Each drawn block has its own script and build folder, because magic writes
+# its cells into the current folder and a stale generated cell comes back empty.
+# Blocks with rppd resistors pass through layout/extblock.py, which adds the
+# EXTBlock layer that magic does not write.
+layout: $(addprefix layout-,$(BLOCKS))
+
+layout-%:
+	@mkdir -p build/layout/$*
+	cd build/layout/$* && rm -f *.mag *.gds && \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../../../layout/$*.tcl > magic.log 2>&1 && \
+	  test -s $*.gds || { cat magic.log; exit 1; }
+	@if echo " $(RPPD_BLOCKS) " | grep -q " $* "; then \
+	  $(PYTHON_EXE) layout/extblock.py build/layout/$*/$*.gds build/layout/$*.gds || exit 1; \
+	else cp build/layout/$*/$*.gds build/layout/$*.gds; fi
 
 # the Verilog-A model, compiled for ngspice; signoff loads it in every run
 model: build/moibias.osdi
