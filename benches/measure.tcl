@@ -310,36 +310,44 @@ proc measure::largest_magnitude {values} {
 
 # running state
 #
-# current is the master current as the circuit ran, running its value in an
-# operating point held in the running state with the start-up's injector cut.
-# A dead reference, a reference still pushed by its injector, or one that
-# ran to another state, is an error.
+# current is the master current in an operating point from node sets at the
+# running state, and drive the start-up injector's gate drive there (kick
+# less ngate). A dead reference, or one that its injector still pushes, is
+# an error. The injector passes only leakage once its gate drive is below
+# zero.
 
-proc measure::check_running {current running injector {floor 0.3e-6} {match 0.03} {leak 0.01}} {
-    if {$running < $floor} {
-        error "no running state: [format %.3g $running] A with the injector cut"
+proc measure::numbers {args} {
+    foreach value $args {
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "value '$value' is not a number"
+        }
     }
-    if {abs($current / $running - 1.0) > $match} {
-        error "master current [format %.4g $current] A is [format %.2f [expr {100.0 * ($current / $running - 1.0)}]] % off its running value [format %.4g $running] A"
+}
+
+proc measure::check_running {current drive {floor 0.3e-6} {limit 0.0}} {
+    numbers $current $drive
+    if {$current < $floor} {
+        error "no running state: [format %.3g $current] A of master current"
     }
-    if {$injector > $leak * $running} {
-        error "the injector still carries [format %.2f [expr {100.0 * $injector / $running}]] % of the master current"
+    if {$drive > $limit} {
+        error "the injector still has [format %.1f [expr {1e3 * $drive}]] mV of gate drive, so the kick has not let go"
     }
     return 1
 }
 
 # start-up outcome
 #
-# 1 when the master current ended at its running value with the injector
-# off, 0 when it ended elsewhere or with the injector still carrying
-# current, so that the start did not complete, and an error when the
-# injector-cut point found no running state to compare with.
+# 1 when the master current ended within match of its running value with
+# the injector's gate drive below limit, 0 when it ended elsewhere or with
+# the kick still on, so that the start did not complete, and an error when
+# the running operating point found no running state to compare with.
 
-proc measure::start_completed {current running injector {floor 0.3e-6} {match 0.03} {leak 0.01}} {
+proc measure::start_completed {current running drive {floor 0.3e-6} {match 0.03} {limit 0.0}} {
+    numbers $current $running $drive
     if {$running < $floor} {
-        error "no running state: [format %.3g $running] A with the injector cut"
+        error "no running state: [format %.3g $running] A in the running operating point"
     }
-    if {[catch {check_running $current $running $injector $floor $match $leak}]} {
+    if {abs($current / $running - 1.0) > $match || $drive > $limit} {
         return 0
     }
     return 1

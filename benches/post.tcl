@@ -229,8 +229,8 @@ proc post::startup {folder} {
     set wave [load $folder startup.dat]
     set times [measure::column $wave time]
     set master [measure::column $wave master_current]
-    set injector [measure::column $wave injector_current]
-    set completed [measure::start_completed [lindex $master end] $running [lindex $injector end]]
+    set drive [measure::column $wave kick_drive]
+    set completed [measure::start_completed [lindex $master end] $running [lindex $drive end]]
     figure im_ua [expr {$running * 1e6}]
     if {$completed} {
         figure settle_us [expr {[measure::settle_time $times $master $running 0.05] * 1e6}]
@@ -240,8 +240,8 @@ proc post::startup {folder} {
     if {$end < $::post::startup_record} {
         error "the start did not complete, and the record ends at [format %.3g $end] s, too early to read that as a miss"
     }
-    puts [format "note: the master current ended at %.4g A against %.4g A running, with %.3g A in the injector, so the start did not complete and settle_us is the record's length" \
-        [lindex $master end] $running [lindex $injector end]]
+    puts [format "note: the master current ended at %.4g A against %.4g A running, with %.1f mV of gate drive on the injector, so the start did not complete and settle_us is the record's length" \
+        [lindex $master end] $running [expr {1e3 * [lindex $drive end]}]]
     figure settle_us [expr {$end * 1e6}]
 }
 
@@ -326,9 +326,8 @@ proc post::supply {folder} {
             || abs([lindex $supplies 2] - 1.32) > 1e-6} {
         error "supply.dat holds supplies $supplies, expected the corner's, 1.08 and 1.32 V"
     }
-    foreach current [measure::column $table master_current] running [measure::column $table running_current] \
-            injector [measure::column $table injector_current] {
-        measure::check_running $current $running $injector 0.3e-6 0.01
+    foreach current [measure::column $table master_current] drive [measure::column $table kick_drive] {
+        measure::check_running $current $drive
     }
     set currents [measure::column $table master_current]
     figure im_ua [expr {[lindex $currents 0] * 1e6}]

@@ -1,4 +1,5 @@
 moibias startup: master current after a 10 us supply ramp
+.include benches/pins.sp
 
 vsup vdd 0 dc {vdd} pwl(0 0 10u {vdd})
 xref vdd 0 enable pgate pcas ngate ncas reference
@@ -19,50 +20,39 @@ cw_vl vl 0 20f
 * enable tied high through its driver's resistance
 renable vdd enable 1k
 
-* trim word, untrimmed at 28 (011100), each pin through its driver's resistance
 .param trim=28
-.param trim_bit0={trim - 2*floor(trim/2)}
-.param trim_bit1={floor(trim/2) - 2*floor(trim/4)}
-.param trim_bit2={floor(trim/4) - 2*floor(trim/8)}
-.param trim_bit3={floor(trim/8) - 2*floor(trim/16)}
-.param trim_bit4={floor(trim/16) - 2*floor(trim/32)}
-.param trim_bit5={floor(trim/32) - 2*floor(trim/64)}
-btrim0 dt0 0 v = v(vdd) * {trim_bit0}
-btrim1 dt1 0 v = v(vdd) * {trim_bit1}
-btrim2 dt2 0 v = v(vdd) * {trim_bit2}
-btrim3 dt3 0 v = v(vdd) * {trim_bit3}
-btrim4 dt4 0 v = v(vdd) * {trim_bit4}
-btrim5 dt5 0 v = v(vdd) * {trim_bit5}
-rtrim0 dt0 trim0 1k
-rtrim1 dt1 trim1 1k
-rtrim2 dt2 trim2 1k
-rtrim3 dt3 trim3 1k
-rtrim4 dt4 trim4 1k
-rtrim5 dt5 trim5 1k
+xtrim vdd trim0 trim1 trim2 trim3 trim4 trim5 trim_word word={trim}
+
+* replica of r_s on 1 uA, so that v(xref.s2) reads as a current; it must
+* follow the reference's r_s
+irs 0 replica 1u
+xrs replica 0 0 rppd w=1u l=181u b=0
 
 * guesses for the running state
 .nodeset v(ngate)=0.3 v(ncas)=0.48 v(pgate)={vdd-0.45} v(pcas)={vdd-0.55}
+
+* No code edge in this record, so second-order gear holds the step where
+* backward euler took four times the points for the same start-up time.
+.options maxord=2
 
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* The final value comes from an operating point of this same sample, held in
-* the running state with the injector cut to a millionth. A transient alone
-* would settle just as well to a dead or a stuck reference.
-alter @n.xsu.xinj.nsg13_lv_nmos[mult]=1e-6
+* The final value comes from an operating point of this same sample from
+* node sets at the running state. A transient alone would settle just as
+* well to a dead or a stuck reference.
 op
-let running_current = v(xref.s2) / @n.xref.xrs.nr1[r_dc]
-let resistance = @n.xref.xrs.nr1[r_dc]
+let resistance = v(replica) / 1e-6
 set resistance = $&resistance
+let running_current = v(xref.s2) / $resistance
 wrdata startup_final.dat running_current
-alter @n.xsu.xinj.nsg13_lv_nmos[mult]=1
 
-save v(xref.s2) @n.xsu.xinj.nsg13_lv_nmos[ids]
+save v(xref.s2) v(xsu.kick) v(ngate)
 tran 0.1u 60u 0 0.2u
 let master_current = v(xref.s2) / $resistance
-let injector_current = abs(@n.xsu.xinj.nsg13_lv_nmos[ids])
-wrdata startup.dat master_current injector_current
+let kick_drive = v(xsu.kick) - v(ngate)
+wrdata startup.dat master_current kick_drive
 .endc
 .end

@@ -1,4 +1,5 @@
 moibias supply: master current at 1.08 and 1.32 V
+.include benches/pins.sp
 
 vsup vdd 0 dc {vdd}
 xref vdd 0 enable pgate pcas ngate ncas reference
@@ -19,53 +20,32 @@ cw_vl vl 0 20f
 * enable tied high through its driver's resistance
 renable vdd enable 1k
 
-* trim word, untrimmed at 28 (011100), each pin through its driver's resistance
 .param trim=28
-.param trim_bit0={trim - 2*floor(trim/2)}
-.param trim_bit1={floor(trim/2) - 2*floor(trim/4)}
-.param trim_bit2={floor(trim/4) - 2*floor(trim/8)}
-.param trim_bit3={floor(trim/8) - 2*floor(trim/16)}
-.param trim_bit4={floor(trim/16) - 2*floor(trim/32)}
-.param trim_bit5={floor(trim/32) - 2*floor(trim/64)}
-btrim0 dt0 0 v = v(vdd) * {trim_bit0}
-btrim1 dt1 0 v = v(vdd) * {trim_bit1}
-btrim2 dt2 0 v = v(vdd) * {trim_bit2}
-btrim3 dt3 0 v = v(vdd) * {trim_bit3}
-btrim4 dt4 0 v = v(vdd) * {trim_bit4}
-btrim5 dt5 0 v = v(vdd) * {trim_bit5}
-rtrim0 dt0 trim0 1k
-rtrim1 dt1 trim1 1k
-rtrim2 dt2 trim2 1k
-rtrim3 dt3 trim3 1k
-rtrim4 dt4 trim4 1k
-rtrim5 dt5 trim5 1k
+xtrim vdd trim0 trim1 trim2 trim3 trim4 trim5 trim_word word={trim}
+
+* replica of r_s on 1 uA, so that v(xref.s2) reads as a current; it must
+* follow the reference's r_s
+irs 0 replica 1u
+xrs replica 0 0 rppd w=1u l=181u b=0
 
 * guesses for the running state
 .nodeset v(ngate)=0.3 v(ncas)=0.48 v(pgate)={vdd-0.45} v(pcas)={vdd-0.55}
 
 .control
 set num_threads=1
-set wr_singlescale
-set wr_vecnames
-echo "supply master_current running_current injector_current" > supply.dat
+echo "supply master_current kick_drive" > supply.dat
 
-* i_m with the start-up in place, then held in the running state with the
-* injector cut, at the corner's supply and at both ends of the range
+* the running state at the corner's supply and at both ends of the range,
+* with the start-up's gate drive on its injector beside it
 op
 let corner = v(vdd)
 set corner = $&corner
 foreach supply $corner 1.08 1.32
   alter vsup dc=$supply
   op
-  let master = v(xref.s2) / @n.xref.xrs.nr1[r_dc]
-  let injector = abs(@n.xsu.xinj.nsg13_lv_nmos[ids])
-  set master = $&master
-  set injector = $&injector
-  alter @n.xsu.xinj.nsg13_lv_nmos[mult]=1e-6
-  op
-  let running = v(xref.s2) / @n.xref.xrs.nr1[r_dc]
-  echo "$supply $master $&running $injector" >> supply.dat
-  alter @n.xsu.xinj.nsg13_lv_nmos[mult]=1
+  let master = v(xref.s2) / (v(replica) / 1e-6)
+  let drive = v(xsu.kick) - v(ngate)
+  echo "$supply $&master $&drive" >> supply.dat
 end
 .endc
 .end

@@ -132,25 +132,25 @@ test settle-dead {a final value of zero is an error} -body {
 
 # running state
 
-test running-good {a running reference} -body {
-    measure::check_running 2.0e-6 2.01e-6 1e-12
+test running-good {a running reference with its kick let go} -body {
+    measure::check_running 2.0e-6 -0.3
 } -result 1
 
 test running-dead {no running state at all} -body {
-    measure::check_running 1e-12 1e-12 0
+    measure::check_running 1e-12 -0.3
 } -returnCodes error -match glob -result "no running state*"
 
-test running-low {a partial start, low} -body {
-    measure::check_running 1.9e-6 2.0e-6 0
-} -returnCodes error -match glob -result "*-5.00 % off*"
+test running-injector {the injector still has 50 mV of gate drive} -body {
+    measure::check_running 2.0e-6 0.05
+} -returnCodes error -match glob -result "*still has 50.0 mV of gate drive*"
 
-test running-high {pushed high} -body {
-    measure::check_running 2.1e-6 2.0e-6 0
-} -returnCodes error -match glob -result "*5.00 % off*"
+test running-edge {a gate drive just below zero passes, just above fails} -body {
+    list [measure::check_running 2.0e-6 -1e-4] [catch {measure::check_running 2.0e-6 1e-4}]
+} -result {1 1}
 
-test running-injector {the injector still conducts} -body {
-    measure::check_running 2.0e-6 2.0e-6 4e-8
-} -returnCodes error -match glob -result "*injector still carries 2.00 %*"
+test running-garbled {a current that is no number} -body {
+    measure::check_running abc -0.3
+} -returnCodes error -match glob -result "*not a number*"
 
 # supply shift
 
@@ -322,24 +322,28 @@ test deviation-ragged {times and values of unequal length fail} -body {
 
 # start-up outcome
 
-test start-completed {the running value reached with the injector off} -body {
-    measure::start_completed 2.0e-6 2.01e-6 1e-12
+test start-completed {the running value reached with the kick let go} -body {
+    measure::start_completed 2.0e-6 2.01e-6 -0.3
 } -result 1
 
 test start-dead {a reference that stayed near zero} -body {
-    measure::start_completed 2.5e-9 1.35e-6 4e-10
+    measure::start_completed 2.5e-9 1.35e-6 0.9
 } -result 0
 
 test start-high {a master current 5 % above its running value} -body {
-    measure::start_completed 2.1e-6 2.0e-6 0
+    measure::start_completed 2.1e-6 2.0e-6 -0.3
 } -result 0
 
-test start-stuck {an injector that still carries 2 %} -body {
-    measure::start_completed 2.0e-6 2.0e-6 4e-8
+test start-low {a master current 5 % below its running value} -body {
+    measure::start_completed 1.9e-6 2.0e-6 -0.3
 } -result 0
 
-test start-no-state {no running state with the injector cut} -body {
-    measure::start_completed 1e-12 1e-12 0
+test start-stuck {the running value with the injector's gate still driven} -body {
+    measure::start_completed 2.0e-6 2.0e-6 0.02
+} -result 0
+
+test start-no-state {no running state in the running operating point} -body {
+    measure::start_completed 1e-12 1e-12 -0.3
 } -returnCodes error -match glob -result "no running state*"
 
 # step response

@@ -191,7 +191,7 @@ test startup-dead-short {a start that did not complete in a record shorter than 
     post startup [file join $cases startup_dead_short]
 } -returnCodes error -match glob -result "*too early to read that as a miss*"
 
-test startup-no-state {an injector-cut point with no running state} -body {
+test startup-no-state {a running operating point with no running state} -body {
     post startup [file join $cases startup_no_state]
 } -returnCodes error -match glob -result "*no running state*"
 
@@ -208,7 +208,7 @@ test supply-good {shift from 1.08 to 1.32 V} -body {
 
 test supply-stuck {an injector still on at 1.08 V} -body {
     post supply [file join $cases supply_stuck]
-} -returnCodes error -match glob -result "*off its running value*"
+} -returnCodes error -match glob -result "*still has 350.0 mV of gate drive*"
 
 test supply-short {a record without 1.32 V} -body {
     post supply [file join $cases supply_short]
