@@ -9,10 +9,10 @@ BLOCKS := ladder reference startup
 RPPD_BLOCKS := reference
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
 
-.PHONY: all check tools test signoff pending corners crossings ladder-transient layout picture model plots yield linearity trim-sweep
+.PHONY: all check tools test signoff pending corners crossings ladder-transient layout extract picture model plots yield linearity trim-sweep
 
 # the whole circuit at typical: output current at every code, transistors beside the model
-all: tools layout model
+all: tools extract model
 	signoff sim signoff/moibias.toml model --corner tt --samples 0 --out build/main
 	tclsh benches/table.tcl build/main/spec/model/tt
 
@@ -43,6 +43,18 @@ layout-%:
 	  $(PYTHON_EXE) layout/extblock.py build/layout/$*/$*.gds build/layout/$*.gds || exit 1; \
 	else cp build/layout/$*/$*.gds build/layout/$*.gds; fi
 
+# Magic's extraction with its fingers merged back and its shorted dummies
+# dropped, which the configurations simulate in place of the raw extraction
+extract: $(addprefix extract-,$(BLOCKS))
+
+# Magic's own extraction comes from a copy of the block's configuration
+# without its extracted key, which would hand back the merged netlist.
+extract-%: layout-%
+	grep -v '^extracted *=' signoff/$*.toml > build/layout/$*/raw.toml
+	signoff extract build/layout/$*/raw.toml $* > build/layout/$*/extract.log 2>&1 || { cat build/layout/$*/extract.log; exit 1; }
+	head -n 1 build/extracted/$*.spice | grep -q 'extracted by Magic' || { echo "build/extracted/$*.spice is not Magic's extraction"; exit 1; }
+	tclsh layout/merge.tcl build/extracted/$*.spice build/layout/$*.merged.spice
+
 # the Verilog-A model, compiled for ngspice; signoff loads it in every run
 model: build/moibias.osdi
 
@@ -55,7 +67,7 @@ picture: layout
 
 # only SIGNOFF PASS is signed off; OPEN means every failure stands in signoff/pending.
 # The configurations run side by side, each whole, and their logs print in turn.
-signoff: layout model
+signoff: extract model
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); rm -f build/signoff-$$name.status; \
@@ -76,7 +88,7 @@ pending:
 	@cat signoff/pending
 
 # every bench at the three corners, one at a time, for design work
-corners: tools layout
+corners: tools extract
 	@for bench in top ladder startup supply compliance loop powerdown wake; do \
 	  for corner in tt slow fast; do signoff sim signoff/moibias.toml $$bench --corner $$corner; done; \
 	done
@@ -89,7 +101,7 @@ CROSSING_BENCHES := supply startup compliance loop top
 TRIM_CROSSINGS := ff_wcs_27 ss_bcs_27
 TRIM_CROSSING_SAMPLES := 40
 
-crossings: tools layout
+crossings: tools extract
 	@mkdir -p build/crossings
 	@for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
 	  xargs -P 7 -n 2 sh -c 'signoff sim benches/crossings.toml $$1 --corner $$0 --samples 0 -j 1 \
@@ -101,7 +113,7 @@ crossings: tools layout
 	done
 
 # the ratio row's seeds at slow, -40 C, read from a transient instead of operating points
-ladder-transient: tools layout
+ladder-transient: tools extract
 	signoff sim signoff/moibias.toml ladder_transient --corner slow --samples 20 --at temp=-40 --out build/ladder-transient
 
 # the datasheet's curves from the records of one signoff run of signoff/moibias.toml
@@ -117,7 +129,7 @@ plots: model
 
 # Long sweeps, too long for CI; their last results and dates go into the datasheet.
 # yield: the ratio rows at 300 seeds on the extracted ladder, slow and fast, -40 and 85 C
-yield: tools layout model
+yield: tools extract model
 	@mkdir -p build/yield
 	for corner in slow fast; do \
 	  signoff sim signoff/moibias.toml ladder --corner $$corner --samples 300 --out build/yield/$$corner \
@@ -126,7 +138,7 @@ yield: tools layout model
 
 # linearity: the model bench (transistors at all 256 codes, INL and DNL, model error)
 # at every corner over temperature and supply
-linearity: tools layout model
+linearity: tools extract model
 	@mkdir -p build/linearity
 	for corner in tt slow fast; do \
 	  signoff sim signoff/moibias.toml model --corner $$corner --samples 0 -j 1 \
@@ -146,7 +158,7 @@ TRIM_SWEEP_RUN := sh -c 'start=$$(date +%s); \
   signoff sim $$0 $$1 --corner $$2 --samples 0 -j 1 --out build/trim-sweep/$$3 > build/trim-sweep/$$3.txt 2>&1; \
   code=$$?; echo "$$code $$(( $$(date +%s) - start ))" > build/trim-sweep/$$3.status; echo "== $$3 exit $$code"'
 
-trim-sweep: tools layout model
+trim-sweep: tools extract model
 	@mkdir -p build/trim-sweep/decks
 	@for bench in top loop; do for trim in $(TRIM_SWEEP_ENDS); do \
 	  deck=build/trim-sweep/decks/$${bench}_trim$$trim.sp; \

@@ -49,11 +49,8 @@ proc post::branch_figures {codes currents} {
 # least feed current of a running reference: I_L is 4 I_M, 5.4 uA or more
 set post::wake_running_floor 1e-6
 
-# agreement demanded of the repeated and the injector-cut operating points
-set post::agreement 1e-3
-
-# largest summed distance of the two lines from their place with the
-# injector cut: a fixed part in V and a part in V per A of output current
+# largest summed distance of the two lines from their place at code 1: a
+# fixed part in V and a part in V per A of output current
 set post::line_tolerance {3e-3 1.5e3}
 
 proc post::ladder {folder} {
@@ -64,9 +61,8 @@ proc post::ladder {folder} {
         error "$fallbacks operating points fell back to a transient, and the bench discarded only $discarded"
     }
     set steps [lmap step [measure::column $table step] {expr {round($step)}}]
-    set injector [lmap on [measure::column $table injector] {expr {round($on)}}]
-    if {$steps ne {0 0 1 2 3 4 5 6 7} || $injector ne {0 1 1 1 1 1 1 1 1}} {
-        error "ladder.dat holds steps $steps with injector $injector, expected step 0 with the injector cut, then 0 to 7"
+    if {$steps ne {0 1 2 3 4 5 6 7}} {
+        error "ladder.dat holds steps $steps, expected 0 to 7"
     }
     set output [measure::column $table output_current]
     set master [lindex [measure::column $table master_current] 0]
@@ -74,10 +70,6 @@ proc post::ladder {folder} {
         error "master current [format %.3g $master] A: the reference is not running"
     }
 
-    foreach name {output_current master_current out_line dump_line} {
-        set values [measure::column $table $name]
-        measure::check_agreement "$name with the injector cut" [lindex $values 0] [lindex $values 1] $::post::agreement
-    }
     set out_line [measure::column $table out_line]
     set dump_line [measure::column $table dump_line]
     lassign $::post::line_tolerance fixed slope
@@ -86,10 +78,10 @@ proc post::ladder {folder} {
         set deviation [expr {abs($out - [lindex $out_line 0]) + abs($dump - [lindex $dump_line 0])}]
         set allowed [expr {$fixed + $slope * $current}]
         if {$deviation > $allowed} {
-            error "step $step: the lines are [format %.1f [expr {1e3 * $deviation}]] mV off their place with the injector cut, over the [format %.1f [expr {1e3 * $allowed}]] mV allowed"
+            error "step $step: the lines are [format %.1f [expr {1e3 * $deviation}]] mV off their place at code 1, over the [format %.1f [expr {1e3 * $allowed}]] mV allowed"
         }
     }
-    branch_figures {1 2 4 8 16 32 64 128} [lrange $output 1 end]
+    branch_figures {1 2 4 8 16 32 64 128} $output
 }
 
 proc post::ladder_transient {folder} {

@@ -23,11 +23,10 @@ proc near {a b {tolerance 1e-4}} {
     expr {abs($a - $b) <= $tolerance * max(1e-12, abs($b))}
 }
 
-# ladder, on records written here: code 1 with the injector cut, then the
-# eight one-hot codes
+# ladder, on records written here: the eight one-hot codes, code 1 first
 
 proc write_ladder {folder currents args} {
-    set options [dict merge {cut 1.0 cut_output 1.0 steps {0 1 2 3 4 5 6 7} log log_clean.log \
+    set options [dict merge {master 2e-06 steps {0 1 2 3 4 5 6 7} log log_clean.log \
         discarded 0 line {}} $args]
     file mkdir $folder
     file copy -force [file join $::cases [dict get $options log]] [file join $folder run.log]
@@ -35,13 +34,11 @@ proc write_ladder {folder currents args} {
     puts $channel "discarded\n[dict get $options discarded]"
     close $channel
     set channel [open [file join $folder ladder.dat] w]
-    puts $channel "step injector output_current master_current out_line dump_line"
-    set current [expr {[lindex $currents 0] * [dict get $options cut_output]}]
-    puts $channel "0 0 $current [expr {2e-06 * [dict get $options cut]}] 0.1505 0.1495"
+    puts $channel "step output_current master_current out_line dump_line"
     foreach step [dict get $options steps] current $currents {
         if {$step eq ""} break
         set line [expr {$step eq [dict get $options line] ? 0.155 : 0.1505}]
-        puts $channel "$step 1 $current 2e-06 $line 0.1495"
+        puts $channel "$step $current [dict get $options master] $line 0.1495"
     }
     close $channel
 }
@@ -68,23 +65,14 @@ test ladder-stopped {a circuit that never started is no pass} -setup {
     removeDirectory ladder_stopped
 } -returnCodes error -match glob -result "*not running*"
 
-test ladder-drift {code 1 reads 0.5 percent lower with the injector cut} -setup {
-    set folder [makeDirectory ladder_drift]
-    write_ladder $folder $ladder_currents cut_output 0.995
+test ladder-dead-master {a reference at 20 nA behind codes that read well} -setup {
+    set folder [makeDirectory ladder_dead_master]
+    write_ladder $folder $ladder_currents master 2e-08
 } -body {
     post ladder $folder
 } -cleanup {
-    removeDirectory ladder_drift
-} -returnCodes error -match glob -result "*output_current with the injector cut*"
-
-test ladder-injector {the state with the injector cut runs 1 percent lower} -setup {
-    set folder [makeDirectory ladder_injector]
-    write_ladder $folder $ladder_currents cut 0.99
-} -body {
-    post ladder $folder
-} -cleanup {
-    removeDirectory ladder_injector
-} -returnCodes error -match glob -result "*master_current with the injector cut*"
+    removeDirectory ladder_dead_master
+} -returnCodes error -match glob -result "*the reference is not running*"
 
 test ladder-line-off {one code with its out line 4.5 mV off} -setup {
     set folder [makeDirectory ladder_line]
@@ -93,7 +81,7 @@ test ladder-line-off {one code with its out line 4.5 mV off} -setup {
     post ladder $folder
 } -cleanup {
     removeDirectory ladder_line
-} -returnCodes error -match glob -result "*step 4: the lines are 4.5 mV off*over the 3.7 mV allowed*"
+} -returnCodes error -match glob -result "*step 4: the lines are 4.5 mV off their place at code 1, over the 3.7 mV allowed*"
 
 test ladder-fallback {an operating point that fell back to a transient and was kept} -setup {
     set folder [makeDirectory ladder_fallback]
@@ -120,7 +108,7 @@ test ladder-short {a run that stopped a step early} -setup {
     post ladder $folder
 } -cleanup {
     removeDirectory ladder_short
-} -returnCodes error -match glob -result "*then 0 to 7*"
+} -returnCodes error -match glob -result "*expected 0 to 7*"
 
 test ladder-missing {no record at all} -body {
     post ladder [file join $cases absent]

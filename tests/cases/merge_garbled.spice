@@ -1,0 +1,3 @@
+.subckt cell a b
+X0 a g b
+.ends cell
