@@ -1,7 +1,7 @@
 # Merges the fingers of Magic's extraction back into one device each and
 # drops dummies whose terminals all sit on one net, so that a whole-circuit
-# bench simulates as many devices as the schematic has. Capacitors pass
-# unchanged.
+# bench simulates as many devices as the schematic has. Capacitors and
+# resistors pass unchanged.
 # Usage: tclsh layout/merge.tcl EXTRACTED.spice MERGED.spice
 
 proc parse_value {text} {
@@ -14,17 +14,29 @@ proc parse_value {text} {
 }
 
 # fingers share gate, bulk, model and length, and their two diffusion nets
-# in either order
+# in either order; resistors and capacitors pass unchanged, after the transistors
 proc merge_devices {lines} {
     set order {}
     set devices [dict create]
+    set passives {}
     set dropped 0
     foreach line $lines {
         set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] >= 4 && [regexp {^(rppd|rsil|rhigh|cap_cmim)$} [lindex $fields 3]]} {
+            lappend passives $line
+            continue
+        }
+        if {[llength $fields] >= 5 && [lindex $fields 4] in {rppd rsil rhigh}} {
+            lappend passives $line
+            continue
+        }
         if {[llength $fields] < 6} {
             error "device line with too few fields: $line"
         }
         lassign $fields name drain gate source bulk model
+        if {![regexp {^sg13_(lv|hv)_[np]mos$} $model]} {
+            error "unknown device $model in: $line"
+        }
         if {$drain eq $gate && $gate eq $source && $source eq $bulk} {
             incr dropped
             continue
@@ -77,7 +89,7 @@ proc merge_devices {lines} {
             [expr {[dict get $device area_drain] * 1e12}] [expr {[dict get $device area_source] * 1e12}] \
             [expr {[dict get $device perimeter_drain] * 1e6}] [expr {[dict get $device perimeter_source] * 1e6}] $extra]
     }
-    return [list $result $dropped]
+    return [list [concat $result $passives] $dropped]
 }
 
 proc merge_netlist {text} {

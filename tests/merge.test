@@ -49,4 +49,14 @@ test merge-value {a size that is no number fails} -body {
     merge_netlist [string map {w=10u w=ten} [read_case merge_fingers.spice]]
 } -returnCodes error -match glob -result "*cannot read the value*"
 
+test merge-passives {capacitors and resistor segments pass unchanged after the transistors} -body {
+    set text [merge_netlist [read_case merge_passives.spice]]
+    set lines [regexp -all -inline -line {^X.*$} $text]
+    list [llength $lines] [lindex $lines 1] [lindex $lines 2] [lindex $lines 3] [lindex [lindex $lines 0] 0]
+} -result {4 {X0 vdd a cap_cmim l=20.6u w=20.6u} {X1 a m vss rppd w=0.5u l=35u b=0} {X2 m b vss rppd w=0.5u l=35u b=0} X3}
+
+test merge-unknown {a device of an unknown model fails} -body {
+    merge_netlist [read_case merge_unknown.spice]
+} -returnCodes error -match glob -result "*unknown device nokit_pmos*"
+
 cleanupTests
