@@ -1,5 +1,6 @@
 moibias ladder transient: branch ratios at the output, one-hot codes from a supply ramp
 .include spice/moibias.sp
+.include benches/pins.sp
 
 .param ramp=10u first=150u step=30u edge=100n
 
@@ -18,38 +19,14 @@ vcode4 d4 0 pwl(0 0 {first+3*step} 0 {first+3*step+edge} {vdd} {first+4*step} {v
 vcode5 d5 0 pwl(0 0 {first+4*step} 0 {first+4*step+edge} {vdd} {first+5*step} {vdd} {first+5*step+edge} 0)
 vcode6 d6 0 pwl(0 0 {first+5*step} 0 {first+5*step+edge} {vdd} {first+6*step} {vdd} {first+6*step+edge} 0)
 vcode7 d7 0 pwl(0 0 {first+6*step} 0 {first+6*step+edge} {vdd})
-rcode0 d0 c0 1k
-rcode1 d1 c1 1k
-rcode2 d2 c2 1k
-rcode3 d3 c3 1k
-rcode4 d4 c4 1k
-rcode5 d5 c5 1k
-rcode6 d6 c6 1k
-rcode7 d7 c7 1k
+xcode d0 d1 d2 d3 d4 d5 d6 d7 c0 c1 c2 c3 c4 c5 c6 c7 code_resistors
 
 * enable tied high through its driver's resistance
 renable vdd enable 1k
 
 * trim word, untrimmed at 28 (011100), each pin through its driver's resistance
 .param trim=28
-.param trim_bit0={trim - 2*floor(trim/2)}
-.param trim_bit1={floor(trim/2) - 2*floor(trim/4)}
-.param trim_bit2={floor(trim/4) - 2*floor(trim/8)}
-.param trim_bit3={floor(trim/8) - 2*floor(trim/16)}
-.param trim_bit4={floor(trim/16) - 2*floor(trim/32)}
-.param trim_bit5={floor(trim/32) - 2*floor(trim/64)}
-btrim0 dt0 0 v = v(vdd) * {trim_bit0}
-btrim1 dt1 0 v = v(vdd) * {trim_bit1}
-btrim2 dt2 0 v = v(vdd) * {trim_bit2}
-btrim3 dt3 0 v = v(vdd) * {trim_bit3}
-btrim4 dt4 0 v = v(vdd) * {trim_bit4}
-btrim5 dt5 0 v = v(vdd) * {trim_bit5}
-rtrim0 dt0 trim0 1k
-rtrim1 dt1 trim1 1k
-rtrim2 dt2 trim2 1k
-rtrim3 dt3 trim3 1k
-rtrim4 dt4 trim4 1k
-rtrim5 dt5 trim5 1k
+xtrim vdd trim0 trim1 trim2 trim3 trim4 trim5 trim_word word={trim}
 
 * output into a pmos diode on its own supply
 vload load 0 {vdd}

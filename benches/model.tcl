@@ -242,6 +242,10 @@ xsu vdd 0 enable pgate ngate sleep wake_b hold_b cascode_wake_b startup
 xfeed vdd 0 sleep wake_b pgate pcas trim0 trim1 trim2 trim3 trim4 trim5 top lgate vl feed
 [trim_sources]
 renable vdd enable 1k
+* replica of r_s on 1 uA, so that the master current reads from v(s2); it
+* must follow the reference's r_s
+irs 0 replica 1u
+xrs replica 0 0 rppd w=1u l=181u b=0
 * one ladder unit loads the feed, as in the supply bench; vil reads I_L
 xload sink lgate top top sg13_lv_pmos w=40u l=8u ng=4
 vil sink 0 0
@@ -255,7 +259,7 @@ foreach celsius $temperatures
     alter vsup dc=\$supply
     op
     let input = i(vil)
-    let master = v(xref.s2) / @n.xref.xrs.nr1\[r_dc\]
+    let master = v(xref.s2) / v(replica) * 1e-6
     echo \"\$celsius \$supply \$&input \$&master\" >> block.dat
   end
 end
@@ -351,6 +355,10 @@ vcode code 0 0
 [code_sources]
 [trim_sources]
 renable vdd enable 1k
+* replica of r_s on 1 uA, so that the master current reads from v(s2); it
+* must follow the reference's r_s
+irs 0 replica 1u
+xrs replica 0 0 rppd w=1u l=181u b=0
 $::model::load
 .nodeset v(xdut.ngate)=0.3 v(xdut.ncas)=0.48 v(xdut.pgate)={vdd-0.45} v(xdut.pcas)={vdd-0.55}
 .nodeset v(xdut.out_line)={0.11*vdd} v(xdut.dump_line)={0.11*vdd}"
@@ -363,13 +371,13 @@ proc model::transistor_deck {header netlist top first last name step} {
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save vload#branch xdut.xref.s2 xdut.out_line xdut.dump_line xdut.vl
+save vload#branch xdut.xref.s2 replica xdut.out_line xdut.dump_line xdut.vl
 * a point that Newton misses is taken afresh by gmin stepping, 100
 * iterations a step, gmin cut by 10 a step
 option noopiter itl1=100 gminfactor=10
 dc vcode $first $last $step
 let output_current = -vload#branch
-let master_current = v(xdut.xref.s2) / @n.xdut.xref.xrs.nr1\[r_dc\]
+let master_current = v(xdut.xref.s2) / v(replica) * 1e-6
 let out_line = v(xdut.out_line)
 let dump_line = v(xdut.dump_line)
 let vl = v(xdut.vl)
@@ -520,7 +528,7 @@ proc model::retake_deck {header netlist top codes} {
     foreach code $codes {
         lappend lines "alter vcode dc=$code" "op" \
             "let output_current = -vload#branch" \
-            "let master_current = v(xdut.xref.s2) / @n.xdut.xref.xrs.nr1\[r_dc\]" \
+            "let master_current = v(xdut.xref.s2) / v(replica) * 1e-6" \
             "let out_line = v(xdut.out_line)" \
             "let dump_line = v(xdut.dump_line)" \
             "let vl = v(xdut.vl)" \

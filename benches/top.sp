@@ -1,5 +1,6 @@
 moibias top: whole circuit from a supply ramp through code steps, one-hot codes, full code and a trim step
 .include spice/moibias.sp
+.include benches/pins.sp
 
 .param ramp=10u edge=100n trim_edge=681u
 
@@ -21,49 +22,12 @@ vcode4 d4 0 pwl(0 0 {ramp} {vdd} 80e-6 {vdd} {80e-6+edge} 0 140e-6 0 {140e-6+edg
 vcode5 d5 0 pwl(0 0 {ramp} {vdd} 80e-6 {vdd} {80e-6+edge} 0 140e-6 0 {140e-6+edge} {vdd} 200e-6 {vdd} {200e-6+edge} 0 520e-6 0 {520e-6+edge} {vdd} 560e-6 {vdd} {560e-6+edge} 0 640e-6 0 {640e-6+edge} {vdd})
 vcode6 d6 0 pwl(0 0 {ramp} {vdd} 80e-6 {vdd} {80e-6+edge} 0 140e-6 0 {140e-6+edge} {vdd} 200e-6 {vdd} {200e-6+edge} 0 560e-6 0 {560e-6+edge} {vdd} 600e-6 {vdd} {600e-6+edge} 0 640e-6 0 {640e-6+edge} {vdd})
 vcode7 d7 0 pwl(0 0 {ramp} {vdd} 80e-6 {vdd} {80e-6+edge} 0 140e-6 0 {140e-6+edge} {vdd} 200e-6 {vdd} {200e-6+edge} 0 600e-6 0 {600e-6+edge} {vdd})
-rcode0 d0 c0 1k
-rcode1 d1 c1 1k
-rcode2 d2 c2 1k
-rcode3 d3 c3 1k
-rcode4 d4 c4 1k
-rcode5 d5 c5 1k
-rcode6 d6 c6 1k
-rcode7 d7 c7 1k
+xcode d0 d1 d2 d3 d4 d5 d6 d7 c0 c1 c2 c3 c4 c5 c6 c7 code_resistors
 
 * Trim word 28 (011100), the untrimmed state, then one code down at 681 us
 * while running at code 255; from code 0 the step is one code up.
 .param trim=28
-.param trim_next={trim > 0 ? trim - 1 : 1}
-.param trim_bit0={floor(trim/1) - 2*floor(trim/2)}
-.param trim_bit1={floor(trim/2) - 2*floor(trim/4)}
-.param trim_bit2={floor(trim/4) - 2*floor(trim/8)}
-.param trim_bit3={floor(trim/8) - 2*floor(trim/16)}
-.param trim_bit4={floor(trim/16) - 2*floor(trim/32)}
-.param trim_bit5={floor(trim/32) - 2*floor(trim/64)}
-.param next_bit0={floor(trim_next/1) - 2*floor(trim_next/2)}
-.param trim_change0={next_bit0 - trim_bit0}
-.param next_bit1={floor(trim_next/2) - 2*floor(trim_next/4)}
-.param trim_change1={next_bit1 - trim_bit1}
-.param next_bit2={floor(trim_next/4) - 2*floor(trim_next/8)}
-.param trim_change2={next_bit2 - trim_bit2}
-.param next_bit3={floor(trim_next/8) - 2*floor(trim_next/16)}
-.param trim_change3={next_bit3 - trim_bit3}
-.param next_bit4={floor(trim_next/16) - 2*floor(trim_next/32)}
-.param trim_change4={next_bit4 - trim_bit4}
-.param next_bit5={floor(trim_next/32) - 2*floor(trim_next/64)}
-.param trim_change5={next_bit5 - trim_bit5}
-btrim0 dt0 0 v = v(vdd) * ({trim_bit0} + {trim_change0} * min(max((time - {trim_edge}) / {edge}, 0), 1))
-btrim1 dt1 0 v = v(vdd) * ({trim_bit1} + {trim_change1} * min(max((time - {trim_edge}) / {edge}, 0), 1))
-btrim2 dt2 0 v = v(vdd) * ({trim_bit2} + {trim_change2} * min(max((time - {trim_edge}) / {edge}, 0), 1))
-btrim3 dt3 0 v = v(vdd) * ({trim_bit3} + {trim_change3} * min(max((time - {trim_edge}) / {edge}, 0), 1))
-btrim4 dt4 0 v = v(vdd) * ({trim_bit4} + {trim_change4} * min(max((time - {trim_edge}) / {edge}, 0), 1))
-btrim5 dt5 0 v = v(vdd) * ({trim_bit5} + {trim_change5} * min(max((time - {trim_edge}) / {edge}, 0), 1))
-rtrim0 dt0 trim0 1k
-rtrim1 dt1 trim1 1k
-rtrim2 dt2 trim2 1k
-rtrim3 dt3 trim3 1k
-rtrim4 dt4 trim4 1k
-rtrim5 dt5 trim5 1k
+xtrim vdd trim0 trim1 trim2 trim3 trim4 trim5 trim_step word={trim} next={trim > 0 ? trim - 1 : 1} at={trim_edge} edge={edge}
 
 * output into a pmos diode on its own supply
 vload load 0 {vdd}

@@ -1,5 +1,6 @@
 moibias trim sweep: full-code output current at every trim code 0 to 63
 .include spice/moibias.sp
+.include benches/pins.sp
 
 vdd vdd 0 {vdd}
 xdut vdd 0 enable c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
@@ -9,30 +10,12 @@ renable vdd enable 1k
 
 * code 255 through the drivers' resistance
 vcode code 0 {vdd}
-rcode0 code c0 1k
-rcode1 code c1 1k
-rcode2 code c2 1k
-rcode3 code c3 1k
-rcode4 code c4 1k
-rcode5 code c5 1k
-rcode6 code c6 1k
-rcode7 code c7 1k
+xcode code code code code code code code code c0 c1 c2 c3 c4 c5 c6 c7 code_resistors
 
 * trim pins from one swept source, the bits of its whole code, each pin
 * through its driver's resistance
 vtrim trim 0 28
-btrim0 dt0 0 v = v(vdd) * (floor((v(trim) + 0.5) / 1) - 2 * floor((v(trim) + 0.5) / 2))
-btrim1 dt1 0 v = v(vdd) * (floor((v(trim) + 0.5) / 2) - 2 * floor((v(trim) + 0.5) / 4))
-btrim2 dt2 0 v = v(vdd) * (floor((v(trim) + 0.5) / 4) - 2 * floor((v(trim) + 0.5) / 8))
-btrim3 dt3 0 v = v(vdd) * (floor((v(trim) + 0.5) / 8) - 2 * floor((v(trim) + 0.5) / 16))
-btrim4 dt4 0 v = v(vdd) * (floor((v(trim) + 0.5) / 16) - 2 * floor((v(trim) + 0.5) / 32))
-btrim5 dt5 0 v = v(vdd) * (floor((v(trim) + 0.5) / 32) - 2 * floor((v(trim) + 0.5) / 64))
-rtrim0 dt0 trim0 1k
-rtrim1 dt1 trim1 1k
-rtrim2 dt2 trim2 1k
-rtrim3 dt3 trim3 1k
-rtrim4 dt4 trim4 1k
-rtrim5 dt5 trim5 1k
+xtrim vdd trim trim0 trim1 trim2 trim3 trim4 trim5 trim_sweep
 
 * output into a pmos diode on its own supply
 vload load 0 {vdd}

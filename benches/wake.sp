@@ -1,4 +1,5 @@
 moibias wake: master current after enable rises with the supply up
+.include benches/pins.sp
 * The reference, start-up and feed from their power-down operating point, as
 * the start-up bench holds them, with one ladder unit as the feed's load.
 
@@ -29,24 +30,7 @@ renable den enable 1k
 
 * trim word, untrimmed at 28 (011100), each pin through its driver's resistance
 .param trim=28
-.param trim_bit0={trim - 2*floor(trim/2)}
-.param trim_bit1={floor(trim/2) - 2*floor(trim/4)}
-.param trim_bit2={floor(trim/4) - 2*floor(trim/8)}
-.param trim_bit3={floor(trim/8) - 2*floor(trim/16)}
-.param trim_bit4={floor(trim/16) - 2*floor(trim/32)}
-.param trim_bit5={floor(trim/32) - 2*floor(trim/64)}
-btrim0 dt0 0 v = v(vdd) * {trim_bit0}
-btrim1 dt1 0 v = v(vdd) * {trim_bit1}
-btrim2 dt2 0 v = v(vdd) * {trim_bit2}
-btrim3 dt3 0 v = v(vdd) * {trim_bit3}
-btrim4 dt4 0 v = v(vdd) * {trim_bit4}
-btrim5 dt5 0 v = v(vdd) * {trim_bit5}
-rtrim0 dt0 trim0 1k
-rtrim1 dt1 trim1 1k
-rtrim2 dt2 trim2 1k
-rtrim3 dt3 trim3 1k
-rtrim4 dt4 trim4 1k
-rtrim5 dt5 trim5 1k
+xtrim vdd trim0 trim1 trim2 trim3 trim4 trim5 trim_word word={trim}
 
 * guesses for the running state
 .nodeset v(ngate)=0.3 v(ncas)=0.48 v(pgate)={vdd-0.45} v(pcas)={vdd-0.55}
