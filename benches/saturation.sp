@@ -1,29 +1,57 @@
 moibias saturation: saturation margins of the supply-rejecting devices at codes 1 and 255
 .include spice/moibias.sp
+.include benches/pins.sp
 
 * The margin of a device is V_DS - V_DSsat, from PSP's operating point (both
 * in the device's own sense, so positive for NMOS and PMOS alike). The feed
 * and the reference set I_L against the supply, and their mirror units and
 * cascodes must stay in saturation for that; the holder amplifiers' output
 * cascodes are read beside them, because their outputs swing low at low
-* codes. Devices read, one of each set of equal units:
-*   feed_unit            xfeed.xstring.xt1      mirror unit of I_L
-*   feed_cascode         xfeed.xstring.xtc1     its cascode, below which top sits
-*   tap_unit             xfeed.xstring.xg       mirror unit of the string's I_M/2
-*   tap_cascode          xfeed.xstring.xgc      its cascode
-*   buffer_tail          xfeed.xbuffer.xtail1   gate buffer tail unit
-*   buffer_tail_cascode  xfeed.xbuffer.xtailc1  its cascode
-*   reference_p1         xref.xp1a              reference mirror unit, diode side
-*   reference_p2         xref.xp2a              reference mirror unit, resistor side
-*   reference_pc1        xref.xpc1a             cascode over p1
-*   reference_pc2        xref.xpc2a             cascode over p2
-*   reference_m1         xref.xm1               M1
-*   reference_nc1        xref.xnc1              cascode over M1
-*   reference_m2         xref.xm2a              M2, one of eight
-*   reference_nc2        xref.xnc2              cascode over M2
-*   amp_out_cascode      xout.xamp_out.xca      out holder amplifier's output cascode
-*   amp_dump_cascode     xout.xamp_dump.xca     dump holder amplifier's output cascode
-*   amp_casc_cascode     xout.xamp_casc.xca     output cascode amplifier's output cascode
+* codes.
+*
+* Extraction merges and renumbers the devices, so each device read is a
+* replica of the bench's own: one unit of the set, sized as in its block's
+* schematic, with its four terminals driven by ideal copies of the nets that
+* the block's device sits on. It draws no current from the circuit and has
+* the same operating point as the unit, without mismatch. The sizes must
+* follow the blocks.
+.subckt sat_pmos d g s b w=1u l=1u ng=1
+ed dr 0 d 0 1
+eg gr 0 g 0 1
+es sr 0 s 0 1
+eb br 0 b 0 1
+xm dr gr sr br sg13_lv_pmos w={w} l={l} ng={ng}
+.ends
+.subckt sat_nmos d g s b w=1u l=1u ng=1
+ed dr 0 d 0 1
+eg gr 0 g 0 1
+es sr 0 s 0 1
+eb br 0 b 0 1
+xm dr gr sr br sg13_lv_nmos w={w} l={l} ng={ng}
+.ends
+
+* feed string and gate buffer
+xfeed_unit xdut.xfeed.xstring.t1 xdut.pgate vdd vdd sat_pmos w=4u l=2u
+xfeed_cascode xdut.top xdut.pcas xdut.xfeed.xstring.t1 vdd sat_pmos w=8u l=0.5u
+xtap_unit xdut.xfeed.xstring.g1 xdut.pgate vdd vdd sat_pmos w=4u l=2u
+xtap_cascode xdut.xfeed.tap xdut.pcas xdut.xfeed.xstring.g1 vdd sat_pmos w=8u l=0.5u
+xbuffer_tail xdut.xfeed.xbuffer.t1 xdut.pgate vdd vdd sat_pmos w=4u l=2u
+xbuffer_tail_cascode xdut.xfeed.xbuffer.tail xdut.pcas xdut.xfeed.xbuffer.t1 vdd sat_pmos w=8u l=0.5u
+
+* reference
+xreference_p1 xdut.xref.p1 xdut.pgate vdd vdd sat_pmos w=4u l=2u
+xreference_p2 xdut.xref.p2 xdut.pgate vdd vdd sat_pmos w=4u l=2u
+xreference_pc1 xdut.ncas xdut.pcas xdut.xref.p1 vdd sat_pmos w=8u l=0.5u
+xreference_pc2 xdut.pgate xdut.pcas xdut.xref.p2 vdd sat_pmos w=8u l=0.5u
+xreference_m1 xdut.xref.n1 xdut.ngate 0 0 sat_nmos w=3u l=3u
+xreference_nc1 xdut.ngate xdut.ncas xdut.xref.n1 0 sat_nmos w=16u l=1u
+xreference_m2 xdut.xref.n2 xdut.ngate xdut.xref.s2 0 sat_nmos w=3u l=3u
+xreference_nc2 xdut.xref.nd xdut.ncas xdut.xref.n2 0 sat_nmos w=128u l=1u ng=8
+
+* holder amplifiers' output cascodes
+xamp_out_cascode xdut.xout.gate_out xdut.xout.xamp_out.cas xdut.xout.xamp_out.sa 0 sat_nmos w=2u l=1u
+xamp_dump_cascode xdut.xout.gate_dump xdut.xout.xamp_dump.cas xdut.xout.xamp_dump.sa 0 sat_nmos w=2u l=1u
+xamp_casc_cascode xdut.xout.gate_casc xdut.xout.xamp_casc.cas xdut.xout.xamp_casc.sa 0 sat_nmos w=2u l=1u
 
 vdd vdd 0 {vdd}
 xdut vdd 0 enable c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
@@ -37,38 +65,14 @@ vcode4 d4 0 0
 vcode5 d5 0 0
 vcode6 d6 0 0
 vcode7 d7 0 0
-rcode0 d0 c0 1k
-rcode1 d1 c1 1k
-rcode2 d2 c2 1k
-rcode3 d3 c3 1k
-rcode4 d4 c4 1k
-rcode5 d5 c5 1k
-rcode6 d6 c6 1k
-rcode7 d7 c7 1k
+xcode d0 d1 d2 d3 d4 d5 d6 d7 c0 c1 c2 c3 c4 c5 c6 c7 code_resistors
 
 * enable tied high through its driver's resistance
 renable vdd enable 1k
 
 * trim word, untrimmed at 28 (011100), each pin through its driver's resistance
 .param trim=28
-.param trim_bit0={trim - 2*floor(trim/2)}
-.param trim_bit1={floor(trim/2) - 2*floor(trim/4)}
-.param trim_bit2={floor(trim/4) - 2*floor(trim/8)}
-.param trim_bit3={floor(trim/8) - 2*floor(trim/16)}
-.param trim_bit4={floor(trim/16) - 2*floor(trim/32)}
-.param trim_bit5={floor(trim/32) - 2*floor(trim/64)}
-btrim0 dt0 0 v = v(vdd) * {trim_bit0}
-btrim1 dt1 0 v = v(vdd) * {trim_bit1}
-btrim2 dt2 0 v = v(vdd) * {trim_bit2}
-btrim3 dt3 0 v = v(vdd) * {trim_bit3}
-btrim4 dt4 0 v = v(vdd) * {trim_bit4}
-btrim5 dt5 0 v = v(vdd) * {trim_bit5}
-rtrim0 dt0 trim0 1k
-rtrim1 dt1 trim1 1k
-rtrim2 dt2 trim2 1k
-rtrim3 dt3 trim3 1k
-rtrim4 dt4 trim4 1k
-rtrim5 dt5 trim5 1k
+xtrim vdd trim0 trim1 trim2 trim3 trim4 trim5 trim_word word={trim}
 
 * output into a pmos diode on its own supply
 vload load 0 {vdd}
@@ -94,40 +98,40 @@ foreach code 1 255
     alter vcode7 dc = $&high
   end
   op
-  let feed_unit_vds = @n.xdut.xfeed.xstring.xt1.nsg13_lv_pmos[vds]
-  let feed_unit_vdss = @n.xdut.xfeed.xstring.xt1.nsg13_lv_pmos[vdss]
-  let feed_cascode_vds = @n.xdut.xfeed.xstring.xtc1.nsg13_lv_pmos[vds]
-  let feed_cascode_vdss = @n.xdut.xfeed.xstring.xtc1.nsg13_lv_pmos[vdss]
-  let tap_unit_vds = @n.xdut.xfeed.xstring.xg.nsg13_lv_pmos[vds]
-  let tap_unit_vdss = @n.xdut.xfeed.xstring.xg.nsg13_lv_pmos[vdss]
-  let tap_cascode_vds = @n.xdut.xfeed.xstring.xgc.nsg13_lv_pmos[vds]
-  let tap_cascode_vdss = @n.xdut.xfeed.xstring.xgc.nsg13_lv_pmos[vdss]
-  let buffer_tail_vds = @n.xdut.xfeed.xbuffer.xtail1.nsg13_lv_pmos[vds]
-  let buffer_tail_vdss = @n.xdut.xfeed.xbuffer.xtail1.nsg13_lv_pmos[vdss]
-  let buffer_tail_cascode_vds = @n.xdut.xfeed.xbuffer.xtailc1.nsg13_lv_pmos[vds]
-  let buffer_tail_cascode_vdss = @n.xdut.xfeed.xbuffer.xtailc1.nsg13_lv_pmos[vdss]
-  let reference_p1_vds = @n.xdut.xref.xp1a.nsg13_lv_pmos[vds]
-  let reference_p1_vdss = @n.xdut.xref.xp1a.nsg13_lv_pmos[vdss]
-  let reference_p2_vds = @n.xdut.xref.xp2a.nsg13_lv_pmos[vds]
-  let reference_p2_vdss = @n.xdut.xref.xp2a.nsg13_lv_pmos[vdss]
-  let reference_pc1_vds = @n.xdut.xref.xpc1a.nsg13_lv_pmos[vds]
-  let reference_pc1_vdss = @n.xdut.xref.xpc1a.nsg13_lv_pmos[vdss]
-  let reference_pc2_vds = @n.xdut.xref.xpc2a.nsg13_lv_pmos[vds]
-  let reference_pc2_vdss = @n.xdut.xref.xpc2a.nsg13_lv_pmos[vdss]
-  let reference_m1_vds = @n.xdut.xref.xm1.nsg13_lv_nmos[vds]
-  let reference_m1_vdss = @n.xdut.xref.xm1.nsg13_lv_nmos[vdss]
-  let reference_nc1_vds = @n.xdut.xref.xnc1.nsg13_lv_nmos[vds]
-  let reference_nc1_vdss = @n.xdut.xref.xnc1.nsg13_lv_nmos[vdss]
-  let reference_m2_vds = @n.xdut.xref.xm2a.nsg13_lv_nmos[vds]
-  let reference_m2_vdss = @n.xdut.xref.xm2a.nsg13_lv_nmos[vdss]
-  let reference_nc2_vds = @n.xdut.xref.xnc2.nsg13_lv_nmos[vds]
-  let reference_nc2_vdss = @n.xdut.xref.xnc2.nsg13_lv_nmos[vdss]
-  let amp_out_cascode_vds = @n.xdut.xout.xamp_out.xca.nsg13_lv_nmos[vds]
-  let amp_out_cascode_vdss = @n.xdut.xout.xamp_out.xca.nsg13_lv_nmos[vdss]
-  let amp_dump_cascode_vds = @n.xdut.xout.xamp_dump.xca.nsg13_lv_nmos[vds]
-  let amp_dump_cascode_vdss = @n.xdut.xout.xamp_dump.xca.nsg13_lv_nmos[vdss]
-  let amp_casc_cascode_vds = @n.xdut.xout.xamp_casc.xca.nsg13_lv_nmos[vds]
-  let amp_casc_cascode_vdss = @n.xdut.xout.xamp_casc.xca.nsg13_lv_nmos[vdss]
+  let feed_unit_vds = @n.xfeed_unit.xm.nsg13_lv_pmos[vds]
+  let feed_unit_vdss = @n.xfeed_unit.xm.nsg13_lv_pmos[vdss]
+  let feed_cascode_vds = @n.xfeed_cascode.xm.nsg13_lv_pmos[vds]
+  let feed_cascode_vdss = @n.xfeed_cascode.xm.nsg13_lv_pmos[vdss]
+  let tap_unit_vds = @n.xtap_unit.xm.nsg13_lv_pmos[vds]
+  let tap_unit_vdss = @n.xtap_unit.xm.nsg13_lv_pmos[vdss]
+  let tap_cascode_vds = @n.xtap_cascode.xm.nsg13_lv_pmos[vds]
+  let tap_cascode_vdss = @n.xtap_cascode.xm.nsg13_lv_pmos[vdss]
+  let buffer_tail_vds = @n.xbuffer_tail.xm.nsg13_lv_pmos[vds]
+  let buffer_tail_vdss = @n.xbuffer_tail.xm.nsg13_lv_pmos[vdss]
+  let buffer_tail_cascode_vds = @n.xbuffer_tail_cascode.xm.nsg13_lv_pmos[vds]
+  let buffer_tail_cascode_vdss = @n.xbuffer_tail_cascode.xm.nsg13_lv_pmos[vdss]
+  let reference_p1_vds = @n.xreference_p1.xm.nsg13_lv_pmos[vds]
+  let reference_p1_vdss = @n.xreference_p1.xm.nsg13_lv_pmos[vdss]
+  let reference_p2_vds = @n.xreference_p2.xm.nsg13_lv_pmos[vds]
+  let reference_p2_vdss = @n.xreference_p2.xm.nsg13_lv_pmos[vdss]
+  let reference_pc1_vds = @n.xreference_pc1.xm.nsg13_lv_pmos[vds]
+  let reference_pc1_vdss = @n.xreference_pc1.xm.nsg13_lv_pmos[vdss]
+  let reference_pc2_vds = @n.xreference_pc2.xm.nsg13_lv_pmos[vds]
+  let reference_pc2_vdss = @n.xreference_pc2.xm.nsg13_lv_pmos[vdss]
+  let reference_m1_vds = @n.xreference_m1.xm.nsg13_lv_nmos[vds]
+  let reference_m1_vdss = @n.xreference_m1.xm.nsg13_lv_nmos[vdss]
+  let reference_nc1_vds = @n.xreference_nc1.xm.nsg13_lv_nmos[vds]
+  let reference_nc1_vdss = @n.xreference_nc1.xm.nsg13_lv_nmos[vdss]
+  let reference_m2_vds = @n.xreference_m2.xm.nsg13_lv_nmos[vds]
+  let reference_m2_vdss = @n.xreference_m2.xm.nsg13_lv_nmos[vdss]
+  let reference_nc2_vds = @n.xreference_nc2.xm.nsg13_lv_nmos[vds]
+  let reference_nc2_vdss = @n.xreference_nc2.xm.nsg13_lv_nmos[vdss]
+  let amp_out_cascode_vds = @n.xamp_out_cascode.xm.nsg13_lv_nmos[vds]
+  let amp_out_cascode_vdss = @n.xamp_out_cascode.xm.nsg13_lv_nmos[vdss]
+  let amp_dump_cascode_vds = @n.xamp_dump_cascode.xm.nsg13_lv_nmos[vds]
+  let amp_dump_cascode_vdss = @n.xamp_dump_cascode.xm.nsg13_lv_nmos[vdss]
+  let amp_casc_cascode_vds = @n.xamp_casc_cascode.xm.nsg13_lv_nmos[vds]
+  let amp_casc_cascode_vdss = @n.xamp_casc_cascode.xm.nsg13_lv_nmos[vdss]
   echo "$code $&feed_unit_vds $&feed_unit_vdss $&feed_cascode_vds $&feed_cascode_vdss $&tap_unit_vds $&tap_unit_vdss $&tap_cascode_vds $&tap_cascode_vdss $&buffer_tail_vds $&buffer_tail_vdss $&buffer_tail_cascode_vds $&buffer_tail_cascode_vdss $&reference_p1_vds $&reference_p1_vdss $&reference_p2_vds $&reference_p2_vdss $&reference_pc1_vds $&reference_pc1_vdss $&reference_pc2_vds $&reference_pc2_vdss $&reference_m1_vds $&reference_m1_vdss $&reference_nc1_vds $&reference_nc1_vdss $&reference_m2_vds $&reference_m2_vdss $&reference_nc2_vds $&reference_nc2_vdss $&amp_out_cascode_vds $&amp_out_cascode_vdss $&amp_dump_cascode_vds $&amp_dump_cascode_vdss $&amp_casc_cascode_vds $&amp_casc_cascode_vdss" >> saturation.dat
 end
 .endc
