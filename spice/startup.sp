@@ -50,8 +50,4 @@ xtimer3 vdd last cap_cmim w=11.6u l=11.6u                 ; 0.2 pF
 xsink3 last ngate vss vss sg13_lv_nmos w=0.15u l=12u
 xlast_p cascode_wake_b last vdd vdd sg13_lv_pmos w=0.15u l=0.5u
 xlast_n cascode_wake_b last vss vss sg13_lv_nmos w=0.15u l=0.5u
-
-* wire load estimates
-cw_kick kick vss 2f
-cw_sleep sleep vss 5f
 .ends
