@@ -63,7 +63,9 @@ build/moibias.osdi: model/moibias.va
 	openvaf model/moibias.va -o $@
 
 picture: layout
-	$(PYTHON_EXE) layout/picture.py build/layout/ladder.gds doc/ladder_layout.png
+	@for block in $(BLOCKS); do \
+	  $(PYTHON_EXE) layout/picture.py build/layout/$$block.gds doc/$${block}_layout.png || exit 1; \
+	done
 
 # only SIGNOFF PASS is signed off; OPEN means every failure stands in signoff/pending.
 # The configurations run side by side, each whole, and their logs print in turn.

@@ -1,4 +1,4 @@
-"""Draws doc/ladder_layout.png from build/layout/ladder.gds; `make picture` writes it."""
+"""Draws a block's picture for the documents, doc/BLOCK_layout.png from build/layout/BLOCK.gds; `make picture` writes them."""
 
 import os
 import sys

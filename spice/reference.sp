@@ -40,9 +40,4 @@ xm2g n2 ngate s2 vss sg13_lv_nmos w=3u l=3u
 xm2h n2 ngate s2 vss sg13_lv_nmos w=3u l=3u
 xrs s2 vss vss rppd w=1u l=181u b=0               ; r_s 46.8k, sets i_m = 2.0 uA at tt
 
-* wire load estimates
-cw_n2 n2 vss 3f
-cw_nd nd vss 2f
-cw_s2 s2 vss 3f
-cw_ncas ncas vss 5f
 .ends
