@@ -51,6 +51,12 @@ echo "step output_current master_current out_line dump_line" > ladder.dat
 option noopiter itl1=400 gminfactor=3
 set discarded = 0
 
+* Where gmin and source stepping both fail, ngspice takes the end of a
+* transient as the operating point, 10 us of it by default, which left a line
+* 1.1 to 1.5 mV off, inside the allowance below. Cut to 20 ns, it stops far
+* from the running state, so the step is discarded and taken again.
+optran 0 1 1 0.4n 20n 0
+
 * Code 1 first. A dead reference is not a solution with the start-up in
 * place, but a point that stopped short of the running state is taken again
 * with gmin cut by 2 a step. Its lines are the yardstick of the codes after
@@ -72,8 +78,8 @@ set reference_dump = $&dump_line
 
 * The lines move with the output current, by up to about 2.5 mV at 6 uA when
 * hot. In a few seeds gmin and source stepping failed and ngspice fell back to
-* a transient operating point, which stopped with a line 5 to 35 mV off or
-* found both holders dead near 0.65 V. A step whose lines are further off
+* a transient operating point, which stopped with a line off or found both
+* holders dead near 0.65 V. A step whose lines are further off
 * than 3 mV plus 1.5 mV per uA is discarded and taken again with gmin cut
 * by 2 a step, and post.tcl allows no more fallbacks than discarded steps.
 foreach step 0 1 2 3 4 5 6 7
