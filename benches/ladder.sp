@@ -59,18 +59,23 @@ optran 0 1 1 0.4n 20n 0
 
 * Code 1 first. A dead reference is not a solution with the start-up in
 * place, but a point that stopped short of the running state is taken again
-* with gmin cut by 2 a step. Its lines are the yardstick of the codes after
-* it.
+* with gmin cut by 2, then 1.5, then 1.25 a step. Its lines are the
+* yardstick of the codes after it.
 alter vstep dc = 0
+let master = 0
 op
 let master = v(xdut.xref.s2) / (v(replica) / 1e-6)
-if master < 0.3e-6
-  let count = $discarded + 1
-  set discarded = $&count
-  option gminfactor=2
-  op
-  option gminfactor=3
+foreach factor 2 1.5 1.25
+  if master < 0.3e-6
+    let count = $discarded + 1
+    set discarded = $&count
+    option gminfactor=$factor
+    let master = 0
+    op
+    let master = v(xdut.xref.s2) / (v(replica) / 1e-6)
+  end
 end
+option gminfactor=3
 let out_line = v(xdut.out_line)
 let dump_line = v(xdut.dump_line)
 set reference_out = $&out_line
@@ -79,22 +84,31 @@ set reference_dump = $&dump_line
 * The lines move with the output current, by up to about 2.5 mV at 6 uA when
 * hot. In a few seeds gmin and source stepping failed and ngspice fell back to
 * a transient operating point, which stopped with a line off or found both
-* holders dead near 0.65 V. A step whose lines are further off
-* than 3 mV plus 1.5 mV per uA is discarded and taken again with gmin cut
-* by 2 a step, and post.tcl allows no more fallbacks than discarded steps.
+* holders dead near 0.65 V. A step whose lines are further off than 3 mV
+* plus 1.5 mV per uA is discarded and taken again with gmin cut by 2, then
+* 1.5, then 1.25 a step, and post.tcl allows no more fallbacks than
+* discarded steps. An operating point that fails outright leaves no
+* vectors, and the deviation set before it stands, so it is taken again too.
 foreach step 0 1 2 3 4 5 6 7
   if $step > 0
     alter vstep dc = $step
+    let deviation = 1
+    let allowed = 0
     op
     let deviation = abs(v(xdut.out_line) - $reference_out) + abs(v(xdut.dump_line) - $reference_dump)
     let allowed = 3e-3 - 1.5e3 * vload#branch
-    if deviation > allowed
-      let count = $discarded + 1
-      set discarded = $&count
-      option gminfactor=2
-      op
-      option gminfactor=3
+    foreach factor 2 1.5 1.25
+      if deviation > allowed
+        let count = $discarded + 1
+        set discarded = $&count
+        option gminfactor=$factor
+        let deviation = 1
+        op
+        let deviation = abs(v(xdut.out_line) - $reference_out) + abs(v(xdut.dump_line) - $reference_dump)
+        let allowed = 3e-3 - 1.5e3 * vload#branch
+      end
     end
+    option gminfactor=3
   end
   let output = -vload#branch
   let master = v(xdut.xref.s2) / (v(replica) / 1e-6)
