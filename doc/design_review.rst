@@ -524,3 +524,78 @@ hold falling within about 10 % of nominal; a 0.3 us low pulse on
 operating point at fast, 85 C the timers stand within 1 mV of ``vdd``;
 the master current reaches 95 % within 3.53 us in 40 seeds at slow.
 
+
+Review of saturation attempt 5
+------------------------------
+
+The plan of attempt 5 (M1 and M2 at 1.5 um by 6 um in strong inversion,
+R_CN at 0.65 kOhm, R_CP at 51 kOhm and R_S at 72.7 kOhm) was reviewed
+before it was built by one reader who had only the specification and the
+plan. The reader built a deck of the reference alone on the kit, with
+PMOS and XNC1 sizes fitted to the plan's figures, since the plan does not
+give them, and ran single corners and 40 seeds on it. The start-up, the
+feed and the ladder were not simulated. The change was measured on the
+project's benches and not built (Saturation margins, attempt 5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 38
+     - Lowering R_CP takes 46 mV off ``pcas`` where XNC2 needs 66 mV
+       more at fast, 85 C, 1.08 V, so XNC2 loses 13 to 27 mV against
+       the present circuit (the reader's deck), contrary to the plan's
+       reason for R_CP.
+     - medium
+     - XNC2 is read at every corner in the measurement.
+     - ``saturation`` on the candidate (attempt 5 record)
+   * - 39
+     - I_M spreads from 1.292 to 2.998 uA over slow and fast, -40 and
+       85 C (1.350 to 2.854 uA now), so both ends of the full-code range
+       lose margin, and R_S moves both ends the same way (I_M goes as
+       R_S to the power -1.58), so no R_S restores them.
+     - medium
+     - The keep rule stands. The full-code rows decide.
+     - ``top`` on the candidate: 5.15 uA at slow against 5.38 uA
+   * - 40
+     - The plan's model of the spread is wrong: the MOS corner moves I_M
+       by only 4 % at a fixed temperature, and the growth is over
+       temperature (+75 % from -40 to 85 C at tt, +63 % now).
+     - low
+     - The trim's steps and reach are measured over temperature.
+     - ``trim`` on the candidate (attempt 5 record)
+   * - 41
+     - The plan leaves the start-up's mismatch seeds out, though the
+       start-up row holds in every seed, and a sense device on ``ngate``
+       conducts 4 to 5 times more at the new operating point, so the
+       injector lets go much earlier.
+     - high
+     - The ``startup`` bench runs its row's 40 seeds at slow and fast.
+     - ``startup`` in seeds on the candidate: seed 9 at slow, 85 C,
+       1.08 V gave no value
+   * - 42
+     - The saturation margins of 4.6 to 5 mV are about 2 sigma of
+       mismatch (PMOS units at slow, -40 C: 1.4 mV nominal, -1.8 mV in
+       the worst of 40 seeds on the reader's deck), and XNC1 has no
+       lever left.
+     - low
+     - Noted. The row is judged without mismatch.
+     - ``saturation`` (no seeds)
+
+Found sound in the same review: M1 is in strong inversion (gm/Id of
+8.6 per volt at tt); the mismatch of I_M falls (sigma 2.29, 1.47 and
+1.13 % at slow -40 C, slow 85 C and fast 85 C against 2.51, 1.88 and
+1.33 %); I_M moves 0.18 to 0.35 % from 1.08 to 1.32 V; the loop's return
+ratio has one crossing at every corner, so there is no second stable
+state; the reference's loop shows no peaking from 1 Hz to 1 GHz.
+
+Case 41 held: on the project's benches the candidate's start-up sense and
+timer sinks, sized against M1's old W/L, copy 1.8 I_M in place of 0.48 I_M
+and 2.7 to 3.3 times their former current, so the wake-up sequence ran
+short and the power-up and wake-up rows at slow were missed. Case 39 held
+as 5.15 uA at slow against 5.38 uA. The change was not kept.
