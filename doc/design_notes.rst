@@ -867,3 +867,123 @@ power-up settling fell from 46.8, 79.0 and 25.5 us to 22.5, 39.1 and
 were stopped by hand at 38 min 42 s, after the ladder's configuration had
 failed and while other simulations shared the machine, and took 29 min
 57 s.
+
+Reference layout: LVS and DRC
+-----------------------------
+
+The reference's schematic carried four wire load estimates (``cw_n2``,
+``cw_nd``, ``cw_s2`` and ``cw_ncas``), and the start-up's two
+(``cw_kick``, ``cw_sleep``). LVS counts them as capacitors that the layout
+does not have, so both blocks failed it. They were removed, because the
+extraction now carries the real wiring of both blocks in every
+whole-circuit bench.
+
+The first DRC runs of the reference found five kinds of error. The
+resistor segment counts came out one short, because Tcl's ``/`` on two
+integers truncates, and are now computed in floating point and rounded
+up. The rppd heads had their own metal1 pads under a via pad, which left
+M2.d slivers, and now take the via pad alone. The cascodes' unused gate
+bars left metal1 stubs below M1.d, which were dropped. A via1 at a corner
+of the guard ring broke V1.c1 and was moved onto the ring's straight part.
+Short metal3 drops broke M3.d and were lengthened to the rule's minimum
+area.
+
+Merged extraction of the kit's passives
+---------------------------------------
+
+layout/merge.tcl first knew only the MOS devices, so the reference's rppd
+segments and the start-up's MIM timers were dropped from the merged
+netlist and the whole circuit lost its master current. Resistors and
+capacitors now pass through unchanged after the transistors, and a model
+that the script does not know stops it with an error (tests ``merge-passives``
+and ``merge-unknown``).
+
+Saturation margins on extracted blocks
+--------------------------------------
+
+The ``saturation`` bench read V_DS and V_DSsat from named devices inside
+the blocks, which extraction merges and renumbers, so with the reference
+drawn the row gave no value. A command bench on the schematics was tried
+in its place, and signoff refused it, because a command bench must read
+the netlist under test. Each device read is now a replica in the bench:
+one unit of the set, sized as in its block's schematic, whose four
+terminals are driven by ideal copies of the nets that the unit sits on.
+On the schematics the replicas gave the same ``saturation.dat`` byte for
+byte as the named devices at tt and fast, and with the reference and the
+start-up extracted the row reads -84.6 mV at fast, 85 C, as before.
+
+Start-up faults on the drawn block
+----------------------------------
+
+The faults ``startup_sense`` and ``powerdown_pullup`` patched only
+spice/startup.sp. With the start-up drawn, the whole circuit simulates its
+merged extraction, so a patch of the schematic alone no longer reaches
+the benches, and signoff refuses an extraction that does not match the
+schematic ("xsense is sg13_lv_nmos W=1.5 L=3 in the schematic and W=48
+L=3 in the layout"). Each fault now patches the schematic and edits the
+merged extraction to match (tests/faults/startup_sense.tcl and
+powerdown_pullup.tcl). Planted in a copy, the first gave a start-up of
+60 us at slow, 1.08 V against the 50 us limit, and the second
+117.7 nA of supply current with ``enable`` low at tt against 10 nA.
+
+Ladder bench: the transient fallback
+------------------------------------
+
+On 200 seeds of another draw (``--seed 2026``) the ladder bench gave no
+value in two runs at fast, 85 C and two at slow, -40 C. Where gmin and
+source stepping both failed, ngspice ran its transient operating point,
+10 us by default. At fast that ended with the dump line 1.1 mV low,
+inside the bench's allowance, so the point was kept and the post refused
+the run. At slow one transient stopped with "timestep too small" and left
+no vectors, so the step's line was empty, and in another seed the point
+was taken again with gmin cut by 2, fell back once more and found both
+holders dead near 0.5 V.
+
+The transient fallback is now cut to 20 ns, so it stops far from the
+running state and the point is discarded. A discarded point is taken
+again with gmin cut by 2, then 1.5, then 1.25 a step, and an operating
+point that fails outright counts as discarded. On the copied decks of
+the three failing seeds every point then came from gmin stepping (one or
+two points taken again each), and a seed without a fallback gave the same
+``ladder.dat``. The post still allows no more fallbacks than discarded
+points.
+
+Second-order gear in the whole-circuit transients
+-------------------------------------------------
+
+Backward Euler (``maxord=1``) was chosen to clear stalls at code edges.
+Second-order gear was tried, on the same netlists, in each transient deck
+that has no code edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs compared
+     - Run time, maxord=1 against 2
+     - Figures
+     - Taken
+   * - ``startup``
+     - slow, -40 C, seed 1
+     - 21.6 s against 6.0 s
+     - 9.6518 against 9.6557 us
+     - yes
+   * - ``wake``
+     - 41 runs at each of tt, slow and fast
+     - 664, 1270 and 1232 s against 150, 422 and 381 s
+     - settling within 0.03 us, feed current equal
+     - yes
+   * - ``top``
+     - slow and fast, nominal
+     - 224 and 199 s against 93 and 91 s
+     - settling moved by 0.14 and 0.12 us at slow
+     - no
+   * - ``powerdown``
+     - slow and fast, nominal
+     - 174 s against 48 s at fast
+     - stopped with "timestep too small" at 1.989 us at slow
+     - no
+
+``top`` keeps backward Euler because it holds code edges and its settling
+moved by more than the 0.05 us that a change may move it, and
+``powerdown`` because it stalled at slow.
