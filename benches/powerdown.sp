@@ -10,7 +10,11 @@ vdd vdd 0 pwl(0 {supply_start} {ramp} {vdd})
 xdut vdd 0 enable c0 c1 c2 c3 c4 c5 c6 c7 trim0 trim1 trim2 trim3 trim4 trim5 iout moibias
 
 * enable through its driver's resistance
-benable den 0 v = v(vdd) * min(max((time - {enable_edge}) / {edge}, 0), 1)
+* The edge's corners come from a pwl source, so that ngspice steps onto them.
+* Drawn as a min and max of time, the edge stalled the step at 1.995 us at
+* slow, with the extracted start-up on enable.
+venable_ramp enable_ramp 0 pwl(0 0 {enable_edge} 0 {enable_edge+edge} 1)
+benable den 0 v = v(vdd) * v(enable_ramp)
 renable den enable 1k
 
 * code pins, full code unless the control below sets another, each through
