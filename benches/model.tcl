@@ -375,6 +375,9 @@ save vload#branch xdut.xref.s2 replica xdut.out_line xdut.dump_line xdut.vl
 * a point that Newton misses is taken afresh by gmin stepping, 100
 * iterations a step, gmin cut by 10 a step
 option noopiter itl1=100 gminfactor=10
+* ngspice's transient fallback cut to 20 ns: a point where gmin and source
+* stepping fail then stops far off, and its lines stray, so it is taken again
+optran 0 1 1 0.4n 20n 0
 dc vcode $first $last $step
 let output_current = -vload#branch
 let master_current = v(xdut.xref.s2) / v(replica) * 1e-6
@@ -540,6 +543,7 @@ proc model::retake_deck {header netlist top codes} {
 .control
 set num_threads=1
 option noopiter itl1=400 gminfactor=2
+optran 0 1 1 0.4n 20n 0
 echo \"code output_current master_current out_line dump_line vl\" > retake.dat
 $body
 .endc
