@@ -987,3 +987,33 @@ that has no code edge.
 ``top`` keeps backward Euler because it holds code edges and its settling
 moved by more than the 0.05 us that a change may move it, and
 ``powerdown`` because it stalled at slow.
+
+Powerdown bench: a stall before the enable edge
+-----------------------------------------------
+
+With the reference and the start-up extracted, the first clean-clone CI
+run (commit 1a73174) stopped the ``powerdown`` bench at slow with "timestep
+too small" at 1.995 us, trouble at node ``enable``, 5 ns before the edge.
+The edge was drawn as a behavioural source clipped by a minimum and a
+maximum of time, whose corners ngspice does not know, and the step could
+not land on the first one with the extracted coupling capacitances on
+``enable``. The edge's corners now come from a pwl source, which sets
+breakpoints on them, and the behavioural source scales it by the supply.
+The copied deck then ran to the end at slow (wake-up settling 32.85 us at
+code 255 and 37.52 us at code 1), and the original deck stopped again at
+1.995 us.
+
+Model bench: a sweep stopped by the transient fallback
+------------------------------------------------------
+
+In the same run the model bench's transistor sweep of codes 224 to 255 at
+slow stopped at code 246, where gmin and source stepping failed and
+ngspice's 10 us transient fallback ended with "timestep too small". The
+sweep's ngspice then exited with an error, the bench gave no value, and
+the planted output_gate fault could no longer be told apart from a clean
+run. The fallback is now cut to 20 ns in the sweeps and in the retake
+deck. A point that needs it stops far from the running state, its lines
+stray, and the bench takes it again as an operating point. On the copied
+sweep the run reached code 255 with seven such codes (240 to 253), and
+the other seven sweeps at slow held one, so eight codes are taken again
+against the bench's limit of 16.
