@@ -17,24 +17,7 @@ set inverter_x [expr {$column + 2 * $spacing}]
 set pmos_x [expr {$column + 5.0}]
 set tap_x [expr {$pmos_x + 1.2}]
 
-proc rect {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-proc via {level x y} {
-    rect via$level [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc hwire {layer x1 x2 y {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {min($x1, $x2) - 0.15}] [expr {$y - $half}] [expr {max($x1, $x2) + 0.15}] [expr {$y + $half}]
-}
-
-proc vwire {layer x y1 y2 {width 0.3}} {
-    set half [expr {$width / 2.0}]
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
-}
+source [file join [file dirname [info script]] paint.tcl]
 
 proc device {name type x y turn args} {
     box values 0 0 0 0

@@ -4,25 +4,6 @@
 # miss at the slow corner and 1.08 V. It edits the copy's merged extraction,
 # which is what the whole circuit simulates for the drawn start-up.
 
-set path build/layout/startup.merged.spice
-set file [open $path]
-set lines [split [read $file] \n]
-close $file
-
-set found 0
-set edited {}
-foreach line $lines {
-    if {[regexp {^X\S+ kick ngate vss vss sg13_lv_nmos w=1.5u l=3u } $line]} {
-        regsub { w=1.5u } $line { w=48u } line
-        incr found
-    }
-    lappend edited $line
-}
-if {$found != 1} {
-    puts stderr "$path: expected one sense device, found $found"
-    exit 1
-}
-
-set file [open $path w]
-puts -nonewline $file [join $edited \n]
-close $file
+source [file join [file dirname [info script]] extraction.tcl]
+edit_extraction build/layout/startup.merged.spice \
+    {^(X\S+ kick ngate vss vss sg13_lv_nmos) w=1.5u (l=3u .*)$} {\1 w=48u \2} "sense device"
