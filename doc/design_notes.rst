@@ -1017,3 +1017,127 @@ stray, and the bench takes it again as an operating point. On the copied
 sweep the run reached code 255 with seven such codes (240 to 253), and
 the other seven sweeps at slow held one, so eight codes are taken again
 against the bench's limit of 16.
+
+CI time after drawing the reference and the start-up
+----------------------------------------------------
+
+CI's summed run time was measured in one back-to-back pair of clean-clone
+runs with an empty HOME on an idle 8-core machine: commit 095b04a from
+20:58 to 21:18 on 2026-12-22 (19 min 56 s, green), then commit 16fcd2f
+from 21:18 to 21:51 (26 min 55 s, green). The table sums, bench by bench,
+each run folder's time from its first file to its last, for every
+configuration and for the faults' copies. Commit 095b04a holds the
+reference and the start-up drawn and simulated from their extractions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - 16fcd2f, summed (s)
+     - 16fcd2f, longest (s)
+     - 095b04a, summed (s)
+     - 095b04a, longest (s)
+   * - ``ladder``
+     - 160
+     - 3,974
+     - 118
+     - 3,215
+     - 45
+   * - ``startup``
+     - 326
+     - 2,110
+     - 9
+     - 641
+     - 4
+   * - ``top``
+     - 3
+     - 1,231
+     - 420
+     - 872
+     - 300
+   * - ``loop``
+     - 3
+     - 1,013
+     - 408
+     - 765
+     - 291
+   * - ``trim``
+     - 52
+     - 1,003
+     - 28
+     - 893
+     - 29
+   * - faults of signoff/moibias.toml
+     - 19
+     - 717
+     - 217
+     - 561
+     - 213
+   * - ``powerdown``
+     - 3
+     - 620
+     - 272
+     - 485
+     - 204
+   * - ``wake``
+     - 43
+     - 549
+     - 18
+     - 187
+     - 7
+   * - ``model`` (parts side by side)
+     - 3
+     - 442
+     - 339
+     - 457
+     - 392
+   * - ``ladder`` of signoff/ladder.toml
+     - 3
+     - 101
+     - 45
+     - 106
+     - 42
+   * - ``saturation``, ``compliance``, ``supply``
+     - 13
+     - 85
+     - 19
+     - 80
+     - 21
+   * - ``startup`` of signoff/reference.toml and signoff/startup.toml
+     - 12
+     - 0
+     - 0
+     - 70
+     - 8
+   * - all
+     - 628 and 640
+     - 11,844
+     -
+     - 8,330
+     -
+
+The sum fell to 70 % of 16fcd2f's, where the drawing plan set at most
+50 %, so the target is not met and stands in signoff/pending. The cuts
+taken are the ``ladder`` bench's single operating point at code 1 with
+the one-hot codes from there and its merged extraction, and second-order
+gear in ``startup`` and ``wake``. ``top``, ``loop`` and ``powerdown``
+changed no deck setting between the two commits, yet ran 22 to 29 %
+shorter, and the same commit 16fcd2f summed 17,629 s in an earlier run of
+the same evening, while other simulations shared the machine for part of
+it. The sum therefore moves with the machine's load by more than the cuts
+left to take. A run of
+``ladder`` at slow took 21.8 and 23.7 s with the reference and the
+start-up extracted against 23.9 and 24.0 s with them as schematics, and a
+``startup`` run 4.3 s against 4.2 s, so the two extractions add no time
+that these runs can show. Split evenly over 2 cores, the 8,330 s would
+take about 70 minutes, within the 120 minutes, but no 2-core machine was
+run.
+
+Two levers were measured and not taken. Gmin cut by 10 a step in place
+of 3 shortened a ``ladder`` run at slow, -40 C by 10 % (26.6 s against
+29.5 s), and was not taken, because the saving is smaller than the
+spread between runs above and every seed of the ratio row was checked
+with the factor of 3. Second-order gear in ``top`` and ``powerdown``
+was refused for the reasons in Second-order gear in the whole-circuit
+transients.
