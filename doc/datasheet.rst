@@ -37,7 +37,7 @@ Block diagram::
                                                   +------------------------+-----------------------+  |
                                                          code0..code7 -----+--------------------------+
 
-Each block is one file in ``spice/``; the ladder is drawn (Layout, below).
+Each block is one file in ``spice/``. The ladder, the reference and the start-up are drawn (Layout, below).
 
 Pins
 ----
@@ -629,6 +629,25 @@ tied to ``top``, and the switches and inverters in a column at the
 right. It measures 14424 um2 (``ladder.area_um2``) and carries 1258 fF of
 wiring capacitance (``ladder.wiring_fF``), and it passes the kit's DRC
 and LVS in ``signoff run signoff/ladder.toml``.
+
+.. image:: reference_layout.png
+   :width: 600
+
+The reference measures 63.6 um by 38.9 um, 2474 um2
+(``reference.area_um2``). M1 sits at the centre of a 5 by 5 array with
+M2's eight units around it and a ring of dummies, the four PMOS mirror
+units are interdigitated with their cascodes above them and a dummy at
+each end, XNC1 lies between the two four-finger halves of XNC2, and R_S
+(five segments of 36.2 um), R_CN and R_CP are straight rppd segments of
+at most 37 um side by side with a dummy at each end.
+
+.. image:: startup_layout.png
+   :width: 600
+
+The start-up measures 1103 um2 (``startup.area_um2``), most of it the
+three MIM timers. Both blocks pass the kit's DRC and LVS in their own
+configurations, which judge the start-up time on their extraction at the
+three corners.
 
 Curves
 ------
