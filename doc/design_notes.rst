@@ -948,6 +948,13 @@ two points taken again each), and a seed without a fallback gave the same
 ``ladder.dat``. The post still allows no more fallbacks than discarded
 points.
 
+The changed bench (commit ff68e5c) was then run on the same 200 seeds
+(``signoff sim signoff/moibias.toml ladder --samples 200 --seed 2026``,
+2026-12-22). Every run gave a value at both corners. At slow, -40 C three
+points in two seeds fell back and were taken again, and the worst ratio
+was 0.0298 (seed 20260065). At fast, 85 C four points in four seeds fell
+back and were taken again, and the worst was 0.0288 (seed 20260002).
+
 Second-order gear in the whole-circuit transients
 -------------------------------------------------
 

@@ -525,6 +525,127 @@ operating point at fast, 85 C the timers stand within 1 mV of ``vdd``;
 the master current reaches 95 % within 3.53 us in 40 seeds at slow.
 
 
+Review of the drawing plan and its budget
+-----------------------------------------
+
+The plan for drawing every block was reviewed twice before it was built,
+each time by one reader who had no part in it: first with runs on a
+scratch copy (signoff's extraction of the ladder, a configuration with a
+renumbered netlist, trial macros with and without EXTBlock, and the
+ladder bench on schematic, extracted and finger-split netlists), then
+against the run times of the clean-clone CI run of commit 16fcd2f. The
+reference and the start-up are now drawn. The feed, the output mirror and
+the macro are not, and signoff/pending lists them, so the cases that
+belong to them stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 20
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 28
+     - Benches read the master current through the resistor inside the
+       reference, cut the start-up's injector through its device, and
+       read saturation margins from named devices. Extraction names
+       devices X0 and up, one a finger, so every such row would stop with
+       "no such device or model name".
+     - high
+     - Every bench probes nets or its own elements: the master current is
+       ``v(xref.s2)`` against the bench's own replica of R_S, the
+       injector is cut through a net, and each saturation margin is read
+       from a replica driven from the nets of the unit it copies (design
+       notes, Saturation margins on extracted blocks).
+     - every row measured in the clean-clone CI run of commit 095b04a with the ladder, the reference and
+       the start-up extracted
+   * - 29
+     - Magic writes no EXTBlock over an rppd, so a leaf loses its
+       resistors in LVS, and a macro cannot rebuild them from a patched
+       GDS.
+     - high
+     - layout/extblock.py adds EXTBlock over each rppd body of the
+       reference's GDS (13 bodies) before DRC, LVS and extraction. The
+       macro's part stays for the macro.
+     - ``lvs`` and ``drc`` of signoff/reference.toml (SIGNOFF PASS in
+       the clean-clone CI run of commit 095b04a); the macro's configuration, when it is built
+   * - 30
+     - Raw extractions, one device a finger, added 44 % to a ladder run
+       over merged ones, and five of them would break the CI budget.
+     - high
+     - Each drawn block's simulated netlist is Magic's extraction with
+       parallel fingers merged back and shorted dummies dropped
+       (layout/merge.tcl), given to signoff as ``extracted``. With the
+       reference and the start-up extracted beside the ladder, a
+       ``ladder`` run at slow took 21.8 and 23.7 s against 23.9 and
+       24.0 s with them as schematics, and a ``startup`` run 4.3 s
+       against 4.2 s.
+     - the summed run time of CI (design notes, CI time after drawing
+       the reference and the start-up)
+   * - 31
+     - The first rows chosen for the blocks' configurations were DC
+       figures that a capacitance-only extraction barely moves, and
+       ``loop`` builds the loops from inner subcircuits.
+     - medium
+     - The reference and the start-up are each judged on the start-up
+       time of their extraction at the three corners. Loop-break ports
+       and the stability rows follow with the feed and the output
+       mirror, and the one-hot row with the macro.
+     - row ``startup`` of signoff/reference.toml and
+       signoff/startup.toml; open for the feed, the output mirror and
+       the macro
+   * - 32
+     - The feed does not fit one row, and the macro exceeds 0.03 mm2.
+     - medium to low
+     - Open, for the feed and the macro.
+     - their configurations' area figures, when they are built
+   * - 33
+     - Operating points that follow the previous code were tried before
+       and failed at every code.
+     - high
+     - The ladder bench takes code 1 once from its node sets and each
+       one-hot code from there, on the merged extraction, and keeps the
+       whole circuit's output in every seed. A point where every stepping
+       fails is now discarded and taken again (design notes, Ladder
+       bench: the transient fallback).
+     - the ``ladder`` bench's summed run time; 200 seeds of another draw
+       at slow, -40 C and at fast, 85 C (design notes, Ladder bench: the
+       transient fallback): every seed gave a value
+   * - 34
+     - The listed cuts could not halve CI's time, and the fallback of
+       dropping mismatch seeds weakened gates.
+     - high
+     - No seed was dropped. Second-order gear replaced backward Euler
+       in the ``startup`` and ``wake`` decks, which have no code edge,
+       after the same figures within 0.05 us at every corner and seed.
+       It was refused for ``top`` and ``powerdown`` (design notes,
+       Second-order gear in the whole-circuit transients).
+     - the summed run time of CI against 16fcd2f (design notes, CI time
+       after drawing the reference and the start-up)
+   * - 35
+     - Run one after another, the command benches would put ``model``
+       on the tail twice.
+     - medium
+     - ``model`` and ``trim`` keep their parts side by side.
+     - the elapsed time of ``.ci/run``
+   * - 36
+     - The plan's allowance for the extractions' cost contradicted the
+       ladder's measured 75 %, and each block's configuration would run
+       the whole ``loop`` bench.
+     - medium
+     - The cost is measured as each block lands (case 30 for the
+       reference and the start-up), and the feed and the output mirror
+       get short ``loop`` decks of their own.
+     - open for the feed and the output mirror
+   * - 37
+     - The macro's row on its flat extraction would become CI's critical
+       path.
+     - medium
+     - Open, for the macro.
+     - the macro's configuration, when it is built
+
 Review of saturation attempt 5
 ------------------------------
 

@@ -15,44 +15,44 @@ The feed's rppd string carries I_M/2 and sets `lgate` and `vl`, and a unity-gain
 
 ## Results
 
-All figures come from the clean-clone CI run of 2026-12-22 at commit 53951e3 (`.ci/run`, 8 cores, 26 min 50 s on an otherwise idle machine), the first with the power-down and wake-up, and are the worst over each row's corners and seeds; every row but the trim's judges the untrimmed code 28 with `enable` high. The source column says whether the bench held the ladder as extracted from its layout or only schematics. Every locked row is met, the model's at every corner, and so are the trim's, the power-down's and the wake-up's rows; the power-up settling at the slow corner, out of reach after four attempts, is met with the wake-up boost (doc/attempts/settle_powerup_5.rst). One of the project's own rows misses, the saturation margin of the supply-rejecting devices when hot; signoff reported it as out of reach, with four attempts' records in doc/attempts (see `signoff/pending`). All four planted circuit faults were caught, and `signoff run signoff/ladder.toml` ended SIGNOFF PASS.
+All figures come from the clean-clone CI run of 2026-12-22 at commit 095b04a (`.ci/run`, 19 min 56 s on an otherwise idle 8-core machine), the first with the reference and the start-up drawn, and are the worst over each row's corners and seeds; every row but the trim's judges the untrimmed code 28 with `enable` high. The source column says which blocks the bench simulated from their layouts: "drawn blocks" means the ladder, the reference and the start-up, each from Magic's extraction with its fingers merged back, with the feed and the output mirror as schematics, which signoff still marks "met on the schematic". Every locked row is met, and so are the project's own rows for code 0, settling, the trim, the power-down and the wake-up. One of the project's own rows misses, the saturation margin of the supply-rejecting devices when hot; signoff reported it as out of reach, with five attempts' records in doc/attempts (see `signoff/pending`). All four planted circuit faults were caught, and `signoff run` on signoff/ladder.toml, signoff/reference.toml and signoff/startup.toml ended SIGNOFF PASS.
 
 | row | limit | result | worst at | source |
 | --- | --- | --- | --- | --- |
-| neighbouring branch ratio, 40 seeds, 1.08 V, slow and fast, -40 and 85 C | 2 +/- 0.1 | 2 +/- 0.0266 | slow temp=85 vdd=1.08 sample 22 | extracted ladder |
-| the same, stretch | 2 +/- 0.04 | 2 +/- 0.0266 | slow temp=85 vdd=1.08 sample 22 | extracted ladder |
-| start-up after a 10 us ramp to 1.08 and 1.32 V | at most 50 us | 9.78 us | slow vdd=1.08 | schematic |
-| start-up, 40 seeds at 1.08 and 1.32 V, slow and fast, -40 and 85 C | at most 50 us | 10.14 us | slow temp=-40 vdd=1.08 sample 4 | schematic |
-| master current shift, 1.08 to 1.32 V | at most 3 % | 0.33 % | fast | schematic |
-| output compliance, full code, 0.3 V to vdd | at most 2 % | 0.0008 % | slow | extracted ladder |
-| full-code current, every corner | 3.5 to 20 uA | 5.38 to 11.37 uA | slow, fast | extracted ladder |
-| full-code current, typical | 7.6 to 8.4 uA | 7.980 uA | tt | extracted ladder |
-| supply current, output excluded, typical | at most 40 uA | 17.41 uA | tt | extracted ladder |
-| one-hot codes against their binary share, typical | at most 5 % | 0.67 % | tt | extracted ladder |
-| the same, every corner | at most 5 % | 2.01 % | fast | extracted ladder |
-| phase margin of the holder, cascode and gate buffer loops, codes 1 to 255 | at least 45 deg | 54.4 deg | slow | extracted ladder |
-| Verilog-A model against the transistors, all 256 codes | error ratio at most 1 (3 % or 1 nA) | 0.587 | fast, code 1 | model and extracted ladder |
-| code-0 current (own row) | at most 0.5 nA | 0.174 nA | fast | extracted ladder |
-| output within 0.5 % after the supply ramp starts (own row; 79.0 us before the wake-up boost) | at most 50 us | 39.1 us | slow | extracted ladder |
-| the same after code 0 to 255 (own row) | at most 50 us | 20.1 us | tt | extracted ladder |
-| the same after code 255 to 1 (own row) | at most 50 us | 38.5 us | slow | extracted ladder |
-| the same after code 0 to 1 (own row) | at most 50 us | 21.8 us | slow | extracted ladder |
-| saturation margin of the feed's and the reference's mirror units and cascodes, -40 to 85 C (own row, out of reach after four attempts) | at least 0 mV | -84.6 mV | fast temp=85 | extracted ladder |
-| full code after trim against 8.00 uA at 27 C and 1.2 V, tt, slow and fast (own row) | at most 1 % | 0.41 % | fast | extracted ladder |
-| the same, 20 seeds at slow and at fast (own row) | at most 1 % | 0.52 % | fast sample 16 | extracted ladder |
-| smallest step of the trim code, 0 to 63, at -40, 27 and 85 C (own row) | at least 0.4 % | 0.63 % | fast temp=85 | schematic |
-| largest step of the trim code (own row) | at most 1.2 % | 0.85 % | fast temp=-40 | schematic |
-| the model's trim weights against the reference and feed, 64 codes (own row) | error ratio at most 1 | 0.034 | fast, trim code 15 | model and schematic |
-| supply current with `enable` low, codes 255 and 0, typical (own row) | at most 10 nA | 2.10 nA | tt | extracted ladder |
-| the same at every corner (own row, stretch, printed) | at most 10 nA | 56.96 nA, missed | fast | extracted ladder |
-| output current with `enable` low (own row) | at most 0.5 nA | 0.161 nA | fast | extracted ladder |
-| supply current after a 10 us supply ramp with `enable` low (own row) | at most 1000 nA | 56.97 nA | fast | extracted ladder |
-| output within 0.5 % after `enable` rises, code 255 (own row) | at most 50 us | 31.9 us | slow | extracted ladder |
-| the same at code 1 (own row) | at most 50 us | 36.8 us | slow | extracted ladder |
-| master current within 95 % after `enable` rises, reference, start-up and feed (own row) | at most 50 us | 2.97 us | slow | schematic |
-| the same, 40 seeds at slow, -40 C, 1.08 V (own row) | at most 50 us | 3.21 us | slow temp=-40 vdd=1.08 sample 3 | schematic |
+| neighbouring branch ratio, 40 seeds, 1.08 V, slow and fast, -40 and 85 C | 2 +/- 0.1 | 2 +/- 0.0315 | fast temp=85 vdd=1.08 sample 32 | drawn blocks |
+| the same, stretch | 2 +/- 0.04 | 2 +/- 0.0315 | fast temp=85 vdd=1.08 sample 32 | drawn blocks |
+| start-up after a 10 us ramp to 1.08 and 1.32 V | at most 50 us | 9.77 us | slow vdd=1.08 | reference and start-up |
+| start-up, 40 seeds at 1.08 and 1.32 V, slow and fast, -40 and 85 C | at most 50 us | 10.04 us | slow temp=-40 vdd=1.08 sample 4 | reference and start-up |
+| master current shift, 1.08 to 1.32 V | at most 3 % | 0.33 % | fast | reference and start-up |
+| output compliance, full code, 0.3 V to vdd | at most 2 % | 0.0008 % | slow | drawn blocks |
+| full-code current, every corner | 3.5 to 20 uA | 5.34 to 11.27 uA | slow, fast | drawn blocks |
+| full-code current, typical | 7.6 to 8.4 uA | 7.915 uA | tt | drawn blocks |
+| supply current, output excluded, typical | at most 40 uA | 17.27 uA | tt | drawn blocks |
+| one-hot codes against their binary share, typical | at most 5 % | 0.67 % | tt | drawn blocks |
+| the same, every corner | at most 5 % | 2.02 % | fast | drawn blocks |
+| phase margin of the holder, cascode and gate buffer loops, codes 1 to 255 | at least 45 deg | 54.6 deg | slow | drawn blocks |
+| Verilog-A model against the transistors, all 256 codes | error ratio at most 1 (3 % or 1 nA) | 0.590 | fast, code 1 | model and drawn blocks |
+| code-0 current (own row) | at most 0.5 nA | 0.174 nA | fast | drawn blocks |
+| output within 0.5 % after the supply ramp starts (own row) | at most 50 us | 39.6 us | slow | drawn blocks |
+| the same after code 0 to 255 (own row) | at most 50 us | 19.5 us | slow | drawn blocks |
+| the same after code 255 to 1 (own row) | at most 50 us | 38.9 us | slow | drawn blocks |
+| the same after code 0 to 1 (own row) | at most 50 us | 21.9 us | slow | drawn blocks |
+| saturation margin of the feed's and the reference's mirror units and cascodes, -40 to 85 C (own row, out of reach after five attempts) | at least 0 mV | -84.6 mV | fast temp=85 | drawn blocks |
+| full code after trim against 8.00 uA at 27 C and 1.2 V, tt, slow and fast (own row) | at most 1 % | 0.36 % | fast | drawn blocks |
+| the same, 20 seeds at slow and at fast (own row) | at most 1 % | 0.53 % | fast sample 5 | drawn blocks |
+| smallest step of the trim code, 0 to 63, at -40, 27 and 85 C (own row) | at least 0.4 % | 0.63 % | fast temp=85 | reference and start-up |
+| largest step of the trim code (own row) | at most 1.2 % | 0.85 % | fast temp=-40 | reference and start-up |
+| the model's trim weights against the reference and feed, 64 codes (own row) | error ratio at most 1 | 0.034 | fast, trim code 15 | model, reference and start-up |
+| supply current with `enable` low, codes 255 and 0, typical (own row) | at most 10 nA | 2.10 nA | tt | drawn blocks |
+| the same at every corner (own row, stretch, printed) | at most 10 nA | 56.88 nA, missed | fast | drawn blocks |
+| output current with `enable` low (own row) | at most 0.5 nA | 0.161 nA | fast | drawn blocks |
+| supply current after a 10 us supply ramp with `enable` low (own row) | at most 1000 nA | 56.89 nA | fast | drawn blocks |
+| output within 0.5 % after `enable` rises, code 255 (own row) | at most 50 us | 32.9 us | slow | drawn blocks |
+| the same at code 1 (own row) | at most 50 us | 37.5 us | slow | drawn blocks |
+| master current within 95 % after `enable` rises, reference, start-up and feed (own row) | at most 50 us | 3.00 us | slow | reference and start-up |
+| the same, 40 seeds at slow, -40 C, 1.08 V (own row) | at most 50 us | 3.17 us | slow temp=-40 vdd=1.08 sample 4 | reference and start-up |
 
-The long sweeps ran on 2026-12-21 (datasheet, Long sweeps). `make linearity` (commit 74b4ec1, before the trim) met the model row at all 27 points of -40 to 85 C and 1.08 to 1.32 V at the three corners (error ratio at most 0.676), with INL within 0.312 LSB and DNL within 0.578 LSB. `make yield` (commit 0d02bfd, before the trim) measured all 1200 seeds of the ratio rows, worst 0.0312 (slow, 85 C, seed 129), so every seed met the 0.1 limit and the 0.04 stretch.
+The long sweeps ran on 2026-12-21 (datasheet, Long sweeps). `make linearity` (commit 74b4ec1, before the trim) met the model row at all 27 points of -40 to 85 C and 1.08 to 1.32 V at the three corners (error ratio at most 0.676), with INL within 0.312 LSB and DNL within 0.578 LSB. `make yield` (commit 0d02bfd, before the trim) measured all 1200 seeds of the ratio rows, worst 0.0312 (slow, 85 C, seed 129), so every seed met the 0.1 limit and the 0.04 stretch. The ladder bench as changed for the drawn blocks (commit ff68e5c) gave a value in all 200 seeds of another draw (`--seed 2026`) at slow, -40 C and at fast, 85 C, 1.08 V, worst 0.0298 at slow, with seven points taken again in six seeds (design notes, Ladder bench: the transient fallback).
 
 ## Layout
 
@@ -60,12 +60,22 @@ The long sweeps ran on 2026-12-21 (datasheet, Long sweeps). `make linearity` (co
 
 The ladder with its code switches is the drawn core: 25 units of 40 um by 8 um, common-centroid in three rows with dummies, one n-well on `top`, and the switches and inverters in the column at the right. It measures 14424 um2 (`ladder.area_um2` of `signoff run signoff/ladder.toml`, which passes DRC and LVS and simulates the extraction).
 
+![The drawn reference](doc/reference_layout.png)
+
+The reference measures 2474 um2 (63.6 um by 38.9 um). M1 sits at the centre of M2's eight units in a 5 by 5 array with a ring of dummies, the four PMOS mirror units and their cascodes are interdigitated with a dummy at each end, XNC1 lies between the two halves of XNC2's fingers, and R_S, R_CN and R_CP are straight rppd segments side by side with a dummy at each end. layout/extblock.py adds the EXTBlock layer over each rppd body, which Magic does not write.
+
+![The drawn start-up](doc/startup_layout.png)
+
+The start-up measures 1103 um2: the sense, the injector and the pull-up chain in the middle, the power-state devices and the timers' inverters above them, and the three MIM timers around them.
+
+Each drawn block has a configuration of its own (signoff/ladder.toml, signoff/reference.toml and signoff/startup.toml) that runs DRC, LVS and the extraction and judges the block's locked row on its extraction. The whole circuit in signoff/moibias.toml simulates the three drawn blocks as extracted, with their parallel fingers merged back into one device each (layout/merge.tcl), and the feed and the output mirror as schematics, which signoff/pending lists as not drawn yet.
+
 ## Use
 
     make          # the whole circuit at typical: output current at every code, transistors beside the model
     make check    # what CI runs: tool checks, unit tests, signoff run on every configuration, open items
 
-`make layout` draws the ladder in batch Magic into build/layout/ladder.gds, and `make picture` renders it to doc/ladder_layout.png. `make model` compiles the Verilog-A model model/moibias.va with OpenVAF into build/moibias.osdi, which signoff loads into every simulation. `make plots RUN="..." TRIM_RUN="..."` draws the datasheet's curves with gnuplot from the records of a signoff run (build/signoff/moibias by default) and of `make trim-sweep` (build/trim-sweep), naming the runs in the plots. `make yield` (the ratio rows at 300 seeds), `make linearity` (the model bench over temperature and supply at every corner) and `make trim-sweep` (the whole circuit at full code over the 64 trim codes, and the `top` and `loop` benches at trim codes 0 and 63, at every corner) are the long sweeps, too long for CI. CI runs `signoff run` on both configurations: signoff/moibias.toml holds every row of the specification and the project's own rows for code 0, settling, the trim, the power-down and the wake-up, with the ladder extracted from its layout, and signoff/ladder.toml checks the drawn ladder alone (DRC, LVS, extraction and its nominal ratio at the three corners).
+`make layout` draws the ladder, the reference and the start-up in batch Magic into build/layout/, `make extract` extracts them with signoff and merges their fingers into build/layout/BLOCK.merged.spice, and `make picture` renders them to doc/BLOCK_layout.png. `make model` compiles the Verilog-A model model/moibias.va with OpenVAF into build/moibias.osdi, which signoff loads into every simulation. `make plots RUN="..." TRIM_RUN="..."` draws the datasheet's curves with gnuplot from the records of a signoff run (build/signoff/moibias by default) and of `make trim-sweep` (build/trim-sweep), naming the runs in the plots. `make yield` (the ratio rows at 300 seeds), `make linearity` (the model bench over temperature and supply at every corner) and `make trim-sweep` (the whole circuit at full code over the 64 trim codes, and the `top` and `loop` benches at trim codes 0 and 63, at every corner) are the long sweeps, too long for CI. CI runs `signoff run` on every configuration side by side: signoff/moibias.toml holds every row of the specification and the project's own rows for code 0, settling, the trim, the power-down and the wake-up, with the ladder, the reference and the start-up extracted from their layouts, and signoff/ladder.toml, signoff/reference.toml and signoff/startup.toml check each drawn block alone (DRC, LVS, extraction, and the ladder's nominal ratio or the start-up time at the three corners).
 
 For design work, `make corners` runs every bench at the three corners one at a time, `make crossings` runs the shortest bench of each block at the six crossings of process, temperature and passives in benches/crossings.toml, and the `trim` bench with 40 seeds at the two crossings of process and passives at 27 C and 1.2 V (results in doc/crossings.rst), and `make ladder-transient` reads the ratio row's first 20 seeds at slow, -40 C from a transient, to compare with the operating points of the `ladder` bench.
 
@@ -91,9 +101,9 @@ moibias needs `signoff` (the sign-off command, installed on the machine), ngspic
 | folder | contents |
 | --- | --- |
 | spice/ | one block a file: reference, startup, feed, ladder, output_mirror, and the top level moibias |
-| layout/ | the Magic script that draws the ladder, and the script that renders its picture |
+| layout/ | the Magic scripts that draw the ladder, the reference and the start-up, the EXTBlock step for the reference's resistors, the merge of extracted fingers, and the script that renders the pictures |
 | model/ | the Verilog-A model of the whole generator |
 | benches/ | ngspice testbenches; `model.tcl`, the model bench (block runs, fit, model and transistors at all 256 codes, and the trim weights); `trim.tcl`, the trim bench (the trim code's steps from the reference and feed, and the trim of the whole circuit at 27 C and 1.2 V); `trim_sweep.sp` and `trim_sweep.toml`, the decks of `make trim-sweep`; `powerdown.sp` and `wake.sp`, the power-down and wake-up; `measure.tcl` and `post.tcl`, which turn records into figures; `table.tcl`, the table of `make` |
-| signoff/ | the sign-off configurations (the whole circuit, and the drawn ladder alone), their copies of the locked limits, and the list of open items |
+| signoff/ | the sign-off configurations (the whole circuit, and each drawn block alone), their copies of the locked limits, and the list of open items |
 | tests/ | unit tests of the measurement code, with their inputs in tests/cases/, and planted faults in tests/faults/ |
-| doc/ | design review, design notes, crossings, datasheet with its curves and the layout picture, `plots.tcl`, which draws the curves, and attempts/, the records of the attempts on the rows out of reach |
+| doc/ | design review, design notes, crossings, datasheet with its curves and the layout pictures, `plots.tcl`, which draws the curves, and attempts/, the records of the attempts on the rows out of reach |
