@@ -1148,3 +1148,13 @@ spread between runs above and every seed of the ratio row was checked
 with the factor of 3. Second-order gear in ``top`` and ``powerdown``
 was refused for the reasons in Second-order gear in the whole-circuit
 transients.
+
+Trim sweep at fast: a transient fallback
+----------------------------------------
+
+In the runs for saturation attempt 5 (schematics, 2026-12-22), the post of
+``make trim-sweep``'s whole-circuit sweep refused the unchanged circuit's
+run at fast, because one of its 64 operating points fell back to a
+transient. It was not investigated further. The sweep is not part of CI,
+and its deck does not yet cut the fallback short as the ``ladder`` and
+``model`` benches now do.

@@ -15,7 +15,7 @@ The feed's rppd string carries I_M/2 and sets `lgate` and `vl`, and a unity-gain
 
 ## Results
 
-All figures come from the clean-clone CI run of 2026-12-22 at commit 095b04a (`.ci/run`, 19 min 56 s on an otherwise idle 8-core machine), the first with the reference and the start-up drawn, and are the worst over each row's corners and seeds; every row but the trim's judges the untrimmed code 28 with `enable` high. The source column says which blocks the bench simulated from their layouts: "drawn blocks" means the ladder, the reference and the start-up, each from Magic's extraction with its fingers merged back, with the feed and the output mirror as schematics, which signoff still marks "met on the schematic". Every locked row is met, and so are the project's own rows for code 0, settling, the trim, the power-down and the wake-up. One of the project's own rows misses, the saturation margin of the supply-rejecting devices when hot; signoff reported it as out of reach, with five attempts' records in doc/attempts (see `signoff/pending`). All four planted circuit faults were caught, and `signoff run` on signoff/ladder.toml, signoff/reference.toml and signoff/startup.toml ended SIGNOFF PASS.
+All figures come from the clean-clone CI run of 2026-12-22 at commit 095b04a (`.ci/run`, 19 min 56 s on an otherwise idle 8-core machine), the first green run with the reference and the start-up drawn, and are the worst over each row's corners and seeds; every row but the trim's judges the untrimmed code 28 with `enable` high. The source column says which blocks the bench simulated from their layouts: "drawn blocks" means the ladder, the reference and the start-up, each from Magic's extraction with its fingers merged back, with the feed and the output mirror as schematics, which signoff still marks "met on the schematic". Every locked row is met, and so are the project's own rows for code 0, settling, the trim, the power-down and the wake-up. One of the project's own rows misses, the saturation margin of the supply-rejecting devices when hot; signoff reported it as out of reach, with five attempts' records in doc/attempts (see `signoff/pending`). All four planted circuit faults were caught, and `signoff run` on signoff/ladder.toml, signoff/reference.toml and signoff/startup.toml ended SIGNOFF PASS.
 
 | row | limit | result | worst at | source |
 | --- | --- | --- | --- | --- |
