@@ -881,12 +881,11 @@ whole-circuit bench.
 The first DRC runs of the reference found five kinds of error. The
 resistor segment counts came out one short, because Tcl's ``/`` on two
 integers truncates, and are now computed in floating point and rounded
-up. The rppd heads had their own metal1 pads under a via pad, which left
-M2.d slivers, and now take the via pad alone. The cascodes' unused gate
-bars left metal1 stubs below M1.d, which were dropped. A via1 at a corner
-of the guard ring broke V1.c1 and was moved onto the ring's straight part.
-Short metal3 drops broke M3.d and were lengthened to the rule's minimum
-area.
+up. The other four were metal1 pads of the rppd heads under their via
+pads (M2.d), the cascodes' unused gate bars (M1.d), a via1 at a corner of
+the guard ring (V1.c1) and short metal3 drops (M3.d). Each was redrawn in
+layout/reference.tcl until the kit's DRC passed, as it does in
+``signoff run signoff/reference.toml``.
 
 Merged extraction of the kit's passives
 ---------------------------------------
