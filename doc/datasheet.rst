@@ -243,7 +243,11 @@ Settling
 --------
 
 Settling is to 0.5 % of the final value, from the start of a 10 us supply
-ramp at code 255 or from a code edge of 100 ns through 1 kOhm. After a
+ramp at code 255 or from a code edge of 100 ns through 1 kOhm. The
+table's load is that of the ``top`` bench: ``iout`` sinks from a PMOS
+diode (W 10 um, L 1 um, two fingers) on its own supply at vdd, which
+holds the pin one PMOS gate-source voltage below vdd, well above the bottom
+of the 0.3 V to vdd output range. After a
 step from code 0 the output overshoots while the output device's drain
 charges, and after a step from 255 to 1 it undershoots while the out
 holder's gate slews down.
@@ -306,9 +310,13 @@ the ladder gates follow before the gate buffer can answer. In the ``top``
 bench of the clean-clone CI run of commit 0d02bfd (2026-12-21, before
 the trim, schematic with the extracted ladder) ``lgate`` rose by 170 mV (slow), 276 mV
 (typical) and 381 mV (fast) about 0.08 us after the edge, and was back
-within 10 mV of its level before the step after 1.4, 3.3 and 4.0 us. The
-output is within 0.5 % of its final value 20.1 us after that step at
-every corner.
+within 10 mV of its level before the step after 1.4, 3.3 and 4.0 us.
+Into the ``top`` bench's diode load, the output is within 0.5 % of its
+final value at most 20.1 us after that step at every corner (the table).
+With the output held near 0.3 V, the steps up to code 255 settle more
+slowly than the table gives and overshoot more, and still settle within
+the 50 us of row settle_0_255. The project's benches judge the diode
+load only, so this rests on runs outside them, at tt and slow.
 
 Code 0
 ------
