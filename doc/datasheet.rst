@@ -99,14 +99,21 @@ Electrical characteristics
 
 The corners are tt (1.2 V, 27 C), slow (ss, wcs passives, 1.08 V, -40 C)
 and fast (ff, bcs passives, 1.32 V, 85 C). Every figure is from ngspice
-with the kit's device models, with the ladder extracted from its layout
-and the other blocks as schematics with estimated junction areas and
-wire loads. The figures come from ``signoff run signoff/moibias.toml`` in
-the clean-clone CI run of 2026-12-21 at commit 16eb40c, the first with the
-trim, and equal those of the CI run of commit 8065a0d, with the trim at its
-untrimmed code 28; the figures of the circuit
-before the trim are in the design notes (Untrimmed state after the trim).
-The model cards below are from the same run. The clean-clone CI run of commit 53951e3
+with the kit's device models. The figures come from ``signoff run
+signoff/moibias.toml`` in the clean-clone CI run of 2026-12-21 at commit
+16eb40c, the first with the trim, with the ladder extracted from its
+layout and the other blocks as schematics with estimated junction areas
+and wire loads, and equal those of the CI run of commit 8065a0d, with the
+trim at its untrimmed code 28; the figures of the circuit before the trim
+are in the design notes (Untrimmed state after the trim). Four rows come
+instead from the clean-clone CI run of 2026-12-23 at commit 1821354
+(``.ci/run``, 18 min 56 s), with the ladder, the reference and the
+start-up extracted: the ladder input current of the fitted model, the
+model error ratio and its code, and, in the second table, the
+neighbouring branch ratio error; so do the model cards below. In that
+run the ``model`` bench gives 7.915, 5.340 and 11.273 uA at code 255,
+0.8 to 0.9 % below the table's code-255 row. The clean-clone CI run of
+commit 53951e3
 (2026-12-22, 26 min 50 s), the first with the power-down and wake-up,
 gave the same figures within 0.04 % with ``enable`` high (full code
 7.980, 5.382 and 11.373 uA, supply current 17.41, 11.74 and 24.91 uA),
@@ -127,9 +134,9 @@ wake-up figures below and the curves, which come from it.
      - 2.858
      - uA
    * - Ladder input current I_L, fitted model at the corner
-     - 8.016
-     - 5.407
-     - 11.447
+     - 7.950
+     - 5.365
+     - 11.341
      - uA
    * - Output at code 1 (I_LSB)
      - 31.51
@@ -167,9 +174,9 @@ wake-up figures below and the curves, which come from it.
      - 0.549
      - LSB
    * - Model error ratio, all 256 codes (row model, at most 1)
-     - 0.190
+     - 0.189
      - 0.137
-     - 0.586
+     - 0.590
      - 1
    * - Code of the largest model error
      - 1
@@ -227,8 +234,8 @@ notes, Saturation margins of the supply-rejecting devices).
      - Condition
      - Unit
    * - Neighbouring branch ratio error, 40 seeds each
-     - 0.0240
-     - slow, 1.08 V, -40 C, seed 30 (slow and fast, -40 and 85 C run)
+     - 0.0315
+     - fast, 1.08 V, 85 C, seed 32 (slow and fast, -40 and 85 C run)
      - 1
    * - Start-up to 95 % of I_M, 40 seeds each
      - 10.10
@@ -748,11 +755,12 @@ bits ramped in four steps a code or stepped whole, as a short probe of
 codes 32 to 35 shows Newton to follow more often (design notes, Model
 bench: the sweep step chosen by a probe).
 
-Parameters fitted in the clean-clone CI run of 2026-12-21 at commit
-16eb40c, in which the model row was met at every corner (error ratio
-0.190 at tt and 0.586 at fast, both at code 1, where the 1 nA floor
-holds, and 0.137 at slow, at code 4) and the model's trim weights met
-row model_trim (0.025, 0.016 and 0.034):
+Parameters fitted in the clean-clone CI run of 2026-12-23 at commit
+1821354, with the ladder, the reference and the start-up extracted, in
+which the model row was met at every corner (error ratio 0.189 at tt and
+0.590 at fast, both at code 1, where the 1 nA floor holds, and 0.137 at
+slow, at code 4) and the model's trim weights met row model_trim (0.026,
+0.016 and 0.034):
 
 .. list-table::
    :header-rows: 1
@@ -763,29 +771,29 @@ row model_trim (0.025, 0.016 and 0.034):
      - fast
      - Unit
    * - il0
-     - 8.0159
-     - 7.1060
-     - 9.1502
+     - 7.9501
+     - 7.0534
+     - 9.0657
      - uA
    * - tc1
-     - 3892.6
-     - 3851.1
-     - 3965.5
+     - 3898.5
+     - 3856.8
+     - 3968.4
      - ppm/K
    * - tc2
-     - 4.851
-     - 4.490
-     - 5.513
+     - 4.865
+     - 4.508
+     - 5.484
      - ppm/K2
    * - sv
-     - 1.555
-     - 1.747
-     - 1.420
+     - 1.548
+     - 1.737
+     - 1.413
      - %/V
    * - svt
-     - 39.07
-     - 54.24
-     - 31.56
+     - 38.40
+     - 52.92
+     - 31.17
      - ppm/(V K)
 
 To use the model in ngspice, load the compiled file and give the
@@ -796,9 +804,9 @@ parameters of the corner, in the model's own units (A, 1/K, 1/K2, 1/V,
     pre_osdi build/moibias.osdi
     .endc
     nbias vdd vss en c0 c1 c2 c3 c4 c5 c6 c7 t0 t1 t2 t3 t4 t5 iout moibias_tt
-    .model moibias_tt moibias il0=8.01587e-06 t0=27 v0=1.2 tc1=0.003892603606 tc2=4.850994441e-06 sv=0.01555057055 svt=3.906750744e-05
-    .model moibias_slow moibias il0=7.10596e-06 t0=27 v0=1.2 tc1=0.003851062888 tc2=4.490422075e-06 sv=0.01747069726 svt=5.423527502e-05
-    .model moibias_fast moibias il0=9.15024e-06 t0=27 v0=1.2 tc1=0.003965505079 tc2=5.513433903e-06 sv=0.01419727356 svt=3.15604458e-05
+    .model moibias_tt moibias il0=7.95009e-06 t0=27 v0=1.2 tc1=0.003898497702 tc2=4.865459895e-06 sv=0.01548314332 svt=3.840171274e-05
+    .model moibias_slow moibias il0=7.05335e-06 t0=27 v0=1.2 tc1=0.003856831015 tc2=4.507535706e-06 sv=0.01737002993 svt=5.291798901e-05
+    .model moibias_fast moibias il0=9.06566e-06 t0=27 v0=1.2 tc1=0.00396837894 tc2=5.483626312e-06 sv=0.01412647972 svt=3.116597109e-05
 
 Long sweeps
 -----------
